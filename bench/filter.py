@@ -10,6 +10,14 @@ import measure  # noqa: E402
 from midlad_bench import (A_Z, EDGE_PROTOTYPE, FORCE_STEP, G0, VTPAD_RATIO, BenchError, echoed, environment,  # noqa: E402
                           figure, fixture, mim_ratio, parse_read, read_lines, read_wrdata, run_ngspice, trim)
 
+# the passband and edge are swept linearly, since 40 points a decade read a sharp elliptic edge up to 1.4 % low;
+# 10 kHz steps land exactly on 100 kHz, 5.0 MHz and 8 MHz
+PASS_START = 50e3
+PASS_STOP = 8.5e6
+PASS_POINTS = 846
+STOP_PER_DECADE = 40
+STOP_STOP = 100e6
+
 
 def isolated_unit(env):
     """One cdta with its own bias at the same code, z forced, x+ held at the pad level."""
@@ -43,9 +51,17 @@ def main():
 
     # the read at temperature comes first, since it is the run's only analysis that needs the controller
     control = read_lines(env, kept, env["temp"]) + [
-        "ac dec 40 50k 20meg",
+        "op",
+        "let tmp = 1000*(v(vout) - %.6g)" % (vdd / 2),
+        "echo \"vout_mid_mv = $&tmp\"",
+        "destroy all",
+        "ac lin %d %.6g %.6g" % (PASS_POINTS, PASS_START, PASS_STOP),
         "let rt = abs(v(vout))",
-        "wrdata ac.txt rt",
+        "wrdata ac_pass.txt rt",
+        "destroy all",
+        "ac dec %d %.6g %.6g" % (STOP_PER_DECADE, PASS_STOP, STOP_STOP),
+        "let rt = abs(v(vout))",
+        "wrdata ac_stop.txt rt",
         "destroy all",
         "option temp=27",
         "dc vziso %.6g %.6g %.6g" % ((A_Z - FORCE_STEP / 2) * vdd, (A_Z + FORCE_STEP / 2) * vdd + dv / 10, dv),
@@ -57,8 +73,8 @@ def main():
         raise BenchError("the read at temperature ran at code %d, not %d" % (hot_code, kept))
     g_iso = echoed(log, "g_iso")
 
-    data = read_wrdata(os.path.join(env["SIGNOFF_DIR"], "ac.txt"), 2)
-    freq, rt = data[:, 0], data[:, 1]
+    pieces = [read_wrdata(os.path.join(env["SIGNOFF_DIR"], name), 2) for name in ("ac_pass.txt", "ac_stop.txt")]
+    freq, rt = measure.joined_sweeps(*((piece[:, 0], piece[:, 1]) for piece in pieces))
     mag_db = measure.db(rt)
     edge = measure.band_edge(freq, mag_db)
     ratio = mim_ratio(env)
@@ -68,6 +84,7 @@ def main():
     figure("edge_mhz", edge / 1e6)
     figure("passband_dev_db", measure.passband_deviation(freq, mag_db))
     figure("atten_8m_db", measure.attenuation(freq, mag_db, 8e6))
+    figure("stopband_min_db", measure.stopband_minimum(freq, mag_db))
     figure("edge_pred_err_pct", abs(predicted - edge) / edge * 100)
     figure("edge_pred_hot_err_pct", abs(predicted_hot - edge) / edge * 100)
     figure("rt_dc_kohm", measure.gain_at(freq, rt, 100e3) / 1e3)
@@ -75,6 +92,7 @@ def main():
     figure("g_uS", g27 * 1e6)
     figure("g_hot_uS", g_hot * 1e6)
     figure("read_err_pct", (g27 - g_iso) / g_iso * 100)
+    figure("vout_mid_mv", echoed(log, "vout_mid_mv"))
     return 0
 
 

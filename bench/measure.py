@@ -1,6 +1,8 @@
-"""Figures taken from simulated waveforms: band edge, passband, attenuation, THD, wake time, g read, trim step, phase margin."""
+"""Figures taken from simulated waveforms: band edge, passband, attenuation, stopband, THD, wake time, g read, trim
+step, phase margin, noise by device group."""
 
 import math
+import re
 
 import numpy as np
 
@@ -60,6 +62,32 @@ def passband_deviation(freq, mag_db, f_ref=100e3, f_stop=5.0e6):
 def attenuation(freq, mag_db, f, f_ref=100e3):
     """Loss at f against the gain at f_ref, positive when the gain is lower."""
     return gain_at(freq, mag_db, f_ref) - gain_at(freq, mag_db, f)
+
+
+def stopband_minimum(freq, mag_db, f_low=8e6, f_high=100e6, f_ref=100e3):
+    """Least attenuation against the gain at f_ref over f_low to f_high, the worst point of the stopband."""
+    freq, mag_db = _checked(freq, mag_db, "stopband")
+    if f_low < freq[0] or f_high > freq[-1]:
+        raise MeasureError("stopband: sweep does not cover %g to %g Hz" % (f_low, f_high))
+    inside = (freq >= f_low) & (freq <= f_high)
+    gains = np.append(mag_db[inside], [gain_at(freq, mag_db, f_low), gain_at(freq, mag_db, f_high)])
+    return gain_at(freq, mag_db, f_ref) - float(np.max(gains))
+
+
+def joined_sweeps(*sweeps):
+    """One sweep from several (freq, values) pieces in order, a point shared by two pieces kept once."""
+    freq, values = [], []
+    for piece_freq, piece_values in sweeps:
+        piece_freq, piece_values = _checked(piece_freq, piece_values, "sweep")
+        if freq and piece_freq[0] <= freq[-1][-1]:
+            if not math.isclose(piece_freq[0], freq[-1][-1], rel_tol=1e-9):
+                raise MeasureError("sweep: pieces overlap at %g Hz" % piece_freq[0])
+            piece_freq, piece_values = piece_freq[1:], piece_values[1:]
+        freq.append(piece_freq)
+        values.append(piece_values)
+    if not freq:
+        raise MeasureError("sweep: no pieces")
+    return np.concatenate(freq), np.concatenate(values)
 
 
 def thd(time, signal, f0, periods, harmonics=9):
@@ -150,3 +178,73 @@ def worst(values, key=max):
     if not values or not all(math.isfinite(v) for v in values):
         raise MeasureError("worst: missing or non-finite figures")
     return key(values)
+
+
+NOISE_SOURCES = re.compile(r"^onoise_total[._](\S+) = (\S+)\s*$", re.M)
+UNIT_BLOCKS = ((re.compile(r"^x[1-7]$"), "cdta"), (re.compile(r"^xm[1-7]$"), "test_mux"),
+               (re.compile(r"^xout$"), "iv_out"), (re.compile(r"^xbias$"), "bias"),
+               (re.compile(r"^xlevel$"), "test_level"))
+# elements inside the kit's device subcircuits: the bsim4 instance, and the head and body of a poly resistor
+KIT_INTERNALS = re.compile(r"^(msky130_\w+|rhead|rbody)$")
+
+
+def noise_group(device):
+    """Block and device path of a noise source with the ladder state dropped, so that the seven units add up.
+
+    m.xdut.x3.xinput_p.xsource.msky130_fd_pr__pfet_01v8 becomes cdta.xinput_p.xsource, and a bench element
+    such as rsrc becomes bench.rsrc."""
+    if not device or not re.match(r"^[\w.]+$", device):
+        raise MeasureError("noise: cannot group %r" % device)
+    if "." not in device:
+        return "bench." + device
+    parts = device.split(".")[1:]
+    if parts and KIT_INTERNALS.match(parts[-1]):
+        parts = parts[:-1]
+    if not parts or not all(parts):
+        raise MeasureError("noise: cannot group %r" % device)
+    if parts[0] != "xdut":
+        return "bench." + ".".join(parts)
+    if len(parts) < 2:
+        raise MeasureError("noise: cannot group %r" % device)
+    block = parts[1]
+    for pattern, name in UNIT_BLOCKS:
+        if pattern.match(block):
+            block = name
+    return ".".join([block] + parts[2:])
+
+
+def noise_contributors(log_text):
+    """(group, V rms) of every device group from ngspice's per-device noise listing, largest first.
+
+    A device's total is the entry that others extend with a source suffix (.id and .1overf of a MOSFET,
+    _thermal of a resistor); the groups add in power."""
+    entries = {}
+    for line in log_text.splitlines():
+        if not line.startswith(("onoise_total_", "onoise_total.")):
+            continue
+        found = NOISE_SOURCES.match(line)
+        if not found:
+            raise MeasureError("noise: cannot read %r" % line)
+        name, text = found.groups()
+        try:
+            entries[name] = float(text)
+        except ValueError:
+            raise MeasureError("noise: %s reads %r" % (name, text))
+    if not entries:
+        raise MeasureError("noise: no per-device noise in the listing")
+    extended = set()
+    for name in entries:
+        for separator in ("_", "."):
+            head = name.rsplit(separator, 1)[0]
+            if head != name and head in entries:
+                extended.add(head)
+    if not extended:
+        raise MeasureError("noise: no device totals in the listing")
+    groups = {}
+    for name in sorted(extended):
+        value = entries[name]
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError("noise: %s is %r" % (name, value))
+        key = noise_group(name)
+        groups[key] = groups.get(key, 0.0) + value ** 2
+    return sorted(((key, math.sqrt(power)) for key, power in groups.items()), key=lambda item: (-item[1], item[0]))

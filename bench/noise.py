@@ -19,15 +19,20 @@ def main():
     body = fixture(env)
     kept, _, _ = trim(env, "noise", body)
     control = kept_lines(env, kept) + ["option temp=%g" % env["temp"],
-               "noise v(vout) iin dec 20 1k 5.75meg",
+               "noise v(vout) iin dec 20 1k 5.75meg 1",
                "setplot noise2",
-               "echo \"onoise_total = $&onoise_total\""]
+               "print all"]
     log = run_ngspice(env, "noise", body, "\n".join(control))
     noise = echoed(log, "onoise_total")
     if noise <= 0:
         raise BenchError("integrated noise of %g V is not positive" % noise)
     figure("noise_uv", noise * 1e6)
     figure("snr_db", 20 * math.log10(FULL_SCALE_RMS / noise))
+
+    # largest device groups, the seven units of a block added in power
+    for rank, (group, value) in enumerate(measure.noise_contributors(log)[:3], 1):
+        print("contributor %d: %s %.1f uV rms" % (rank, group, value * 1e6))
+        figure("noise_top%d_uv" % rank, value * 1e6)
     return 0
 
 

@@ -160,3 +160,116 @@ def test_worst_in_both_orders():
         measure.worst([])
     with pytest.raises(MeasureError):
         measure.worst([1.0, float("nan")])
+
+
+def bench_grid():
+    passband = np.linspace(50e3, 8.5e6, 846)
+    stopband = np.logspace(np.log10(8.5e6), 8, int(round(40 * np.log10(100e6 / 8.5e6))) + 1)
+    return passband, stopband
+
+
+def elliptic_db(freq):
+    from scipy import signal
+    zeros, poles, gain = signal.ellip(7, 0.1, 50, 2 * np.pi * 5.75e6, analog=True, output="zpk")
+    _, response = signal.freqs_zpk(zeros, poles, gain, worN=2 * np.pi * freq)
+    return measure.db(response)
+
+
+def test_edge_of_an_elliptic_lowpass_on_the_bench_grid():
+    from scipy import optimize
+    passband, stopband = bench_grid()
+    freq, mag_db = measure.joined_sweeps((passband, elliptic_db(passband)), (stopband, elliptic_db(stopband)))
+    reference = elliptic_db(np.array([100e3]))[0]
+    exact = optimize.brentq(lambda f: elliptic_db(np.array([f]))[0] - reference + 3.0, 5.8e6, 6.5e6)
+    assert measure.band_edge(freq, mag_db) == pytest.approx(exact, rel=2e-3)
+
+
+def test_stopband_minimum_picks_the_highest_lobe_in_both_orders():
+    freq = np.logspace(4, 8.5, 1801)
+    floor = np.where(freq < 7e6, 0.0, -60.0)
+
+    def lobe(f0, height):
+        return height * np.exp(-((np.log10(freq) - np.log10(f0)) / 0.02) ** 2)
+
+    assert measure.stopband_minimum(freq, floor + lobe(10e6, 10) + lobe(40e6, 16)) == pytest.approx(44.0, abs=0.1)
+    assert measure.stopband_minimum(freq, floor + lobe(10e6, 16) + lobe(40e6, 10)) == pytest.approx(44.0, abs=0.1)
+    assert measure.stopband_minimum(freq, floor + lobe(10e6, 10) + lobe(40e6, 5)) == pytest.approx(50.0, abs=0.1)
+    assert measure.stopband_minimum(freq, floor + lobe(10e6, 5) + lobe(40e6, 10)) == pytest.approx(50.0, abs=0.1)
+
+
+def test_stopband_minimum_against_the_passband_gain():
+    freq = np.logspace(4, 8.5, 901)
+    response = measure.db(1 / (1 + 1j * freq / 1e6) ** 2) + 12.0
+    # second order at 1 MHz loses 40 dB a decade, 36.1 dB at 8 MHz, whatever the passband gain
+    assert measure.stopband_minimum(freq, response) == pytest.approx(36.1, abs=0.1)
+
+
+def test_stopband_minimum_refuses_a_short_sweep():
+    with pytest.raises(MeasureError):
+        measure.stopband_minimum(FREQ[FREQ < 50e6], lowpass_db(1e6)[FREQ < 50e6])
+
+
+def test_joined_sweeps_keep_a_shared_point_once():
+    freq, values = measure.joined_sweeps((np.array([1.0, 2.0, 3.0]), np.array([1.0, 2.0, 3.0])),
+                                         (np.array([3.0, 4.0, 5.0]), np.array([3.0, 4.0, 5.0])))
+    assert list(freq) == [1.0, 2.0, 3.0, 4.0, 5.0]
+    assert list(values) == [1.0, 2.0, 3.0, 4.0, 5.0]
+
+
+def test_joined_sweeps_refuse_overlap_and_garbage():
+    with pytest.raises(MeasureError):
+        measure.joined_sweeps((np.array([1.0, 2.0, 3.0]), np.ones(3)), (np.array([2.5, 4.0, 5.0]), np.ones(3)))
+    with pytest.raises(MeasureError):
+        measure.joined_sweeps((np.array([1.0, 2.0, 3.0]), np.array([1.0, np.nan, 3.0])))
+    with pytest.raises(MeasureError):
+        measure.joined_sweeps()
+
+
+NOISE_LISTING = """
+onoise_total = 5.000000e-04
+onoise_total.m.xdut.x1.xload.msky130_fd_pr__pfet_01v8 = 3.000000e-04
+onoise_total.m.xdut.x1.xload.msky130_fd_pr__pfet_01v8.id = 1.000000e-04
+onoise_total.m.xdut.x1.xload.msky130_fd_pr__pfet_01v8.1overf = 2.828427e-04
+onoise_total.m.xdut.x5.xload.msky130_fd_pr__pfet_01v8 = 4.000000e-04
+onoise_total.m.xdut.x5.xload.msky130_fd_pr__pfet_01v8.id = 4.000000e-04
+onoise_total_r.xdut.xout.xrf.rbody = 1.000000e-04
+onoise_total_r.xdut.xout.xrf.rbody_thermal = 1.000000e-04
+onoise_total_r.xdut.xout.xrf.rhead = 6.633250e-05
+onoise_total_r.xdut.xout.xrf.rhead_thermal = 6.633250e-05
+onoise_total_rsrc = 2.000000e-05
+onoise_total_rsrc_thermal = 2.000000e-05
+onoise_total.m.xdut.xm4.xseries_p.msky130_fd_pr__pfet_01v8 = 5.000000e-05
+onoise_total.m.xdut.xm4.xseries_p.msky130_fd_pr__pfet_01v8.id = 5.000000e-05
+"""
+
+
+def test_noise_contributors_add_the_units_in_power():
+    groups = measure.noise_contributors(NOISE_LISTING)
+    assert [name for name, _ in groups[:3]] == ["cdta.xload", "iv_out.xrf", "test_mux.xseries_p"]
+    assert groups[0][1] == pytest.approx(5e-4, rel=1e-6)
+    assert groups[1][1] == pytest.approx(1.2e-4, rel=1e-6)
+    assert groups[2][1] == pytest.approx(5e-5, rel=1e-6)
+    assert groups[3] == ("bench.rsrc", pytest.approx(2e-5, rel=1e-6))
+
+
+def test_noise_contributors_add_up_to_the_total():
+    total = math.sqrt(sum(value ** 2 for _, value in measure.noise_contributors(NOISE_LISTING)))
+    assert total == pytest.approx(math.sqrt(5e-4 ** 2 + 1.2e-4 ** 2 + 5e-5 ** 2 + 2e-5 ** 2), rel=1e-6)
+
+
+def test_noise_contributors_do_not_depend_on_listing_order():
+    lines = NOISE_LISTING.strip().splitlines()
+    assert measure.noise_contributors("\n".join(reversed(lines))) == measure.noise_contributors(NOISE_LISTING)
+
+
+def test_noise_contributors_refuse_a_missing_or_garbled_listing():
+    with pytest.raises(MeasureError):
+        measure.noise_contributors("onoise_total = 5e-4\n")
+    with pytest.raises(MeasureError):
+        measure.noise_contributors(NOISE_LISTING.replace("rbody = 1.000000e-04\n", "rbody = nan\n"))
+    with pytest.raises(MeasureError):
+        measure.noise_contributors(NOISE_LISTING.replace("rbody = 1.000000e-04\n", "rbody = 1.0e-04 V\n"))
+    with pytest.raises(MeasureError):
+        measure.noise_group("m.")
+    with pytest.raises(MeasureError):
+        measure.noise_group("m.xdut")
