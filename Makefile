@@ -4,7 +4,7 @@ BASE_PYTHON ?= /usr/bin/python3
 # benches and tests run with the project's own python packages first on the path
 RUN = PATH="$(CURDIR)/$(VENV)/bin:$$PATH" PIP_CACHE_DIR="$(CURDIR)/build/pip-cache"
 
-.PHONY: all setup rtl ladder filter signoff test test-python test-rtl clean
+.PHONY: all setup rtl ladder filter signoff crossings test test-python test-rtl clean
 
 all: setup rtl ladder
 
@@ -30,6 +30,15 @@ filter: all
 
 signoff: all
 	$(RUN) signoff run signoff/midlad.toml
+
+# the filter and each block's shortest bench at the crossings, outside CI; doc/crossings.rst records the figures
+CROSSING_BENCHES = filter cdta startup stability test_mux
+crossings: all
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		$(RUN) signoff sim bench/crossings.toml $$bench --samples 0 > build/crossings/$$bench.txt 2>&1 || exit 1; \
+		cat build/crossings/$$bench.txt; \
+	done
 
 test: test-python test-rtl
 
