@@ -1,0 +1,107 @@
+* one cdta unit with its integrating capacitor cl1, drawn as one leaf cell
+* the devices equal those of the cdta subcircuit, with the shared input stage written out twice
+.subckt cdta_l1 p n z xp xn ig ii vdd vss
+
+* p input
+* 185 uA sets the class-a input range, wide for a low v_dsat
+xinput_p_source p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.5 m=5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+* short l for f_t, wide for a low v_dsat under z, body on source
+xinput_p_common_gate z drive_p p p sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* same size and current as xreplica, so p settles at top
+xinput_p_sense sense_p level p p sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 1:4 mirror, small gates keep the sense node fast
+xinput_p_diode sense_p sense_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinput_p_gain drive_p sense_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 20 uA, long l for loop gain
+xinput_p_load drive_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* 128 fF puts the loop crossing near 250 MHz with 60 degrees
+xinput_p_compensation drive_p vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* n input, a copy of the p input with its output into the mirror
+xinput_n_source n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.5 m=5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xinput_n_common_gate mirror drive_n n n sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinput_n_sense sense_n level n n sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinput_n_diode sense_n sense_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinput_n_gain drive_n sense_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinput_n_load drive_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xinput_n_compensation drive_n vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* n current into z, long l and cascodes for r_z
+xmirror_cascode_in mirror cascode_n mirror_source vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmirror_in mirror_source mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmirror_cascode_out z cascode_n output_source vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmirror_out output_source mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* transconductor, z against ref
+* w/l for g = 650 uA/V at 200 uA a side
+xpair_z xn z tail vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.35 m=8 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xpair_ref xp ref tail vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.35 m=8 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+* 16 units of the ig diode give 400 uA, wide for a low v_dsat
+xtail tail ig vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=0.5 m=32 ad=1.972 as=1.972 pd=14.18 ps=14.18
+* four times the replica load each
+xload_p xp bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=16 ad=2.813 as=2.813 pd=19.98 ps=19.98
+xload_n xn bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=16 ad=2.813 as=2.813 pd=19.98 ps=19.98
+
+* lead capacitors
+* z to tail gives x- a lead, sized with xfeed so that the x+ and x- errors cancel around each ladder loop
+xlead z tail sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* z to x+ makes up the input and x node lag on x+
+xfeed z xp sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+
+* load bias from an eighth-scale replica that sees z too
+xig ig ig vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=0.5 m=2 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xreplica_tail replica_tail ig vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=0.5 m=4 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xreplica_pair_ref bias_replica ref replica_tail vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.35 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xreplica_pair_z bias_replica z replica_tail vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.35 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+* holds the replica load drain near the x level
+xreplica_cascode bias_replica level replica_drain replica_drain sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xreplica_load replica_drain bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=4 ad=2.813 as=2.813 pd=19.98 ps=19.98
+
+* input bias
+xii ii ii vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xii_copy bias_p ii vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbias_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 10 uA into a weak diode, cascode gate about one overdrive above the mirror's
+xcascode_source cascode_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcascode_diode cascode_n cascode_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* input level, top tracks the v_dsat of the input sources
+xdrop_diode drop_gate drop_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrop_sink drop_gate replica_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrop_source top bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdrop_follower vss drop_gate top top sky130_fd_pr__pfet_01v8 w=4.6 l=0.5 m=4 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xreplica level level top top sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* copies of the input load and of the 1:4 mirror give xreplica the current of the sense devices
+xreplica_sink level replica_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreplica_diode replica_gate replica_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreplica_source replica_gate bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* z level, a = 0.70, 20 equal units of 185 kOhm
+xdivider1 vdd d1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider2 d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider3 d2 d3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider4 d3 d4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider5 d4 d5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider6 d5 ref vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider7 ref d7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider8 d7 d8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider9 d8 d9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider10 d9 d10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider11 d10 d11 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider12 d11 d12 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider13 d12 d13 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider14 d13 d14 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider15 d14 d15 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider16 d15 d16 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider17 d16 d17 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider18 d17 d18 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider19 d18 d19 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider20 d19 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+* 2.4 pF keeps ref still against the pair's gate current at 6 MHz
+xref_cap ref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* cl1, the s2 integrating capacitor less the z node's own share, in 16 equal units
+* 15.03 pF = 16 x 2 fF/um2 x (21.52 + 0.15 um)^2
+xcl1 z vss sky130_fd_pr__cap_mim_m3_1 w=21.52 l=21.52 m=16
+
+.ends cdta_l1
