@@ -40,12 +40,11 @@ option reltol=1e-5
 define failed(x) (x > 1e29)
 
 * z level where the x+ current is zero
-let vref = v(xdut.ref)
 op
 let vref = v(xdut.ref)
 let vstart = vref - 0.2
 let vstop = vref + 0.2
-dc vforce $&vstart $&vstop 1m
+dc vforce $&vstart $&vstop 10m
 let vz0 = 1e30
 meas dc vz0 when i(vmeas_xp)=0 > /dev/null
 if failed(vz0)

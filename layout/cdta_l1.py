@@ -50,12 +50,12 @@ DEVICES = [
 
 # mim capacitors: name, top plate, bottom plate, w, l, units
 CAPACITORS = [
+    ("feed", "z", "xp", 9.9, 9.9, 1),
+    ("lead", "z", "tail", 5, 5, 1),
     ("cl1", "z", "vss", 21.52, 21.52, 16),
-    ("ref_cap", "ref", "vss", 35, 35, 1),
     ("input_p_compensation", "drive_p", "vss", 8, 8, 1),
     ("input_n_compensation", "drive_n", "vss", 8, 8, 1),
-    ("lead", "z", "tail", 5, 5, 1),
-    ("feed", "z", "xp", 9.9, 9.9, 1),
+    ("ref_cap", "ref", "vss", 35, 35, 1),
 ]
 
 # z level divider: units of 200 um, taken from the top at ref
@@ -64,9 +64,15 @@ DIVIDER = {"units": 20, "ref_after": 6, "w": 0.35, "l": 200, "segments": 2}
 # strips of shared diffusion, by rows from the bottom; a device name repeats once a finger
 # and the pattern runs left to right
 ROWS = [
-    [("tail", ["tail"] * 16 + ["replica_tail"] * 2 + ["ig"] * 2 + ["replica_tail"] * 2 + ["tail"] * 16),
-     ("pair", ["pair_z", "pair_ref", "pair_ref", "pair_z"] * 4),
-     ("replica_pair", ["replica_pair_z", "replica_pair_ref"])],
+    [("pair", ["pair_z", "pair_z", "pair_ref", "pair_ref", "pair_ref", "pair_ref", "pair_z", "pair_z"] * 2),
+     ("replica_pair", ["replica_pair_z", "replica_pair_ref"]),
+     ("tail", ["tail"] * 16 + ["replica_tail"] * 2 + ["ig"] * 2 + ["replica_tail"] * 2 + ["tail"] * 16)],
+    [("loads", ["load_p", "load_p", "load_n", "load_n", "load_n", "load_n", "load_p", "load_p"] * 2
+      + ["replica_load"] * 4
+      + ["load_p", "load_p", "load_n", "load_n", "load_n", "load_n", "load_p", "load_p"] * 2),
+     ("replica_cascode", ["replica_cascode"] * 10),
+     ("replica", ["replica"] * 2),
+     ("drop_follower", ["drop_follower"] * 4)],
     [("mirror", ["mirror_cascode_in", "mirror_in", "mirror_out", "mirror_cascode_out",
                  "mirror_cascode_out", "mirror_out", "mirror_in", "mirror_cascode_in"] * 2),
      ("input_mirrors", ["input_p_gain"] * 2 + ["input_p_diode"] + ["input_p_gain"] * 2
@@ -74,20 +80,19 @@ ROWS = [
      ("replica_mirrors", ["replica_diode"] * 2 + ["drop_sink", "replica_sink"] + ["replica_diode"] * 2),
      ("bias_n", ["ii", "ii_copy"]),
      ("cascode_diode", ["cascode_diode"])],
-    [("loads", ["load_p", "load_n", "load_n", "load_p"] * 4 + ["replica_load"] * 4
-      + ["load_p", "load_n", "load_n", "load_p"] * 4),
-     ("replica_cascode", ["replica_cascode"] * 10),
-     ("replica", ["replica"] * 2),
-     ("drop_follower", ["drop_follower"] * 4)],
-    [("input_p", ["input_p_common_gate"] * 3 + ["input_p_sense"] * 2 + ["input_p_common_gate"] * 4),
-     ("input_n", ["input_n_common_gate"] * 3 + ["input_n_sense"] * 2 + ["input_n_common_gate"] * 4),
+    [("input_p", ["input_p_common_gate"] * 4 + ["input_p_sense"] * 2 + ["input_p_common_gate"] * 3),
+     ("input_n", ["input_n_common_gate"] * 4 + ["input_n_sense"] * 2 + ["input_n_common_gate"] * 3),
      ("bias_p", ["bias_p"]),
      ("cascode_source", ["cascode_source"]),
      ("drop_source", ["drop_source"]),
      ("drop_diode", ["drop_diode"])],
-    [("sources", ["input_p_source", "input_n_source"] * 5),
+    [("sources", ["input_p_source", "input_p_source", "input_n_source", "input_n_source"] * 2
+      + ["input_p_source", "input_n_source"]),
      ("input_loads", ["input_p_load", "replica_source", "input_n_load"])],
 ]
+
+# trunks nearest the rows first: the x outputs, z and tail kept short and apart, with supplies between
+NEAREST = ["xp", "vss", "xn", "vdd", "tail", "z"]
 
 PORTS = ["p", "n", "z", "xp", "xn", "ig", "ii", "vdd", "vss"]
 
@@ -106,8 +111,8 @@ HEAD_LOW, HEAD_HIGH = 0.65, 0.30
 RING = 0.41
 RING_SIDE, RING_TOP, RING_BOTTOM = 0.60, 0.55, 1.05
 STUB = 0.32
-TRACK, TRACK_PITCH = 0.40, 0.80
-TRUNK, TRUNK_PITCH = 0.60, 1.40
+TRACK, TRACK_PITCH = 0.40, 1.20
+TRUNK, TRUNK_PITCH = 0.60, 2.00
 STRIP_GAP = 2.0
 ROW_GAP = 0.8
 
@@ -150,7 +155,7 @@ def fingers(pattern):
     """Diffusion nets and gate nets along a strip, with a break wherever no net is shared."""
     device = {entry[0]: entry for entry in DEVICES}
     islands, diffusion, gates = [], [], []
-    for name in pattern:
+    for k, name in enumerate(pattern):
         _, _, _, _, _, drain, gate, source, _ = device[name]
         if diffusion and diffusion[-1] == source:
             diffusion.append(drain)
@@ -159,7 +164,8 @@ def fingers(pattern):
         else:
             if diffusion:
                 islands.append((diffusion, gates))
-            diffusion, gates = [source, drain], []
+            following = set(device[pattern[k + 1]][5::2][:2]) if k + 1 < len(pattern) else set()
+            diffusion, gates = ([drain, source] if source in following and drain not in following else [source, drain]), []
         gates.append(gate)
     islands.append((diffusion, gates))
     return islands
@@ -173,12 +179,20 @@ class Strip:
         for member in pattern:
             assert device[member][1:4] + device[member][8:] == first[1:4] + first[8:], (name, member)
         self.islands = fingers(pattern)
-        # a dummy at each end of the strip, with gate, drain and source on the end net
-        first_nets, last_nets = self.islands[0], self.islands[-1]
-        first_nets[0].insert(0, first_nets[0][0])
-        first_nets[1].insert(0, first_nets[0][0])
-        last_nets[0].append(last_nets[0][-1])
-        last_nets[1].append(last_nets[0][-1])
+        # a dummy at each end, with gate, drain and source on one net: it shares the end diffusion
+        # where that is a supply or the body, and stands apart on the body otherwise
+        quiet = {self.body, "vss" if self.kind == "n" else "vdd"}
+        first, last = self.islands[0], self.islands[-1]
+        if first[0][0] in quiet:
+            first[0].insert(0, first[0][0])
+            first[1].insert(0, first[0][0])
+        else:
+            self.islands.insert(0, ([self.body, self.body], [self.body]))
+        if last[0][-1] in quiet:
+            last[0].append(last[0][-1])
+            last[1].append(last[0][-1])
+        else:
+            self.islands.append(([self.body, self.body], [self.body]))
         pitch = self.l + DIFF_CONTACT
         self.inner = sum(len(gates) * pitch + DIFF_CONTACT for _, gates in self.islands) + STRIP_GAP / 2 * (len(self.islands) - 1)
         self.width = self.inner + 2 * (RING_SIDE + RING)
@@ -319,14 +333,20 @@ def mim(drawing, x, y, w, l, columns, rows):
     width = columns * w + (columns - 1) * space
     height = rows * l + (rows - 1) * space
     drawing.box("met3", x, y - 0.3, left + width + 0.3, y + height + 0.3)
+
+    # the top plates are reached by met4 strips, not a sheet, since the extraction counts met4 over a
+    # plate as wiring capacitance to the bottom plate
+    strips = max(1, int((w - 1.8) / 4.8) + 1)
     for column in range(columns):
+        cx = left + column * (w + space)
+        centers = [cx + w / 2 + (k - (strips - 1) / 2) * 4.8 for k in range(strips)]
+        for center in centers:
+            drawing.box("met4", center - 0.6, y + 0.2, center + 0.6, y + height - 0.2)
         for row in range(rows):
-            cx, cy = left + column * (w + space), y + row * (l + space)
+            cy = y + row * (l + space)
             drawing.box("capm", cx, cy, cx + w, cy + l)
-            count = int((l - 0.8) / 0.8) + 1
-            for k in range(count):
-                drawing.row("via3", cy + l / 2 + (k - (count - 1) / 2) * 0.8, cx + 0.3, cx + w - 0.3, 0.2, 0.8)
-    drawing.box("met4", left + 0.2, y + 0.2, left + width - 0.2, y + height - 0.2)
+            for center in centers:
+                drawing.column("via3", center, cy + 0.3, cy + l - 0.3, 0.2, 0.8)
     return (x, y, x + 1.6, y + height), (left + 0.2, y + 0.2, left + width - 0.2, y + height - 0.2)
 
 
@@ -394,15 +414,16 @@ def build(path):
         drawing.box("met4", x_caps - 0.3, line_bottom - 0.3, x_caps + 1.6, line_bottom + 0.3)
         drawing.row("via3", line_bottom, x_caps + 0.2, x_caps + 1.4, 0.2, 0.4)
         line_top = line_bottom + 1.6 if l > 3 else line_bottom + 1.2
-        drawing.box("met4", x_caps - 0.3, line_top - 0.3, upper[0] + 1.0, line_top + 0.3)
+        drawing.box("met4", x_caps - 0.3, line_top - 0.3, upper[2], line_top + 0.3)
         cap_lines.append((bottom_net, line_bottom, x_caps))
         cap_lines.append((top_net, line_top, x_caps))
         yc = plate[3] + 0.3 + 2.0
     top = max(top, yc)
 
     # trunks on met3, left of the rows
-    nets = sorted({net for net, _, _ in channels + bends + cap_lines}, key=lambda net: (net not in PORTS, net))
-    trunk_x = {net: -2.0 - (len(nets) - k) * TRUNK_PITCH for k, net in enumerate(nets)}
+    used = {net for net, _, _ in channels + bends + cap_lines}
+    nets = [net for net in NEAREST if net in used] + sorted(used - set(NEAREST), key=lambda net: (net in PORTS, net))
+    trunk_x = {net: -2.0 - k * TRUNK_PITCH for k, net in enumerate(nets)}
     spans = {net: [] for net in nets}
     for net, ty, cx in channels + bends:
         spans[net].append(ty)
