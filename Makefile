@@ -39,5 +39,11 @@ test-python: setup
 test-rtl:
 	$(MAKE) -C rtl test
 
+# drawn core, written by the klayout module of PYTHON_EXE
+PYTHON_EXE ?= python3
+.PHONY: layout
+layout:
+	$(PYTHON_EXE) layout/cdta_l1.py build/gds/cdta_l1.gds
+
 clean:
 	rm -rf build
