@@ -73,10 +73,10 @@ ROWS = [
      ("replica_cascode", ["replica_cascode"] * 10),
      ("replica", ["replica"] * 2),
      ("drop_follower", ["drop_follower"] * 4)],
-    [("mirror", ["mirror_cascode_in", "mirror_in", "mirror_out", "mirror_cascode_out",
-                 "mirror_cascode_out", "mirror_out", "mirror_in", "mirror_cascode_in"] * 2),
-     ("input_mirrors", ["input_p_gain"] * 2 + ["input_p_diode"] + ["input_p_gain"] * 2
+    [("input_mirrors", ["input_p_gain"] * 2 + ["input_p_diode"] + ["input_p_gain"] * 2
       + ["input_n_gain"] * 2 + ["input_n_diode"] + ["input_n_gain"] * 2),
+     ("mirror", ["mirror_cascode_in", "mirror_in", "mirror_out", "mirror_cascode_out",
+                 "mirror_cascode_out", "mirror_out", "mirror_in", "mirror_cascode_in"] * 2),
      ("replica_mirrors", ["replica_diode"] * 2 + ["drop_sink", "replica_sink"] + ["replica_diode"] * 2),
      ("bias_n", ["ii", "ii_copy"]),
      ("cascode_diode", ["cascode_diode"])],
@@ -86,13 +86,14 @@ ROWS = [
      ("cascode_source", ["cascode_source"]),
      ("drop_source", ["drop_source"]),
      ("drop_diode", ["drop_diode"])],
-    [("sources", ["input_p_source", "input_p_source", "input_n_source", "input_n_source"] * 2
-      + ["input_p_source", "input_n_source"]),
-     ("input_loads", ["input_p_load", "replica_source", "input_n_load"])],
+    [("input_loads", ["input_p_load", "replica_source", "input_n_load"]),
+     ("sources", ["input_p_source", "input_p_source", "input_n_source", "input_n_source"] * 2
+      + ["input_p_source", "input_n_source"])],
 ]
 
-# trunks nearest the rows first: the x outputs, z and tail kept short and apart, with supplies between
-NEAREST = ["xp", "vss", "xn", "vdd", "tail", "z"]
+# trunks nearest the rows first: the input stages' compensated nodes, the x outputs, z and tail kept
+# short, with supplies between the x outputs
+NEAREST = ["drive_p", "drive_n", "xp", "vss", "xn", "vdd", "tail", "z", "p", "n"]
 
 PORTS = ["p", "n", "z", "xp", "xn", "ig", "ii", "vdd", "vss"]
 
