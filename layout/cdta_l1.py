@@ -91,8 +91,8 @@ ROWS = [
       + ["input_p_source", "input_n_source"])],
 ]
 
-# trunks nearest the rows first: the input stages' compensated nodes, the x outputs, z and tail kept
-# short, with supplies between the x outputs
+# trunks placed first, so that they sit nearest their vias: the input stages' compensated nodes,
+# the x outputs, z and tail
 NEAREST = ["drive_p", "drive_n", "xp", "vss", "xn", "vdd", "tail", "z", "p", "n"]
 
 PORTS = ["p", "n", "z", "xp", "xn", "ig", "ii", "vdd", "vss"]
@@ -421,10 +421,19 @@ def build(path):
         yc = plate[3] + 0.3 + 2.0
     top = max(top, yc)
 
-    # trunks on met3, left of the rows
-    used = {net for net, _, _ in channels + bends + cap_lines}
-    nets = [net for net in NEAREST if net in used] + sorted(used - set(NEAREST), key=lambda net: (net in PORTS, net))
-    trunk_x = {net: -2.0 - k * TRUNK_PITCH for k, net in enumerate(nets)}
+    # trunks on met3 over the rows, each in the free slot nearest the middle of its net's vias
+    reach = {}
+    for net, _, cx in channels + bends:
+        reach.setdefault(net, []).append(cx)
+    nets = [net for net in NEAREST if net in reach] + sorted(set(reach) - set(NEAREST), key=lambda net: (-len(reach[net]), net))
+    slots = [x_start + 1.0 + k * TRUNK_PITCH for k in range(int(extent / TRUNK_PITCH) + len(nets))]
+    trunk_x = {}
+    for net in nets:
+        points = sorted(reach[net])
+        wanted = points[len(points) // 2]
+        slot = min(slots, key=lambda x: abs(x - wanted))
+        slots.remove(slot)
+        trunk_x[net] = slot
     spans = {net: [] for net in nets}
     for net, ty, cx in channels + bends:
         spans[net].append(ty)
@@ -432,7 +441,7 @@ def build(path):
     for net, ty, cx in channels + bends:
         by_track.setdefault((net, ty), []).append(cx)
     for (net, ty), xs in by_track.items():
-        drawing.box("met2", trunk_x[net] - 0.3, ty - TRACK / 2, max(xs) + 0.2, ty + TRACK / 2)
+        drawing.box("met2", min(xs + [trunk_x[net]]) - 0.3, ty - TRACK / 2, max(xs + [trunk_x[net]]) + 0.3, ty + TRACK / 2)
         drawing.square("via2", trunk_x[net], ty, 0.2)
     for net, ly, end in cap_lines:
         spans[net].append(ly)
