@@ -58,6 +58,9 @@ CAPACITORS = [
     ("ref_cap", "ref", "vss", 35, 35, 1),
 ]
 
+# lower left corners of the capacitors left of the rows, at the heights of their nets
+BESIDE = {"feed": 0.0, "lead": 13.0, "input_p_compensation": 112.0, "input_n_compensation": 124.0}
+
 # z level divider: units of 200 um, taken from the top at ref
 DIVIDER = {"units": 20, "ref_after": 6, "w": 0.35, "l": 200, "segments": 2}
 
@@ -326,29 +329,43 @@ class Divider:
         return taps
 
 
-def mim(drawing, x, y, w, l, columns, rows):
-    """An array of equal units on one bottom plate, the plate reached on its left. Returns the plate's
-    left strip and the top plate's box."""
+def mim(drawing, x, y, w, l, columns, rows, flip=False):
+    """An array of equal units on one bottom plate, with met4 lines at heights y + 0.6 (bottom plate)
+    and y + 2.2 (top plate) that leave on the left, or on the right when flipped. Returns the x where
+    the lines leave, and the array's size."""
     space = 1.6
-    left = x + 3.0
     width = columns * w + (columns - 1) * space
     height = rows * l + (rows - 1) * space
-    drawing.box("met3", x, y - 0.3, left + width + 0.3, y + height + 0.3)
+    total = 3.0 + width + 0.3
 
-    # the top plates are reached by met4 strips, not a sheet, since the extraction counts met4 over a
-    # plate as wiring capacitance to the bottom plate
-    strips = max(1, int((w - 1.8) / 4.8) + 1)
+    def box(layer, u1, y1, u2, y2):
+        drawing.box(layer, x + total - u1 if flip else x + u1, y1, x + total - u2 if flip else x + u2, y2)
+
+    box("met3", 0, y - 0.3, total, y + height + 0.3)
+
+    # each unit's top plate is reached by one met4 strip, not a sheet, since the extraction counts
+    # met4 over a plate as wiring capacitance to the bottom plate
     for column in range(columns):
-        cx = left + column * (w + space)
-        centers = [cx + w / 2 + (k - (strips - 1) / 2) * 4.8 for k in range(strips)]
-        for center in centers:
-            drawing.box("met4", center - 0.6, y + 0.2, center + 0.6, y + height - 0.2)
+        cx = 3.0 + column * (w + space)
+        center = cx + w / 2
+        box("met4", center - 0.6, y + 0.2, center + 0.6, y + height - 0.2)
         for row in range(rows):
             cy = y + row * (l + space)
-            drawing.box("capm", cx, cy, cx + w, cy + l)
-            for center in centers:
-                drawing.column("via3", center, cy + 0.3, cy + l - 0.3, 0.2, 0.8)
-    return (x, y, x + 1.6, y + height), (left + 0.2, y + 0.2, left + width - 0.2, y + height - 0.2)
+            box("capm", cx, cy, cx + w, cy + l)
+            for offset in (-0.2, 0.2):
+                count = int((l - 0.8) / 0.8) + 1
+                for k in range(count):
+                    vy = cy + l / 2 + (k - (count - 1) / 2) * 0.8
+                    box("via3", center + offset - 0.1, vy - 0.1, center + offset + 0.1, vy + 0.1)
+
+    # bottom plate line, then the top plate line across all strips
+    line_bottom, line_top = y + 0.6, y + 2.2
+    box("met4", -0.3, line_bottom - 0.3, 1.6, line_bottom + 0.3)
+    for k in range(3):
+        box("via3", 0.3 + k * 0.4, line_bottom - 0.1, 0.5 + k * 0.4, line_bottom + 0.1)
+    box("met4", -0.3, line_top - 0.3, 3.0 + width - w / 2 + 0.6, line_top + 0.3)
+    edge = x + total + 0.3 if flip else x - 0.3
+    return edge, line_bottom, line_top, total, height
 
 
 def build(path):
@@ -402,23 +419,21 @@ def build(path):
         drawing.square("via1", px, py, 0.15)
         bends.append((net, py, px))
 
-    # capacitors in a column to the right
+    # cl1 and ref_cap in a column to the right, the small capacitors left of the rows beside their nets
     x_caps = extent + 4.0
-    cap_lines = []  # (net, y of a met4 line, x where it ends)
+    cap_lines = []  # (net, y of a met4 line, x where it leaves the capacitor)
     yc = 0.0
     for name, top_net, bottom_net, w, l, units in CAPACITORS:
         columns = int(math.ceil(math.sqrt(units)))
         rows = int(math.ceil(units / columns))
-        plate, upper = mim(drawing, x_caps, yc + 0.5, w, l, columns, rows)
-        # bottom plate line at the lower part, top plate line above it
-        line_bottom = plate[1] + 0.6
-        drawing.box("met4", x_caps - 0.3, line_bottom - 0.3, x_caps + 1.6, line_bottom + 0.3)
-        drawing.row("via3", line_bottom, x_caps + 0.2, x_caps + 1.4, 0.2, 0.4)
-        line_top = line_bottom + 1.6 if l > 3 else line_bottom + 1.2
-        drawing.box("met4", x_caps - 0.3, line_top - 0.3, upper[2], line_top + 0.3)
-        cap_lines.append((bottom_net, line_bottom, x_caps))
-        cap_lines.append((top_net, line_top, x_caps))
-        yc = plate[3] + 0.3 + 2.0
+        if name in BESIDE:
+            width = 3.3 + columns * w + (columns - 1) * 1.6
+            edge, line_bottom, line_top, _, _ = mim(drawing, x_start - 2.0 - width, BESIDE[name], w, l, columns, rows, flip=True)
+        else:
+            edge, line_bottom, line_top, _, height = mim(drawing, x_caps, yc + 0.5, w, l, columns, rows)
+            yc += height + 0.5 + 0.3 + 2.0
+        cap_lines.append((bottom_net, line_bottom, edge))
+        cap_lines.append((top_net, line_top, edge))
     top = max(top, yc)
 
     # trunks on met3 over the rows, each in the free slot nearest the middle of its net's vias
@@ -445,7 +460,7 @@ def build(path):
         drawing.square("via2", trunk_x[net], ty, 0.2)
     for net, ly, end in cap_lines:
         spans[net].append(ly)
-        drawing.box("met4", trunk_x[net] - 0.3, ly - 0.3, end, ly + 0.3)
+        drawing.box("met4", min(trunk_x[net] - 0.3, end), ly - 0.3, max(trunk_x[net] + 0.3, end), ly + 0.3)
         drawing.square("via3", trunk_x[net], ly, 0.2)
     for net in nets:
         low, high = min(spans[net]) - 0.4, max(spans[net]) + 0.4
