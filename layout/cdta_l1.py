@@ -108,6 +108,10 @@ LAYERS = {
     "met3_label": (70, 5),
 }
 
+# drains reached by local interconnect alone, met1 only at their upper ends: this keeps the outputs'
+# capacitance to the source stubs between them low, and their currents are small
+LOCAL_ONLY = {"xp", "xn"}
+
 # drawing rules, in um
 DIFF_CONTACT = 0.40
 CONTACT = 0.17
@@ -219,6 +223,8 @@ class Strip:
                 if w < 0.6:
                     li_low, li_high = y0 + w / 2 - 0.17, y0 + w / 2 + 0.17
                 drawing.box("li", center - 0.085, li_low, center + 0.085, li_high)
+                if net in LOCAL_ONLY and w > 2:
+                    li_low = li_high - 0.62
                 drawing.column("mcon", center, li_low, li_high, CONTACT, 0.36)
                 up.append((center, li_low - 0.03, net))
             for k, net in enumerate(gates):
@@ -369,9 +375,17 @@ def mim(drawing, x, y, w, l, columns, rows, flip=False):
 
 
 def build(path):
+    placed_fingers = {}
+    for row in ROWS:
+        for _, pattern in row:
+            for name in pattern:
+                placed_fingers[name] = placed_fingers.get(name, 0) + 1
+    for name, _, _, _, count, *_ in DEVICES:
+        if placed_fingers.get(name, 0) != count:
+            sys.exit(f"{name} has {count} fingers in DEVICES and {placed_fingers.get(name, 0)} in ROWS")
+
     drawing = Drawing("cdta_l1")
     channels = []  # (net, y, x of each via1)
-    ties = []
 
     # transistor rows, each with its gate channel below and its drain and source channel above
     strips_rows = [[Strip(name, pattern) for name, pattern in row] for row in ROWS]
@@ -413,7 +427,6 @@ def build(path):
     y_divider = y + 1.0
     divider_points = divider.draw(drawing, x_start, y_divider)
     extent = max(extent, x_start + divider.width)
-    top = y_divider + divider.height
     bends = []
     for px, py, net in divider_points:
         drawing.square("via1", px, py, 0.15)
@@ -434,14 +447,13 @@ def build(path):
             yc += height + 0.5 + 0.3 + 2.0
         cap_lines.append((bottom_net, line_bottom, edge))
         cap_lines.append((top_net, line_top, edge))
-    top = max(top, yc)
 
     # trunks on met3 over the rows, each in the free slot nearest the middle of its net's vias
     reach = {}
     for net, _, cx in channels + bends:
         reach.setdefault(net, []).append(cx)
     nets = [net for net in NEAREST if net in reach] + sorted(set(reach) - set(NEAREST), key=lambda net: (-len(reach[net]), net))
-    slots = [x_start + 1.0 + k * TRUNK_PITCH for k in range(int(extent / TRUNK_PITCH) + len(nets))]
+    slots = [x_start + 1.0 + k * TRUNK_PITCH for k in range(int((extent - x_start - 2.0) / TRUNK_PITCH))]
     trunk_x = {}
     for net in nets:
         points = sorted(reach[net])
