@@ -108,9 +108,10 @@ LAYERS = {
     "met3_label": (70, 5),
 }
 
-# drains reached by local interconnect alone, met1 only at their upper ends: this keeps the outputs'
-# capacitance to the source stubs between them low, and their currents are small
-LOCAL_ONLY = {"xp", "xn"}
+# wide drains reached by local interconnect alone, with met1 only at their upper ends, to keep the
+# capacitance of the outputs, z and the compensated input nodes to the source stubs between them low.
+# their currents are at most 50 uA a finger, so the local interconnect drops a few mV.
+LOCAL_ONLY = {"xp", "xn", "z", "drive_p", "drive_n"}
 
 # drawing rules, in um
 DIFF_CONTACT = 0.40
