@@ -110,7 +110,7 @@ LAYERS = {
 
 # wide drains reached by local interconnect alone, with met1 only at their upper ends, to keep the
 # capacitance of the outputs, z and the compensated input nodes to the source stubs between them low.
-# their currents are at most 50 uA a finger, so the local interconnect drops a few mV.
+# they are current outputs of at most 50 uA a finger, so the local interconnect drops under 25 mV.
 LOCAL_ONLY = {"xp", "xn", "z", "drive_p", "drive_n"}
 
 # drawing rules, in um
