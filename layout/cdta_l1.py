@@ -427,13 +427,13 @@ def build(path):
     divider = Divider()
     y_divider = y + 1.0
     divider_points = divider.draw(drawing, x_start, y_divider)
-    extent = max(extent, x_start + divider.width)
     bends = []
     for px, py, net in divider_points:
         drawing.square("via1", px, py, 0.15)
         bends.append((net, py, px))
 
-    # cl1 and ref_cap in a column to the right, the small capacitors left of the rows beside their nets
+    # cl1 and ref_cap in a column right of the rows and under the divider's end, the small capacitors
+    # left of the rows beside their nets
     x_caps = extent + 4.0
     cap_lines = []  # (net, y of a met4 line, x where it leaves the capacitor)
     yc = 0.0
