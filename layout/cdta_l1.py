@@ -423,19 +423,9 @@ def build(path):
             channels.append((net, up_track[net], tx))
         y = up_floor + len(up_nets) * TRACK_PITCH + ROW_GAP
 
-    # divider above the rows, its left ends brought to the trunks on met2
-    divider = Divider()
-    y_divider = y + 1.0
-    divider_points = divider.draw(drawing, x_start, y_divider)
-    bends = []
-    for px, py, net in divider_points:
-        drawing.square("via1", px, py, 0.15)
-        bends.append((net, py, px))
-
-    # cl1 and ref_cap in a column right of the rows and under the divider's end, the small capacitors
-    # left of the rows beside their nets
+    # cl1 and ref_cap in a column right of the rows, the small capacitors left of the rows beside their nets
     x_caps = extent + 4.0
-    cap_lines = []  # (net, y of a met4 line, x where it leaves the capacitor)
+    cap_lines = []  # (net, y of a met4 line, x where it leaves the capacitor or the divider)
     yc = 0.0
     for name, top_net, bottom_net, w, l, units in CAPACITORS:
         columns = int(math.ceil(math.sqrt(units)))
@@ -449,9 +439,19 @@ def build(path):
         cap_lines.append((bottom_net, line_bottom, edge))
         cap_lines.append((top_net, line_top, edge))
 
+    # divider above the capacitor column, its left ends stacked up to met4 and run over to the trunks
+    divider = Divider()
+    for px, py, net in divider.draw(drawing, x_caps, yc + 1.0):
+        drawing.square("via1", px, py, 0.15)
+        drawing.square("met2", px, py, 0.5)
+        drawing.square("via2", px, py, 0.2)
+        drawing.square("met3", px, py, 0.6)
+        drawing.square("via3", px, py, 0.2)
+        cap_lines.append((net, py, px + 0.4))
+
     # trunks on met3 over the rows, each in the free slot nearest the middle of its net's vias
     reach = {}
-    for net, _, cx in channels + bends:
+    for net, _, cx in channels:
         reach.setdefault(net, []).append(cx)
     nets = [net for net in NEAREST if net in reach] + sorted(set(reach) - set(NEAREST), key=lambda net: (-len(reach[net]), net))
     slots = [x_start + 1.0 + k * TRUNK_PITCH for k in range(int((extent - x_start - 2.0) / TRUNK_PITCH))]
@@ -463,10 +463,10 @@ def build(path):
         slots.remove(slot)
         trunk_x[net] = slot
     spans = {net: [] for net in nets}
-    for net, ty, cx in channels + bends:
+    for net, ty, cx in channels:
         spans[net].append(ty)
     by_track = {}
-    for net, ty, cx in channels + bends:
+    for net, ty, cx in channels:
         by_track.setdefault((net, ty), []).append(cx)
     for (net, ty), xs in by_track.items():
         drawing.box("met2", min(xs + [trunk_x[net]]) - 0.3, ty - TRACK / 2, max(xs + [trunk_x[net]]) + 0.3, ty + TRACK / 2)
