@@ -94,9 +94,9 @@ ROWS = [
       + ["input_p_source", "input_n_source"])],
 ]
 
-# trunks placed first, so that they sit nearest their vias: the input stages' compensated nodes,
-# the x outputs, z and tail
-NEAREST = ["drive_p", "drive_n", "xp", "vss", "xn", "vdd", "tail", "z", "p", "n"]
+# nets given the tracks next to each row and the first choice of trunk slots: the input stages'
+# compensated nodes, the x outputs, z and tail
+NEAREST = ["drive_p", "drive_n", "xp", "xn", "z", "tail", "p", "n", "vss", "vdd"]
 
 PORTS = ["p", "n", "z", "xp", "xn", "ig", "ii", "vdd", "vss"]
 
@@ -375,6 +375,11 @@ def mim(drawing, x, y, w, l, columns, rows, flip=False):
     return edge, line_bottom, line_top, total, height
 
 
+def closeness(net):
+    """Sort key that puts the nets of NEAREST on the tracks next to the row, so their stubs are short."""
+    return (NEAREST.index(net) if net in NEAREST else len(NEAREST), net)
+
+
 def build(path):
     placed_fingers = {}
     for row in ROWS:
@@ -397,14 +402,14 @@ def build(path):
         placed = []
         x = x_start
         height = max(strip.height for strip in strips)
-        gate_nets = sorted({net for strip in strips for _, gates in strip.islands for net in gates})
+        gate_nets = sorted({net for strip in strips for _, gates in strip.islands for net in gates}, key=closeness, reverse=True)
         gate_floor = y
         y_row = y + len(gate_nets) * TRACK_PITCH + ROW_GAP
         for strip in strips:
             placed.append((strip, x, strip.draw(drawing, x, y_row)))
             x += strip.width + STRIP_GAP
         extent = max(extent, x)
-        up_nets = sorted({net for _, _, (up, _, tie) in placed for net in [n for _, _, n in up] + [tie[2]]})
+        up_nets = sorted({net for _, _, (up, _, tie) in placed for net in [n for _, _, n in up] + [tie[2]]}, key=closeness)
         gate_track = {net: gate_floor + TRACK / 2 + k * TRACK_PITCH for k, net in enumerate(gate_nets)}
         up_floor = y_row + height + ROW_GAP
         up_track = {net: up_floor + TRACK / 2 + k * TRACK_PITCH for k, net in enumerate(up_nets)}
