@@ -96,7 +96,7 @@ ROWS = [
 
 # nets given the tracks next to each row and the first choice of trunk slots: the input stages'
 # compensated nodes, the x outputs, z and tail
-NEAREST = ["drive_p", "drive_n", "xp", "xn", "z", "tail", "p", "n", "vss", "vdd"]
+NEAREST = ["drive_p", "drive_n", "xn", "xp", "z", "tail", "p", "n", "vss", "vdd"]
 
 PORTS = ["p", "n", "z", "xp", "xn", "ig", "ii", "vdd", "vss"]
 
