@@ -431,7 +431,7 @@ def build(path):
     # cl1 and ref_cap in a column right of the rows, the small capacitors left of the rows beside their nets
     x_caps = extent + 4.0
     cap_lines = []  # (net, y of a met4 line, x where it leaves the capacitor or the divider)
-    yc = 0.0
+    yc = 4.0
     for name, top_net, bottom_net, w, l, units in CAPACITORS:
         columns = int(math.ceil(math.sqrt(units)))
         rows = int(math.ceil(units / columns))
@@ -476,9 +476,13 @@ def build(path):
     for (net, ty), xs in by_track.items():
         drawing.box("met2", min(xs + [trunk_x[net]]) - 0.3, ty - TRACK / 2, max(xs + [trunk_x[net]]) + 0.3, ty + TRACK / 2)
         drawing.square("via2", trunk_x[net], ty, 0.2)
-    for net, ly, end in cap_lines:
+    lines = [(net, ly, min(trunk_x[net] - 0.3, end), max(trunk_x[net] + 0.3, end)) for net, ly, end in cap_lines]
+    for k, (net, ly, x1, x2) in enumerate(lines):
+        for other, oy, o1, o2 in lines[k + 1:]:
+            if net != other and abs(ly - oy) < 0.9 and x1 < o2 and o1 < x2:
+                sys.exit(f"met4 lines of {net} and {other} cross near y = {ly:.1f} um: move a capacitor in BESIDE")
         spans[net].append(ly)
-        drawing.box("met4", min(trunk_x[net] - 0.3, end), ly - 0.3, max(trunk_x[net] + 0.3, end), ly + 0.3)
+        drawing.box("met4", x1, ly - 0.3, x2, ly + 0.3)
         drawing.square("via3", trunk_x[net], ly, 0.2)
     for net in nets:
         low, high = min(spans[net]) - 0.4, max(spans[net]) + 0.4
