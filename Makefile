@@ -6,7 +6,7 @@ RUN = PATH="$(CURDIR)/$(VENV)/bin:$$PATH" PIP_CACHE_DIR="$(CURDIR)/build/pip-cac
 
 .PHONY: all setup rtl ladder filter signoff crossings test test-python test-rtl clean
 
-all: setup rtl ladder
+all: setup rtl ladder layout
 
 setup: $(VENV)/.done
 
@@ -49,7 +49,7 @@ test-rtl:
 	$(MAKE) -C rtl test
 
 # drawn core, written by the klayout module of PYTHON_EXE
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 .PHONY: layout
 layout:
 	$(PYTHON_EXE) layout/cdta_l1.py build/gds/cdta_l1.gds

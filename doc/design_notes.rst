@@ -164,3 +164,23 @@ Series gates at the x level
    The series gates were first NMOS-heavy for an x level near 0.7 V. Once the CDTA's inputs moved to
    VDD - 0.25 V the NMOS had no overdrive, the ladder's series resistance rose to kilohms and the filter edge fell to
    4.5 MHz. The series, pad and dump gates are PMOS alone, and the dump level is 0.85 VDD.
+
+Drawn core
+----------
+
+Figures in this section come from ``signoff sim signoff/cdta_l1.toml core`` on the extracted cdta_l1
+(capacitance only) and on its schematic, with the unit of commit 9304ea5.
+
+Loop phase lost in the first drawing
+   The first drawing of cdta_l1 gave a loop phase of -0.161 degree at 5 MHz at tt against -0.05. Dummies were tied
+   to signal nets, the pairs' fingers had separate sources, and long trunks ran far from their vias. Dummies now
+   go to a supply or the body, fingers share sources in pairs, each trunk lies near the middle of its vias, the wide
+   drains of the x outputs, z and the regulation drive run on local interconnect, the sensitive nets take the
+   tracks next to their rows (x- first), and every capacitor unit gets its own met4 strip. The loop phase is then
+   -0.020, +0.011 and -0.042 degree at tt, ss_cold and ff_hot.
+
+Wiring left on the x- and drive nets
+   Removing the extracted wiring one net at a time showed that most of the drawing's remaining -0.04 degree at each
+   corner comes from x- (0.026 degree) and the p input's regulation drive (0.023 degree). The extracted wiring is
+   46 fF on x+, 32 fF on x-, 32 and 34 fF on the two drive nodes (against 128 fF of compensation), about 70 fF on
+   p and n, and 173 fF on z (136 fF of it to ground), against the 60 fF estimate inside ``cz_unit``.
