@@ -15,7 +15,8 @@ xbias iref pd trim0 trim1 trim2 trim3 ig1 ig2 ig3 ig4 ig5 ig6 ig7 ii1 ii2 ii3 ii
 
 * ladder states, p and n routing of the operational simulation
 x1 iin n1 z1 xp1 xn1 ig1 ii1 vdd vss cdta
-x2 p2 n2 z2 xp2 xn2 ig2 ii2 vdd vss cdta
+* s2 is the drawn core, with cl1 inside it
+x2 p2 n2 z2 xp2 xn2 ig2 ii2 vdd vss cdta_l1
 x3 p3 n3 z3 xp3 xn3 ig3 ii3 vdd vss cdta
 x4 p4 n4 z4 xp4 xn4 ig4 ii4 vdd vss cdta
 x5 p5 n5 z5 xp5 xn5 ig5 ii5 vdd vss cdta
@@ -33,7 +34,6 @@ xm7 xp7 xn7 n7 p6 z7 force dump pre tpad sel7 hold vdd vss test_mux
 
 * integrating capacitors
 xc1 z1 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((c1_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((c1_nom-cz_unit)/mim_ca)-mim_dw}
-xcl1 z2 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((cl1_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((cl1_nom-cz_unit)/mim_ca)-mim_dw}
 xc3 z3 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((c3_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((c3_nom-cz_unit)/mim_ca)-mim_dw}
 xcl2 z4 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((cl2_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((cl2_nom-cz_unit)/mim_ca)-mim_dw}
 xc5 z5 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((c5_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((c5_nom-cz_unit)/mim_ca)-mim_dw}
@@ -52,9 +52,9 @@ xctrl test_en sclk sdata sel1 sel2 sel3 sel4 sel5 sel6 sel7 level active vdd vss
 * output stage
 xout z7 vout igo iamp pd vdd vss iv_out
 
-* estimated wire loads: 40 fF on each p and x net, 60 fF on each z net, 30 fF on bias lines
+* estimated wire loads: 40 fF on each p and x net, 60 fF on each z net, 30 fF on bias lines, none on s2,
+* whose wiring comes from its extraction
 cw_p1 iin vss 40f
-cw_p2 p2 vss 40f
 cw_p3 p3 vss 40f
 cw_p4 p4 vss 40f
 cw_p5 p5 vss 40f
@@ -62,21 +62,18 @@ cw_p6 p6 vss 40f
 cw_p7 p7 vss 40f
 cw_n7 n7 vss 40f
 cw_x1 xp1 vss 20f
-cw_x2 xp2 vss 20f
 cw_x3 xp3 vss 20f
 cw_x4 xp4 vss 20f
 cw_x5 xp5 vss 20f
 cw_x6 xp6 vss 20f
 cw_x7 xp7 vss 20f
 cw_y1 xn1 vss 20f
-cw_y2 xn2 vss 20f
 cw_y3 xn3 vss 20f
 cw_y4 xn4 vss 20f
 cw_y5 xn5 vss 20f
 cw_y6 xn6 vss 20f
 cw_y7 xn7 vss 20f
 cw_z1 z1 vss 60f
-cw_z2 z2 vss 60f
 cw_z3 z3 vss 60f
 cw_z4 z4 vss 60f
 cw_z5 z5 vss 60f
