@@ -24,7 +24,8 @@ G_AIM = 1.01 * G0
 EDGE_PROTOTYPE = 5.940e6
 A_Z = 0.70
 FORCE_STEP = 0.06
-# the tester holds tpad at the x level of the cdta, a ratio of the supply
+# the p-input and x level of the cdta as a ratio of the supply: the tester holds tpad there, and the input's
+# source impedance returns there, since the preceding stage's output rests at the p level
 VTPAD_RATIO = 0.85
 
 # serial timing of the tester: sclk 10 MHz, 1 us wait after each frame
@@ -103,9 +104,10 @@ def fixture(env, extra=""):
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "xdut iin iref pd trim0 trim1 trim2 trim3 test_en sclk sdata tpad vout vdd vss midlad",
-        "* video current from the preceding stage, 200 kOhm and 0.3 pF source",
+        "* video current from the preceding stage, 200 kOhm and 0.3 pF source, its resistance returned to the p level",
         "iin vss iin dc 0 ac 1 sin(0 0 2meg)",
-        "rsrc iin vss 200k",
+        "vsrc src_rest 0 {%.4f*vdd}" % VTPAD_RATIO,
+        "rsrc iin src_rest 200k",
         "csrc iin vss 0.3p",
         "* 10 uA reference from a bench pmos mirror on its own supply, so it has a compliance",
         "vrefs vddr 0 {vdd}",

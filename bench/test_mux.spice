@@ -8,9 +8,11 @@ test_mux and test_level at one corner
 vsupply vdd 0 {vdd}
 vlevel_supply vdd_level 0 {vdd}
 
-* controls through 1 kohm with 1 ns edges: normal, hold, normal, force low, force high, normal
+* controls through 1 kohm with 1 ns edges: normal, power-down, hold, normal, force low, force high, normal
 vhold hold_source 0 pwl(0 0 1.5u 0 1.501u {vdd} 3.5u {vdd} 3.501u 0)
 rhold hold_source hold 1k
+vpd pd_source 0 pwl(0 0 1.5u 0 1.501u {vdd} 2.5u {vdd} 2.501u 0)
+rpd pd_source pd 1k
 vactive active_source 0 pwl(0 0 4u 0 4.001u {vdd} 8u {vdd} 8.001u 0)
 ractive active_source active 1k
 rsel active_source sel 1k
@@ -37,7 +39,22 @@ vxnl_base xnl_base 0 {x_level - 0.1}
 rxnl xnl_source xnl1 100
 vz_rest z_rest 0 {z_level}
 rz1 z1 z_rest 1.5meg
-xseries xp1 xn1 xpl1 xnl1 z1 force dump pre tpad sel_off hold vdd 0 test_mux
+* the unit's own inputs behind 100 ohm, 0.1 V over the x level, for the leakage of the open hold gates
+vp1 p1_source 0 {x_level + 0.1}
+rp1 p1_source p1 100
+vn1 n1_source 0 {x_level + 0.1}
+rn1 n1_source n1 100
+xseries xp1 xn1 xpl1 xnl1 z1 p1 n1 force dump pre tpad sel_off hold pd vdd 0 test_mux
+
+* hold gates, x current into xp and xn with the own inputs held at the x level
+ixph 0 xph dc 0
+ixnh 0 xnh dc 0
+vph ph 0 {x_level}
+vnh nh 0 {x_level}
+vplh xplh 0 {x_level}
+vnlh xnlh 0 {x_level}
+rzh zh z_rest 1.5meg
+xheld xph xnh xplh xnlh zh ph nh force dump pre tpad sel_off vdd off vdd 0 test_mux
 
 * capacitance in normal operation: xp and xpl moved together, so the gate's own channel is not counted
 vxp2 xp2 0 dc {x_level} ac 1
@@ -45,13 +62,15 @@ vxpl2 xpl2 0 dc {x_level} ac 1
 vxn2 xn2 0 dc {x_level}
 vxnl2 xnl2 0 dc {x_level}
 vz2 z2 0 dc {z_level} ac 1
-xcap xp2 xn2 xpl2 xnl2 z2 force dump pre tpad sel_off off vdd 0 test_mux
+vp2 p2 0 {x_level}
+vn2 n2 0 {x_level}
+xcap xp2 xn2 xpl2 xnl2 z2 p2 n2 force dump pre tpad sel_off off off vdd 0 test_mux
 
 * leakage into z at the bottom of its swing, normal operation
 vz3 z3 0 {z_level - 0.33}
 vxp3 xp3 0 {x_level}
 vxn3 xn3 0 {x_level}
-xleak xp3 xn3 xp3 xn3 z3 force dump pre tpad sel_off off vdd 0 test_mux
+xleak xp3 xn3 xp3 xn3 z3 xn3 xp3 force dump pre tpad sel_off off off vdd 0 test_mux
 
 * two selected states, one with 3 uA of stray current into z, on 25 pF and the cdta's 1.5 Mohm
 * xpl4 sits 0.1 V off the pad for the leakage of the open series gate
@@ -60,12 +79,16 @@ vxnl4 xnl4 0 {x_level}
 iz4 0 z4 pwl(0 0 4u 0 4.001u 3u 8u 3u 8.001u 0)
 rz4 z4 z_rest 1.5meg
 xcz4 z4 0 sky130_fd_pr__cap_mim_m3_1 w=110 l=110
-xstray xp4 xn4 xpl4 xnl4 z4 force dump pre tpad sel hold vdd 0 test_mux
+vp4 p4 0 {x_level}
+vn4 n4 0 {x_level}
+xstray xp4 xn4 xpl4 xnl4 z4 p4 n4 force dump pre tpad sel hold pd vdd 0 test_mux
 vxpl5 xpl5 0 {x_level}
 vxnl5 xnl5 0 {x_level}
 rz5 z5 z_rest 1.5meg
 xcz5 z5 0 sky130_fd_pr__cap_mim_m3_1 w=110 l=110
-xclean xp5 xn5 xpl5 xnl5 z5 force dump pre tpad sel hold vdd 0 test_mux
+vp5 p5 0 {x_level}
+vn5 n5 0 {x_level}
+xclean xp5 xn5 xpl5 xnl5 z5 p5 n5 force dump pre tpad sel hold pd vdd 0 test_mux
 
 * wire loads of the top level
 cforce force 0 150f
@@ -98,6 +121,24 @@ else
   echo "test_mux bench: the xn sweep came back short"
 end
 
+* hold gates, 100 ua both ways
+dc ixph -100u 100u 200u
+let ron = abs(v(xph) - v(ph)) / 100u
+if length(ron) eq 2
+  let ron_hold_xp_ohm = vecmax(ron)
+  echo "ron_hold_xp_ohm = $&ron_hold_xp_ohm"
+else
+  echo "test_mux bench: the hold xp sweep came back short"
+end
+dc ixnh -100u 100u 200u
+let ron = abs(v(xnh) - v(nh)) / 100u
+if length(ron) eq 2
+  let ron_hold_xn_ohm = vecmax(ron)
+  echo "ron_hold_xn_ohm = $&ron_hold_xn_ohm"
+else
+  echo "test_mux bench: the hold xn sweep came back short"
+end
+
 * added capacitance
 ac lin 1 6meg 6meg
 if length(frequency) eq 1
@@ -127,6 +168,10 @@ let stray_lo = -1
 let stray_hi = -1
 let clean_lo = -1
 let clean_hi = -1
+let dump_idle_v = -1
+let hold_gate_leak = 1
+let series_open_leak = 1
+let held_offset = 1
 meas tran idle_normal avg i(vlevel_supply) from=1u to=1.5u > /dev/null
 meas tran idle_hold avg i(vlevel_supply) from=3u to=3.5u > /dev/null
 meas tran active_supply avg i(vlevel_supply) from=5.5u to=6u > /dev/null
@@ -141,10 +186,16 @@ meas tran stray_lo avg v(z4) from=5.5u to=6u > /dev/null
 meas tran stray_hi avg v(z4) from=7.5u to=8u > /dev/null
 meas tran clean_lo avg v(z5) from=5.5u to=6u > /dev/null
 meas tran clean_hi avg v(z5) from=7.5u to=8u > /dev/null
+meas tran dump_idle_v avg v(dump) from=1u to=1.5u > /dev/null
+meas tran hold_gate_leak avg i(vn1) from=1u to=1.5u > /dev/null
+meas tran series_open_leak avg i(vxpl) from=3u to=3.5u > /dev/null
+let xp_n = v(xp1) - v(n1)
+meas tran held_offset avg xp_n from=3u to=3.5u > /dev/null
 let missing = (idle_normal gt 0) + (idle_hold gt 0) + (active_supply gt 0) + (mux_supply gt 0)
 let missing = missing + (leak eq 1) + (series_leak eq 1)
 let missing = missing + (pre_v lt 0) + (dump_v lt 0) + (force_lo_v lt 0) + (force_hi_v lt 0)
 let missing = missing + (stray_lo lt 0) + (stray_hi lt 0) + (clean_lo lt 0) + (clean_hi lt 0)
+let missing = missing + (dump_idle_v lt 0) + (hold_gate_leak eq 1) + (series_open_leak eq 1) + (held_offset eq 1)
 if missing eq 0
   let vdd_v = v(vdd)[0]
   let force_step_ratio = (force_hi_v - force_lo_v) / vdd_v
@@ -166,7 +217,14 @@ if missing eq 0
   echo "z_step_err_pct = $&z_step_err_pct"
   echo "stray_err_pct = $&stray_err_pct"
   echo "ron_force_ohm = $&ron_force_ohm"
+  let hold_leak_na = abs(hold_gate_leak) * 1e9
+  let open_leak_na = abs(series_open_leak) * 1e9
+  let held_offset_mv = held_offset * 1e3
   echo "dump_v = $&dump_v"
+  echo "dump_idle_v = $&dump_idle_v"
+  echo "hold_leak_na = $&hold_leak_na"
+  echo "open_leak_na = $&open_leak_na"
+  echo "held_offset_mv = $&held_offset_mv"
   echo "pre_v = $&pre_v"
   echo "pre_ratio = $&pre_ratio"
   echo "idle_ua = $&idle_ua"

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""wakeup bench: trim at 27 C, settle, power down for 3 us, release, time vout back to its value before power-down."""
+"""wakeup bench: trim at 27 C, settle, power down for 3 us, release, time vout back to its value before power-down.
+
+vout_mid_mv is the rest level of vout before power-down against VDD/2."""
 
 import os
 import sys
@@ -34,6 +36,7 @@ def main():
     wake = measure.settle_time(data[:, 0], data[:, 1], PD_LOW, before, 0.01 * abs(before))
     figure("wake_us", wake * 1e6)
     figure("bias_ratio", echoed(log, "bias_ratio"))
+    figure("vout_mid_mv", (before - env["vdd"] / 2) * 1e3)
     return 0
 
 

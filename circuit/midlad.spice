@@ -22,14 +22,14 @@ x5 p5 n5 z5 xp5 xn5 ig5 ii5 vdd vss cdta
 x6 p6 n6 z6 xp6 xn6 ig6 ii6 vdd vss cdta
 x7 p7 n7 z7 xp7 xn7 ig7 ii7 vdd vss cdta
 
-* series gates and test access, x+ to the next p, x- to the previous p
-xm1 xp1 xn1 p2 iin z1 force dump pre tpad sel1 hold vdd vss test_mux
-xm2 xp2 xn2 p3 iin z2 force dump pre tpad sel2 hold vdd vss test_mux
-xm3 xp3 xn3 p4 p2 z3 force dump pre tpad sel3 hold vdd vss test_mux
-xm4 xp4 xn4 p5 p3 z4 force dump pre tpad sel4 hold vdd vss test_mux
-xm5 xp5 xn5 p6 p4 z5 force dump pre tpad sel5 hold vdd vss test_mux
-xm6 xp6 xn6 p7 p5 z6 force dump pre tpad sel6 hold vdd vss test_mux
-xm7 xp7 xn7 n7 p6 z7 force dump pre tpad sel7 hold vdd vss test_mux
+* series gates and test access, x+ to the next p, x- to the previous p, both into the own unit while held
+xm1 xp1 xn1 p2 iin z1 iin n1 force dump pre tpad sel1 hold pd vdd vss test_mux
+xm2 xp2 xn2 p3 iin z2 p2 n2 force dump pre tpad sel2 hold pd vdd vss test_mux
+xm3 xp3 xn3 p4 p2 z3 p3 n3 force dump pre tpad sel3 hold pd vdd vss test_mux
+xm4 xp4 xn4 p5 p3 z4 p4 n4 force dump pre tpad sel4 hold pd vdd vss test_mux
+xm5 xp5 xn5 p6 p4 z5 p5 n5 force dump pre tpad sel5 hold pd vdd vss test_mux
+xm6 xp6 xn6 p7 p5 z6 p6 n6 force dump pre tpad sel6 hold pd vdd vss test_mux
+xm7 xp7 xn7 n7 p6 z7 p7 n7 force dump pre tpad sel7 hold pd vdd vss test_mux
 
 * integrating capacitors
 xc1 z1 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((c1_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((c1_nom-cz_unit)/mim_ca)-mim_dw}
@@ -52,7 +52,7 @@ xctrl test_en sclk sdata sel1 sel2 sel3 sel4 sel5 sel6 sel7 level active vdd vss
 * output stage
 xout z7 vout igo iamp pd vdd vss iv_out
 
-* estimated wire loads: 40 fF on each p and x net, 60 fF on each z net, 30 fF on bias lines
+* estimated wire loads: 40 fF on each p net, 20 fF on each x net and on each n net to its own mux, 60 fF on each z net, 30 fF on bias lines
 cw_p1 iin vss 40f
 cw_p2 p2 vss 40f
 cw_p3 p3 vss 40f
@@ -61,6 +61,12 @@ cw_p5 p5 vss 40f
 cw_p6 p6 vss 40f
 cw_p7 p7 vss 40f
 cw_n7 n7 vss 40f
+cw_n1 n1 vss 20f
+cw_n2 n2 vss 20f
+cw_n3 n3 vss 20f
+cw_n4 n4 vss 20f
+cw_n5 n5 vss 20f
+cw_n6 n6 vss 20f
 cw_x1 xp1 vss 20f
 cw_x2 xp2 vss 20f
 cw_x3 xp3 vss 20f

@@ -56,7 +56,7 @@ xforce_step lo_end hi_end vss sky130_fd_pr__res_high_po w=0.35 l={step_length} m
 xlo_switch lo_end lo_on vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 8 ohm, 3 mA
 xhi_switch hi_end hi_on vss vss sky130_fd_pr__nfet_01v8 w={hi_finger} l=0.15 m=10 ad={hi_finger*0.29} as={hi_finger*0.29} pd={2*(hi_finger+0.29)} ps={2*(hi_finger+0.29)} $ scaled so both levels move alike with switch drop
 
-* dump string
+* dump string, its top always on, so that dump rests at vdd and never floats while no state is selected
 xdump_top vdd dump vss sky130_fd_pr__res_high_po w=0.35 l={dump_top_length} m=3 $ 1.5 kohm source, x- current is 35 uA
 xdump_bottom dump dump_end vss sky130_fd_pr__res_high_po w=0.35 l={dump_bottom_length} m=4 $ less the switch drop
 xdump_switch dump_end dump_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 ohm, 0.3 mA
