@@ -33,6 +33,9 @@ xseries_n xn open xnl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 ad=2.9 as=2.9 
 * near zero current once z has settled, so the size only sets how fast x follows during the settling
 xhold_xp xp holdb n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xhold_xn xn holdb p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ties x+ to x- in power-down, so that both inputs of the unit sit alike and their leakage into z cancels,
+* which kept the precharge level 11 mV high at ff_hot
+xtie xp pdb xn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * test access
 xpad_p xp selb tpad vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 150 ohm, since the drop moves x against its output resistance during a read
