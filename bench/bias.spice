@@ -24,7 +24,8 @@ rt2 t2_src trim2 1k
 rt3 t3_src trim3 1k
 
 xdut iref pd trim0 trim1 trim2 trim3 ig1 ig2 ig3 ig4 ig5 ig6 ig7 ii1 ii2 ii3 ii4 ii5 ii6 ii7 igo iamp hold vdd vss bias
-chold hold vss 100f
+* the hold gates of seven muxes and the test level
+chold hold vss 300f
 
 * loads: nfet diodes as in the cdta and iv_out inputs
 vmg1 ig1 dg1 0
@@ -87,7 +88,7 @@ let ig_ua = 1e6*ig7
 let igo_ua = 1e6*mean(igo[2.8u/dt,3u/dt])
 let ii_ua = 1e6*mean(ii[2.8u/dt,3u/dt])
 
-* hold falling and ig within 1 % after pd falls at 1 us
+* hold falling and ig within 1 % after pd falls at 1 us, hold 0.2 us after ig
 let start = 1.0005u/dt
 let k = start
 let stop = 3u/dt
@@ -109,6 +110,7 @@ while k > start
   let k = k - 1
 end
 let settle_us = 1e6*(k - start)*dt
+let hold_margin_us = hold_delay_us - settle_us
 
 * trim codes, code k held from 5 + k us
 let ratio = vector(16)
@@ -155,6 +157,7 @@ set idd_ua = "$&idd_ua"
 set pd_idd_ua = "$&pd_idd_ua"
 set hold_delay_us = "$&hold_delay_us"
 set settle_us = "$&settle_us"
+set hold_margin_us = "$&hold_margin_us"
 
 * ig and the gm of its load at 27, 0 and 85 c, the gm from 90 % and 110 % of ig
 foreach celsius 27 0 85
@@ -190,6 +193,7 @@ if $failed = 0
   echo "pd_idd_ua = $pd_idd_ua"
   echo "hold_delay_us = $hold_delay_us"
   echo "settle_us = $settle_us"
+  echo "hold_margin_us = $hold_margin_us"
   echo "ig_drift_cold_pct = $&ig_drift_cold_pct"
   echo "ig_drift_hot_pct = $&ig_drift_hot_pct"
   echo "g_drift_cold_pct = $&g_drift_cold_pct"

@@ -106,6 +106,49 @@ Output stage load and offset
    offset was 26 to 45 mV from drain voltages 0.15 to 0.27 V apart, which L = 1 um, a resistor lifting the fold
    diode and a divider switched at its foot only brought down to 11 mV at worst.
 
+Hold and wake-up
+----------------
+
+Figures in this section come from the wakeup bench after trim, or from the same transient at code 7 without trim
+where an entry says so.
+
+Precharge against starting units
+   With the z nodes held only by the 1.3 MOhm precharge divider while the units started, wake-up took 2.25 us at
+   tt, 2.69 us at ss_cold and 2.26 us at ff_hot (first CI run). While hold is high each test_mux now opens its
+   series gates and returns x+ into the n input and x- into the p input of its own unit, so each z settles on its
+   own loop at its zero-current level and no x node leaves its input's level. The precharge switches follow pd
+   rather than hold, so that the shared pre node does not tie the z nodes together while they settle. Wake-up is
+   0.71 us at tt, 0.71 us at ss_cold and 0.89 us at ff_hot.
+
+Hold released with the currents
+   The current detectors released hold 0.18 us after pd fell at tt and 0.10 us at ff_hot, while ii reached 1 % of
+   its final value only at 0.14 us, so the ladder closed while the units' currents were still settling. A ramp on
+   0.6 pF, emptied while the detectors keep hold up and filled by 1.6 uA from the reference mirror, now delays the
+   release by 0.20 us at tt and ff_hot and 0.21 us at ss_cold (bias block alone). A copy of the core current first
+   filled the ramp, and its delay fell from 0.13 us at tt to 0.08 us at ff_hot, where the core current is larger.
+
+Precharge level at ff_hot
+   In power-down the hold gates put x+ on the n input and x- on the p input, and the two outputs leaked to
+   different levels, so the inputs put unequal leakage on z. About 50 nA in all lifted the precharge node 11 mV
+   above its tap at ff_hot, 13 mV above the units' zero-current level (code 7). A small gate now ties x+ to x- in
+   power-down, so both inputs sit alike and their leakage into z cancels. The z nodes then rest in power-down
+   within 6.0, 0.1 and 3.0 mV of the zero-current level at tt, ss_cold and ff_hot (code 7).
+
+Output rest level
+   The bench's 200 kOhm input source went to ground and drew 7.7 uA from the first p input, which held vout 27 mV
+   lower at tt (code 7). It now returns to the p-input level through a bench source. vout then rests 60 mV above
+   VDD/2 at tt, 64 mV below it at ss_cold and 238 mV above it at ff_hot. The output stage's own offset is 3.9, -1.3
+   and 4.9 mV (iv_out bench). The rest comes from the z-node current balance of the units: each series-arm state
+   (S2, S4, S6) lifts the z levels after it by 3.1 mV at tt and 34 mV at ff_hot (code 7), and the output stage
+   multiplies the offset of z7 by 5.25. This stays open until the units' current balance is within 0.3 uA.
+
+Read against the x output resistance
+   The read through the pad lies 1.9 to 2.3 % below the unit's own g (first CI run). With one unit at code 7 and z
+   stepped by 0.06 VDD, the tester's 100 Ohm and the pad gate alone take 0.94 % off g, since x+ moves 12.9 mV
+   against an output resistance near 20 kOhm. With x- on the dump string's 0.8 kOhm as well the loss is 1.66 %, and
+   a 100 Ohm dump would leave 1.03 %. The switches alone cannot bring the read within 0.5 % at this output
+   resistance, so the read stays open until the units' outputs are redrawn.
+
 Test mode and controller
 ------------------------
 
