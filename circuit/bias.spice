@@ -134,8 +134,11 @@ xhcs ok_core start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xhcc ok_core vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xhr1 ok_ref ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhr2 ok_ref core_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ramps on 0.94 pF from the reference current, which holds over corners, so that hold falls about 0.2 us after
+* the currents are up and each z has settled on its own loop
+xhrc ok_ref vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 
-* hold_raw is high unless pd is low and both detectors are up
+* hold is high unless pd is low and both detectors are up
 xna1 hold_raw pd_b nand_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xna2 nand_a ok_core nand_b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xna3 nand_b ok_ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -143,17 +146,8 @@ xnp1 hold_raw pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xnp2 hold_raw ok_core vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnp3 hold_raw ok_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* release delay, so that each z settles on its own loop after the currents are up
-* hold_raw empties the ramp at once, then 1.6 ua from the reference mirror, which holds over corners, fills it to the
-* inverter threshold in about 0.2 us
-xhd_source ramp ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhd_reset ramp hold_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhd_cap ramp vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-* long channels limit the crossing current while the ramp passes the threshold
-xhd_invn ramp_b ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhd_invp ramp_b ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhb1n hold_n ramp_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhb1p hold_n ramp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhb1n hold_n hold_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhb1p hold_n hold_raw vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * drives seven test_mux gates
 xhb2n hold hold_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhb2p hold hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
