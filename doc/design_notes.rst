@@ -118,14 +118,19 @@ Precharge against starting units
    series gates and returns x+ into the n input and x- into the p input of its own unit, so each z settles on its
    own loop at its zero-current level and no x node leaves its input's level. The precharge switches follow pd
    rather than hold, so that the shared pre node does not tie the z nodes together while they settle. Wake-up is
-   0.71 us at tt, 0.71 us at ss_cold and 0.89 us at ff_hot.
+   0.85 us at tt, 0.58 us at ss_cold and 1.07 us at ff_hot.
 
 Hold released with the currents
    The current detectors released hold 0.18 us after pd fell at tt and 0.10 us at ff_hot, while ii reached 1 % of
-   its final value only at 0.14 us, so the ladder closed while the units' currents were still settling. A ramp on
-   0.6 pF, emptied while the detectors keep hold up and filled by 1.6 uA from the reference mirror, now delays the
-   release by 0.20 us at tt and ff_hot and 0.21 us at ss_cold (bias block alone). A copy of the core current first
-   filled the ramp, and its delay fell from 0.13 us at tt to 0.08 us at ff_hot, where the core current is larger.
+   its final value only at 0.14 us, so the ladder closed while the units' currents were still settling. A copy of
+   the core current filling a 0.35 pF ramp after the detectors gave 0.13 us more at tt but only 0.08 us at ff_hot,
+   where the core current is larger. A ramp filled by 1.6 uA from the reference mirror gave 0.20 to 0.21 us at
+   every corner, but hold then hung on a node that a current source alone pulls up. The chip's operating point
+   failed gmin and source stepping, and the transient that ngspice falls back on left the units' reference nodes
+   3.6 mV off. The test-mode read at code 7 came out 0.7 % low (643.8 against 648.6 uS at tt) and the trim chose
+   code 8. The reference detector itself now ramps on 0.94 pF, charged by the reference current, so hold falls
+   0.34 us after pd at tt and 0.35 us at ss_cold and ff_hot, 0.20 to 0.22 us after ii settles (bias block alone),
+   and the operating point converges again.
 
 Precharge level at ff_hot
    In power-down the hold gates put x+ on the n input and x- on the p input, and the two outputs leaked to
@@ -136,8 +141,8 @@ Precharge level at ff_hot
 
 Output rest level
    The bench's 200 kOhm input source went to ground and drew 7.7 uA from the first p input, which held vout 27 mV
-   lower at tt (code 7). It now returns to the p-input level through a bench source. vout then rests 60 mV above
-   VDD/2 at tt, 64 mV below it at ss_cold and 238 mV above it at ff_hot. The output stage's own offset is 3.9, -1.3
+   lower at tt (code 7). It now returns to the p-input level through a bench source. vout then rests 47 mV above
+   VDD/2 at tt, 64 mV below it at ss_cold and 239 mV above it at ff_hot. The output stage's own offset is 3.9, -1.3
    and 4.9 mV (iv_out bench). The rest comes from the z-node current balance of the units: each series-arm state
    (S2, S4, S6) lifts the z levels after it by 3.1 mV at tt and 34 mV at ff_hot (code 7), and the output stage
    multiplies the offset of z7 by 5.25. This stays open until the units' current balance is within 0.3 uA.
