@@ -18,12 +18,12 @@ xforce_inv_p force_onb force_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.
 
 * series gates to the ladder
 * x and the p inputs sit near vdd - 0.25 V, where an nfet gate has no overdrive, so the gates are pfets alone.
-* sel and hold each drive a gate of their own in series, twice as wide for the same resistance, because a logic
+* sel and hold each drive a gate of their own in series, 255 ohm at ss_cold, because a logic
 * gate combining them left the chip's operating point without convergence
-xseries_p xp sel xp_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xseries_hold_p xp_mid hold xpl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xseries_n xn sel xn_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xseries_hold_n xn_mid hold xnl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xseries_p xp sel xp_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xseries_hold_p xp_mid hold xpl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xseries_n xn sel xn_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xseries_hold_n xn_mid hold xnl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * hold, each output back into its own unit's inputs
 * near zero current once z has settled, so the size only sets how fast x follows during the settling
