@@ -132,6 +132,13 @@ Hold released with the currents
    0.34 us after pd at tt and 0.35 us at ss_cold and ff_hot, 0.20 to 0.22 us after ii settles (bias block alone),
    and the operating point converges again.
 
+Series gates behind a logic gate
+   The series gates were first driven from a NOR of sel and hold. The chip's operating point then failed gmin and
+   source stepping at ss_cold, and the transient that ngspice falls back on left the units' reference nodes 4 mV
+   off. A NAND of the inverted signals failed alike. sel and hold now drive a gate each, in series, with eight
+   fingers apiece: 255 Ohm at ss_cold against 163 Ohm for the single gate, and 253 fF on x+ against 121 fF
+   (test_mux bench).
+
 Precharge level at ff_hot
    In power-down the hold gates put x+ on the n input and x- on the p input, and the two outputs leaked to
    different levels, so the inputs put unequal leakage on z. About 50 nA in all lifted the precharge node 11 mV
