@@ -24,8 +24,8 @@ rt2 t2_src trim2 1k
 rt3 t3_src trim3 1k
 
 xdut iref pd trim0 trim1 trim2 trim3 ig1 ig2 ig3 ig4 ig5 ig6 ig7 ii1 ii2 ii3 ii4 ii5 ii6 ii7 igo iamp hold vdd vss bias
-* the series and hold gates of seven muxes and the test level
-chold hold vss 2p
+* the hold gates of seven muxes and the test level
+chold hold vss 300f
 
 * loads: nfet diodes as in the cdta and iv_out inputs
 vmg1 ig1 dg1 0

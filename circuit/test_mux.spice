@@ -8,6 +8,14 @@ xhold_p holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd
 xpd_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge gate only
 xpd_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ l 0.18 for leakage
 
+* series gates open while selected or held
+xclosed_na closed sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xclosed_nb closed hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xclosed_pa closed_mid sel vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked pair
+xclosed_pb closed hold closed_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked pair
+xopen_n open closed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 120 um of series gates
+xopen_p open closed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l 0.18 for leakage
+
 * force enable, off while held
 xnor_na force_on selb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xnor_nb force_on hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
@@ -17,13 +25,9 @@ xforce_inv_n force_onb force_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.
 xforce_inv_p force_onb force_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l 0.18 for leakage
 
 * series gates to the ladder
-* x and the p inputs sit near vdd - 0.25 V, where an nfet gate has no overdrive, so the gates are pfets alone.
-* sel and hold each drive a gate of their own in series, 255 ohm at ss_cold, because a logic
-* gate combining them left the chip's operating point without convergence
-xseries_p xp sel xp_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xseries_hold_p xp_mid hold xpl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xseries_n xn sel xn_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xseries_hold_n xn_mid hold xnl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* x and the p inputs sit near vdd - 0.25 V, where an nfet gate has no overdrive, so the gates are pfets alone
+xseries_p xp open xpl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 150 ohm at ss_cold, 210 uA
+xseries_n xn open xnl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the x+ gate
 
 * hold, each output back into its own unit's inputs
 * near zero current once z has settled, so the size only sets how fast x follows during the settling

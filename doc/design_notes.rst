@@ -132,12 +132,14 @@ Hold released with the currents
    0.34 us after pd at tt and 0.35 us at ss_cold and ff_hot, 0.20 to 0.22 us after ii settles (bias block alone),
    and the operating point converges again.
 
-Series gates behind a logic gate
-   The series gates were first driven from a NOR of sel and hold. The chip's operating point then failed gmin and
-   source stepping at ss_cold, and the transient that ngspice falls back on left the units' reference nodes 4 mV
-   off. A NAND of the inverted signals failed alike. sel and hold now drive a gate each, in series, with eight
-   fingers apiece: 255 Ohm at ss_cold against 163 Ohm for the single gate, and 253 fF on x+ against 121 fF
-   (test_mux bench).
+Operating point with the series gates behind a logic gate
+   The series gates open on a NOR of sel and hold. With it the chip's operating point fails gmin and source
+   stepping at ss_cold, and the transient that ngspice falls back on leaves the units' reference nodes 4 mV off,
+   which settle with their 1.9 us time constant during the first read. A NAND of the inverted signals failed alike.
+   A pair of series gates, one on sel and one on hold, with eight fingers apiece, converged at code 0 but not once
+   trimmed at tt and ss_cold, and it raised the series resistance to 255 Ohm and the capacitance on x+ from 121 to
+   253 fF at ss_cold, which took the passband there from 0.67 to 0.81 dB (filter bench). The single gate on the
+   NOR stays, and the operating point at ss_cold stays open.
 
 Precharge level at ff_hot
    In power-down the hold gates put x+ on the n input and x- on the p input, and the two outputs leaked to
