@@ -130,7 +130,7 @@ Hold released with the currents
    3.6 mV off. The test-mode read at code 7 came out 0.7 % low (643.8 against 648.6 uS at tt) and the trim chose
    code 8. The reference detector itself now ramps on 0.94 pF, charged by the reference current, so hold falls
    0.34 us after pd at tt and 0.35 us at ss_cold and ff_hot, 0.20 to 0.22 us after ii settles (bias block alone),
-   and the operating point converges again.
+   and the operating point converges again at tt and ff_hot.
 
 Operating point with the series gates behind a logic gate
    The series gates open on a NOR of sel and hold. With it the chip's operating point fails gmin and source
