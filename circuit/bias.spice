@@ -134,6 +134,9 @@ xhcs ok_core start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xhcc ok_core vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xhr1 ok_ref ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhr2 ok_ref core_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ramps on 0.94 pF from the reference current, which holds over corners, so that hold falls about 0.2 us after
+* the currents are up and each z has settled on its own loop
+xhrc ok_ref vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 
 * hold is high unless pd is low and both detectors are up
 xna1 hold_raw pd_b nand_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -142,6 +145,7 @@ xna3 nand_b ok_ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xnp1 hold_raw pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnp2 hold_raw ok_core vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnp3 hold_raw ok_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 xhb1n hold_n hold_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhb1p hold_n hold_raw vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * drives seven test_mux gates
