@@ -247,7 +247,9 @@ def run_ngspice(env, name, deck_body, control):
         out.write(".include %s\n" % env["SIGNOFF_NETLIST"])
         out.write(".include test_ctrl_cosim.inc\n")
         out.write(deck_body + "\n")
-        out.write(".control\nset num_threads=1\nset ngbehavior=hsa\n")
+        # the whole chip's operating point can fail gmin and source stepping, and ngspice's transient op then runs
+        # 10 us by default, which leaves the 1.9 us reference nodes of the units a few mV short; 40 us settles them
+        out.write(".control\nset num_threads=1\nset ngbehavior=hsa\noptran 1 1 1 100n 40u 0\n")
         out.write(control + "\n.endc\n.end\n")
     # the controller's cosimulation model names the project root, which a deck written here must fill in;
     # ngspice lowers the case of the line, so the library is linked into the run folder by a lower-case name

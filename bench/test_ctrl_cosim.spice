@@ -56,13 +56,13 @@ xcz4 z4 0 sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xcz5 z5 0 sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xcz6 z6 0 sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xcz7 z7 0 sky130_fd_pr__cap_mim_m3_1 w=110 l=110
-xmux1 x1 x1 x_level_node x_level_node z1 force dump pre tpad sel1 hold vdd 0 test_mux
-xmux2 x2 x2 x_level_node x_level_node z2 force dump pre tpad sel2 hold vdd 0 test_mux
-xmux3 x3 x3 x_level_node x_level_node z3 force dump pre tpad sel3 hold vdd 0 test_mux
-xmux4 x4 x4 x_level_node x_level_node z4 force dump pre tpad sel4 hold vdd 0 test_mux
-xmux5 x5 x5 x_level_node x_level_node z5 force dump pre tpad sel5 hold vdd 0 test_mux
-xmux6 x6 x6 x_level_node x_level_node z6 force dump pre tpad sel6 hold vdd 0 test_mux
-xmux7 x7 x7 x_level_node x_level_node z7 force dump pre tpad sel7 hold vdd 0 test_mux
+xmux1 x1 x1 x_level_node x_level_node z1 x_level_node x_level_node force dump pre tpad sel1 hold 0 vdd 0 test_mux
+xmux2 x2 x2 x_level_node x_level_node z2 x_level_node x_level_node force dump pre tpad sel2 hold 0 vdd 0 test_mux
+xmux3 x3 x3 x_level_node x_level_node z3 x_level_node x_level_node force dump pre tpad sel3 hold 0 vdd 0 test_mux
+xmux4 x4 x4 x_level_node x_level_node z4 x_level_node x_level_node force dump pre tpad sel4 hold 0 vdd 0 test_mux
+xmux5 x5 x5 x_level_node x_level_node z5 x_level_node x_level_node force dump pre tpad sel5 hold 0 vdd 0 test_mux
+xmux6 x6 x6 x_level_node x_level_node z6 x_level_node x_level_node force dump pre tpad sel6 hold 0 vdd 0 test_mux
+xmux7 x7 x7 x_level_node x_level_node z7 x_level_node x_level_node force dump pre tpad sel7 hold 0 vdd 0 test_mux
 cforce force 0 150f
 cdump dump 0 150f
 cpre pre 0 150f
