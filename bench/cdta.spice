@@ -97,6 +97,8 @@ let rz_mohm = 1e-6*0.108/(iz_hi - iz_lo)
 echo "vz0_v = $&vz0"
 echo "g_uS = $&g_us"
 echo "g_xn_uS = $&g_xn_us"
+let ratio_xn_xp = g_xn_us/g_us
+echo "ratio_xn_xp = $&ratio_xn_xp"
 echo "rz_Mohm = $&rz_mohm"
 
 * integrator phase and p input resistance, z free
@@ -109,17 +111,26 @@ let rin_p = mag(v(p1))
 let phase_6m = 1e30
 let phase_5m = 1e30
 let phase_xn_6m = 1e30
+let phase_xn_5m = 1e30
 let rin_p_10m = 1e30
 meas ac phase_6m find phase_xp at=6e6 > /dev/null
 meas ac phase_5m find phase_xp at=5e6 > /dev/null
 meas ac phase_xn_6m find phase_xn at=6e6 > /dev/null
+meas ac phase_xn_5m find phase_xn at=5e6 > /dev/null
 meas ac rin_p_10m find rin_p at=1e7 > /dev/null
-if failed(phase_6m) | failed(phase_5m) | failed(phase_xn_6m) | failed(rin_p_10m)
+if failed(phase_6m) | failed(phase_5m) | failed(phase_xn_6m) | failed(phase_xn_5m) | failed(rin_p_10m)
   echo "error: integrator run"
 end
 echo "phase_err_6m_deg = $&phase_6m"
 echo "phase_err_5m_deg = $&phase_5m"
 echo "phase_xn_6m_deg = $&phase_xn_6m"
+echo "phase_xn_5m_deg = $&phase_xn_5m"
+
+* each ladder loop sees the sum of the two outputs' errors
+let loop_5m = phase_5m + phase_xn_5m
+let loop_6m = phase_6m + phase_xn_6m
+echo "loop_phase_5m_deg = $&loop_5m"
+echo "loop_phase_6m_deg = $&loop_6m"
 echo "rin_p_ohm = $&rin_p_10m"
 
 * n input resistance
