@@ -33,10 +33,12 @@ signoff: all
 
 # the filter and each block's shortest bench at the crossings, outside CI; doc/crossings.rst records the figures
 CROSSING_BENCHES = filter cdta startup stability test_mux
+CROSSING_CORNERS = ss_cold_low,ss_hot_high,ff_hot_low_vdd,ff_cold_low
 crossings: all
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
-		$(RUN) signoff sim bench/crossings.toml $$bench --samples 0 > build/crossings/$$bench.txt 2>&1 || exit 1; \
+		$(RUN) signoff sim bench/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
+			--out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 || exit 1; \
 		cat build/crossings/$$bench.txt; \
 	done
 
