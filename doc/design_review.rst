@@ -4,7 +4,8 @@ Design review
 The plan of Midlad was reviewed before design work began, by reviewers who had only the requirements and the
 plan. Each finding below came with a failing case worked through with numbers. The plan was then changed, and
 no limit of the specification was eased. A second review of the revised plan added two cases, listed after the
-first nine.
+first nine. The first whole filter was then reviewed from its netlists and waveforms (L1 to L9), and the plan's
+revision after it once more (V1 to V6).
 
 First review
 ------------
@@ -54,7 +55,8 @@ First review
      - medium
      - The 50 dB entry (window k = 0.863 to 1.194), the trim grid 1.03 g0 (0.70 + 0.04 code), g held within 1 %
        over temperature, and runs at the crossings before the corners close.
-     - rows edge_typical, passband and atten_8m. The crossing runs are not made yet and stay listed.
+     - rows edge_typical, passband and atten_8m, and the runs at the four crossings recorded in doc/crossings.rst
+       (``make crossings``).
    * - 6
      - Wake-up margin shrinks with the higher pole Q: from 20 mV off equilibrium the settling reaches 2.0 us.
      - medium
@@ -76,7 +78,8 @@ First review
      - medium
      - cdta_l1 is drawn, gets its layout key, and every filter row then runs it extracted. A configuration of
        kind analog holds one row on it alone.
-     - not built yet: listed in signoff/pending until the core is drawn.
+     - the drawn core (layout/cdta_l1.py) passes DRC and LVS in signoff/cdta_l1.toml, whose row core_loop_phase
+       is met on its extraction at the three corners, and S2 runs extracted in every filter bench.
 
 Second review
 -------------
@@ -106,3 +109,136 @@ Second review
      - Held for the plan, and fixed: ``edge_pred_err_pct`` is computed from the 27 C read at the code that is
        kept. The read at temperature is printed only as ``g_hot_uS`` and ``edge_pred_hot_err_pct``.
      - row edge_prediction, filter bench.
+
+Review of the first whole filter
+--------------------------------
+
+The first transistor-level filter was read as netlists and waveforms after a CI run: the blocks, the AC responses
+at the three corners against the ideal ladder, the THD and wake-up transients, and a noise run with its
+contributions by device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The transconductor is a class-A NMOS pair with replica-biased loads. THD at 2 MHz and 100 uA is 1.53 % at
+       tt (H2 0.93 %, H3 1.17 %) and 5.10 % at ss_cold, where the tail sits at 0.17 V.
+     - high
+     - Open. The outputs were tried on the floating current source's principle and as a class-A pair whose
+       currents are mirrored to both outputs (design notes, section CDTA, output stage attempts). None met the
+       unit's loop-phase and matching budgets, so the unit is still the class-A NMOS pair, and the row thd is
+       listed in signoff/pending with its figures and the attempts.
+     - row thd, cdta bench ``thd_x_pct`` and saturation margins.
+   * - L2
+     - The zero-current z level is off its reference, so vout rests at 0.92, 0.71 and 1.20 V at tt, ss_cold and
+       ff_hot against VDD/2.
+     - high
+     - The bench's input source returns to the p input's rest level, and the output stage's own offset is within 5
+       mV. The z-node current balance of the unit is still open, and the row vout_mid is listed with its figures.
+     - project row vout_mid (filter bench ``vout_mid_mv``), cdta bench ``vz_offset_mv`` and ``iz_balance_ua``.
+   * - L3
+     - Wake-up starts the ladder away from equilibrium, and vout rings for 1.5 us after pd falls: 2.25 to 2.69 us.
+     - high
+     - While hold is high each test_mux opens its series gates and returns x+ into its own unit's n and x- into
+       its own p, so every z settles on its own loop at its zero-current level. hold falls 0.20 to 0.22 us after
+       ii settles, and pre holds the z nodes in power-down only.
+     - row wakeup.
+   * - L4
+     - The units do not match. Over 10 mismatch samples the read of state 4 lies 8 % below to 10 % above another
+       unit's g, and the trimmed edge spreads from 5.69 to 6.39 MHz.
+     - high
+     - Open. The spread comes from the small devices that set g and from the replica-biased loads. Neither larger
+       devices nor a read of all seven states within one transient has been built, and the row edge_mismatch is
+       listed with its figures.
+     - project row edge_mismatch (filter bench, 10 samples at tt).
+   * - L5
+     - At 40 points a decade the AC sweep reads an ideal ladder's edge up to 1.4 % low and interpolates the 5.0 MHz
+       point across the skirt.
+     - medium
+     - The filter bench sweeps 50 kHz to 8.5 MHz linearly in 10 kHz steps, which land on 100 kHz, 5.0 MHz and
+       8 MHz, and sweeps on to 100 MHz at 40 points a decade.
+     - test of the edge of a seventh-order elliptic response on the bench's grid (within 0.2 %), filter bench.
+   * - L6
+     - Noise is dominated by one device group: each unit's replica tail puts 0.8 to 0.9 mV, mostly 1/f, on vout.
+     - medium (stretch)
+     - Open with L1, since the replica-biased loads are still in the unit. The noise bench names its three largest
+       device groups.
+     - stretch row noise, noise bench ``noise_top1_uv`` to ``noise_top3_uv`` with the groups named in its log.
+   * - L7
+     - The project row on phase tests one output, while each ladder loop sees the sum of x+ and x-, and g of x- is
+       2 % below x+ at ss_cold.
+     - medium
+     - The cdta bench prints the phase of each output and their sum at 5 and 6 MHz and the ratio of the two g.
+       Project rows cdta_loop_phase (sum within 0.05 degree) and cdta_ratio (0.998 to 1.002) at every corner.
+     - rows cdta_loop_phase, cdta_ratio and passband.
+   * - L8
+     - The read is 1.9 to 2.3 % below the unit's own g at the three corners.
+     - low
+     - Open. The pad gate and the tester's 100 Ohm alone take 0.94 % off g against an x output resistance near 20
+       kOhm, so the switches cannot bring the read within 0.5 % (design notes, section Hold and wake-up). The row
+       read_error is listed.
+     - project row read_error (filter bench ``read_err_pct``).
+   * - L9
+     - The stopband above 8 MHz is not reported, while the response climbs back to about 50 dB between 9 and
+       20 MHz.
+     - low
+     - The filter bench prints ``stopband_min_db``, the least attenuation from 8 to 100 MHz.
+     - filter bench, test of the stopband minimum with unequal lobes in both orders.
+
+Review of the revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The output pull-up has no headroom for class AB to 250 uA with x at VDD - 0.30 V: it is in triode at rest.
+     - high
+     - The plan puts p, n and x at VDD - 0.4 V or lower, with 50 mV of saturation margin on every output device over
+       the 2 MHz full scale. The class-A candidate of the output stage attempts met both margins, but it is not in the unit, whose x
+       nodes rest near VDD - 0.25 V. Open with L1.
+     - cdta bench ``margin_pullup_mv`` and ``margin_min_mv``, row thd.
+   * - V2
+     - The passband stack at ss_cold did not close: a 0.5 % ratio of x- to x+ adds 0.10 dB, and the read error and
+       5 % trim steps were left out of the edge stack.
+     - high
+     - x+ and x- within 0.2 %, trim steps of at most 4 %, the read within 0.5 %.
+     - rows passband, atten_8m, cdta_ratio and read_error.
+   * - V3
+     - A row on the mean phase of x+ and x- allowed four times the loop error that the passband needs.
+     - medium
+     - The drawn core's row core_loop_phase and the project row cdta_loop_phase hold the sum within 0.05 degree.
+     - row core_loop_phase (signoff/cdta_l1.toml), row cdta_loop_phase.
+   * - V4
+     - The vout budget left out the summed z-node current offsets and the input source's DC current (7.5 uA from
+       p1 through 200 kOhm to ground, 30 mV at vout).
+     - medium
+     - The plan holds the z-node current balance within 0.3 uA a unit. The bench's source now returns to the p
+       input's rest level. The current balance is open with L2.
+     - row vout_mid, cdta bench ``iz_balance_ua``.
+   * - V5
+     - The hold scheme left dump undriven and had no settling time before the ladder closed.
+     - medium
+     - While hold is high x+ returns into its own n and x- into its own p, so no x node leaves its level. dump is
+       held by its string whenever no state is selected, and hold falls 0.2 us after the currents are up.
+     - row wakeup.
+   * - V6
+     - A floating current source, an nfet and a pfet in series with each gate on their common drain, needs 1.97 V
+       for 23 uA at ss and 0 C, and cannot conduct inside 1.62 V.
+     - high
+     - Three output stages on this principle were tried and recorded (design notes, section CDTA). The outputs
+       stay class A, and fcs_outputs is listed in signoff/pending with the analysis and the best attempt's
+       figures.
+     - cdta bench, signoff/pending.
