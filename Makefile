@@ -32,15 +32,19 @@ signoff: all
 	$(RUN) signoff run signoff/midlad.toml
 
 # the filter and each block's shortest bench at the crossings, outside CI; doc/crossings.rst records the figures
-CROSSING_BENCHES = filter cdta startup stability test_mux
+CROSSING_BENCHES ?= filter cdta startup stability test_mux
 CROSSING_CORNERS = ss_cold_low,ss_hot_high,ff_hot_low_vdd,ff_cold_low
 crossings: all
 	mkdir -p build/crossings
+	# signoff sim exits 1 on a missed row, which is an expected result here and is recorded; a run that gave no
+	# value is not, and fails the target once every bench has run
 	for bench in $(CROSSING_BENCHES); do \
 		$(RUN) signoff sim bench/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
-			--out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 || exit 1; \
+			--out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1; \
+		echo "crossings: $$bench exited $$?" >> build/crossings/$$bench.txt; \
 		cat build/crossings/$$bench.txt; \
 	done
+	! grep -l "not measured\|exited [2-9]" build/crossings/*.txt
 
 test: test-python test-rtl
 
