@@ -61,27 +61,148 @@ Reference divider in power-down
    The z reference divider stays on in power-down, and at 3 uA a unit the seven units drew 21 uA against a
    10 uA limit for the chip. The divider is 3.7 MOhm, about 0.5 uA.
 
+Output stage attempts
+---------------------
+
+The output stages below were built as candidate units on a development copy of the cdta, with their inputs
+and x nodes at VDD - 0.4 V and the z reference at 0.25 VDD, and measured with the cdta bench. None of them is in
+circuit/cdta.spice, whose outputs are still the class-A NMOS pair with replica-biased loads, and their netlists
+are not kept in the project. The floating current source stays listed in signoff/pending as fcs_outputs.
+
+Headroom at 1.62 V and 0 C
+   In the candidates the inputs are PMOS common-gate stages with p and n at VDD - 0.40 V (1.216 V at ss_cold), which
+   leaves the pull-ups of the outputs their room. z is the drain of the p common-gate device, so it must stay below
+   p less that device's saturation voltage, about 1.1 V. The n current reaches z through a cascoded NMOS mirror that
+   needs about 0.25 V, so z must stay above 0.3 V. An NMOS pair on z needs a gate near V_GS + V_tail, 0.95 V at
+   ss_cold, plus the 0.1 V swing, while z may rest no higher than about 0.79 V if it is to keep the 0.33 V swing
+   near S2, so it does not fit. A PMOS pair at L = 0.5 um needs V_SG near 1.2 V and would put z near 0.2 V, under
+   the z mirror. At L = 0.15 um the pfet threshold is about 0.2 V lower (V_SG 0.92 V at 2 uA/um), and the sum
+   closes: tail 0.19 V, pair V_SG about 1.0 V with the degeneration drop, and the pair's gate at most 0.43 V. z
+   rests at 0.25 VDD (0.405 V at ss_cold). Over z +- 0.1 V the cdta bench measured 58.8 mV of margin on the z-side
+   tail at the top and 41.6 mV on the z mirror's cascode at the bottom. The 0.33 V swing near S2 does not fit below
+   the reference and takes the z mirror out of saturation.
+
+Attempt 1, a follower-lifted complementary pair
+   The outputs were tried on the principle of the floating current source of section 3 of "Seventh-order
+   elliptic video filter with 0.1 dB pass band ripple employing CMOS CDTAs": a pfet pull-up and an nfet pull-down
+   with common drains, each referenced to its own rail, for x-. The pull-up gate was on z and the pull-down gate on
+   z lifted by a pfet follower. The lift that balances the pair moves from +0.35 V at ss_cold to -0.30 V at
+   ff_hot and a follower gives a fixed +0.9 V, so the quiescent current did not hold. At tt the pull-up carried
+   330 uA, g of x- was 595 uS against 635 uS on x+ (ratio 0.936), the unit drew 1217 uA and the x- current at
+   2 MHz had 25 % THD. At ss_cold the ratio was 1.415 and the THD 5.1 %.
+
+Attempt 2, a servoed level shift
+   A drive that reaches both signs of the shift was worked out on paper. z is lifted by a pfet follower to
+   z + 0.9 V and brought down through a resistor by a current that a scaled replica of the output pair servoes
+   until the replica carries the quiescent current set by ig. The drop must range from 0.36 V at ff_hot to 0.89 V at
+   ss_cold, both gates need a loop of their own, and the follower must carry the servo current plus its own,
+   about 0.3 mA a unit more than the budget leaves. It was not built.
+
+Attempt 3, servoed gate drives
+   The servoed level shift was built as a third output stage on the principle of section 3 of "Seventh-order
+   elliptic video filter with 0.1 dB pass band ripple employing CMOS CDTAs". x- is the common drain of a pfet
+   pull-up (14 um, L = 0.25 um) and an NMOS pull-down (4.4 um, L = 0.25 um, under a cascode), each referenced to its
+   own rail. Each gate is z lifted by a pfet follower and brought down through 20 kOhm by a sink current. A
+   half-scale replica of each drive, fed from ref, has a loop of its own that sets the sink current until the
+   replica's output device carries 0.75 ig, so every output device idles at 1.5 ig (37.5 uA). The loops see ref and
+   not z, so none of them acts on the signal. The lift above z ran from +0.13 V (ss_cold) to +0.60 V (ff_hot) for
+   the pull-up and from +0.26 V (ff_hot) to +0.46 V (ss_cold) for the pull-down. x+ comes from a second pair on the
+   same gates, whose two currents are turned by an NMOS and a pfet mirror. Every pfet drain of the stage is held at
+   the x level and every NMOS copy sits under one cascode gate.
+
+   The follower sources were first 300 um, L = 2 um copies of the tail bias, and their drain capacitance put 1.0 to
+   1.5 degree of lag on each output at 5 MHz (tt and ss_cold). With L = 0.5 um sources the lag was 0.3 degree on x-
+   and 0.6 degree on x+ at tt. The rest comes from 20 kOhm into the gate capacitance, so each resistor is bypassed
+   by 5 pF and lead capacitors of 0.53 pF and 0.26 pF run from z to the two gates. They bring the loop sum to within
+   0.065 degree at the three corners, but the capacitive path and the resistive path do not have the same gain, and
+   g at 6.3 MHz stands 1.1 to 2.7 % above g at DC, with the step between 0.3 and 3 MHz. H2 of x+ depends on the
+   balance of the two square laws. At 25 uA it was 1.56 % with a 10 um pull-up and 0.24 % with 12 um at tt, and the
+   balance found at tt leaves 0.28 % at ss_cold. x+ passes two mirrors that x- does not, and the x- to x+ ratio is
+   off by 0.4 to 0.9 % at every corner. The cause inside the mirrors was not isolated. The servo and bypass
+   capacitors take about 15000 um2 of MIM a unit.
+
+   The stage misses the ratio at every corner, the loop sum at tt and ss_cold, THD at ss_cold and the 50 mV margin
+   at ss_cold (the z mirror's cascode, with z resting 2.3 mV under ref), and its g is not flat in the passband. It
+   does better than the class-A outputs on the z offset, the supply current and the spread of the loop sum over the
+   corners, so the class-A candidate below was kept over it. These figures are from the cdta bench, with the margin list changed to the
+   stage's own sources and sinks and the quiescent currents printed. The AC g row is from a separate run of the unit
+   with z driven and x held at the p level.
+
+   ==========================  =========  =========  =========  ==============
+   figure                      tt         ss_cold    ff_hot     target
+   ==========================  =========  =========  =========  ==============
+   g_uS                        745.4      760.8      681.9
+   ratio_xn_xp                 1.0042     1.0092     0.9951     1 +- 0.002
+   vz_offset_mv                -0.57      -2.27      +1.88      +-5
+   loop_phase_5m_deg           -0.055     +0.064     -0.041     +-0.05
+   phase_xp_5m_deg             -0.135     -0.073     -0.135
+   phase_xn_5m_deg             +0.080     +0.138     +0.095
+   phase_xp_6m_deg             -0.283     -0.250     -0.274
+   phase_xn_6m_deg             -0.025     +0.002     +0.003
+   margin_pullup_mv            224        174        260        50
+   margin_min_mv               64.1       47.6       57.8       50
+   idd_ua                      965        936        994        1000 at tt
+   thd_x_pct                   0.145      0.362      0.105      0.3
+   x- pull-up, uA              37.6       36.2       39.4       37.5
+   x- pull-down, uA            38.2       38.5       37.7       37.5
+   x+ pull-up, uA              38.1       38.0       38.2       37.5
+   x+ pull-down, uA            37.7       36.2       39.5       37.5
+   AC g at 6.3 MHz over DC g   +1.5 %     +2.7 %     +1.1 %     0
+   ==========================  =========  =========  =========  ==============
+
+Class-A candidate from mirrored pair currents
+   Without a drive that fits, the candidate transconductor is a degenerated PMOS pair whose two drain currents are each
+   copied to both outputs, once by an NMOS pull-down and once through a pfet pull-up, so x+ = 3 (I_ref - I_z) and
+   x- = 3 (I_z - I_ref). The tails' noise and drift are common to both halves of every output. g is 632, 644 and
+   572 uS at tt, ss_cold and ff_hot with ig fixed at 25 uA, and a 6 % step of ig moves it by 3.2 %.
+
+Candidate against its budgets
+   These figures are from the cdta bench at tt, ss_cold and ff_hot, on the candidate.
+
+   ==========================  =========  =========  =========  ==============
+   figure                      tt         ss_cold    ff_hot     target
+   ==========================  =========  =========  =========  ==============
+   loop_phase_5m_deg           -0.065     +0.185     -0.172     +-0.05
+   phase_xn_5m_deg             -0.022     +0.111     -0.069     +-0.1
+   phase_xp_6m_deg             -0.091     +0.051     -0.172     +-0.1
+   vz_offset_mv                -2.0       0.1        -6.8       +-5
+   thd_x_pct                   0.27       0.27       0.43       well below 0.3
+   idd_ua                      995        961        1028       1000 at tt
+   ==========================  =========  =========  =========  ==============
+
+   The inputs stay class A at 185 uA, short of the +-350 uA and +-150 uA ranges. The mirrors are sized for speed,
+   and in ten mismatch samples at tt (run before the z mirror was widened) sigma(g) is 22 uS (3.5 %) against
+   0.7 %, sigma of the x- to x+ ratio 4.2 % and sigma of the p level 65 mV.
+
+Why the candidate is not in the unit
+   The class-A candidate meets the ratio, the z offset, the current balance and the output margins, and halves the
+   distortion of x at tt and ss_cold, but its loop sum spreads over 0.36 degree between the corners against 0.1 degree allowed,
+   the units spread by 3.5 % in g against 0.7 %, and g falls to 572 uS at ff_hot. Each of those would cost the
+   filter a row that the present unit meets (passband at tt and ff_hot, passband_mismatch). Its z level of
+   0.25 VDD also puts z7 at 0.405 V at ss_cold, below the input range of the output stage's NMOS pair, so the
+   output stage and the test levels would have to change with it.
+
 Open at the first full run
 --------------------------
 
-These were seen in the CI runs of commits c39b1e7 and 6b26264, which gave the same figures, and stay in
-signoff/pending.
+These were seen in the CI runs of commits c39b1e7 and 6b26264, which gave the same figures. The first is fixed
+and the others stay in signoff/pending.
 
 Wake-up
-   After pd falls, vout rings by about 50 mV for 1.5 us before it settles, so wake-up takes 2.25 us at tt and
-   2.69 us at ss_cold. While the cdtas start, their x currents reach the neighbouring z nodes, and the 1.3 MOhm
-   precharge divider cannot hold those nodes at its level. A low-impedance precharge for the wake-up window is the
-   intended fix.
+   After pd falls, vout rang by about 50 mV for 1.5 us before it settled, so wake-up took 2.25 us at tt and
+   2.69 us at ss_cold. While the cdtas started, their x currents reached the neighbouring z nodes, and the 1.3 MOhm
+   precharge divider could not hold those nodes at its level. The hold scheme below fixed it.
 
 Distortion
    THD at 2 MHz is 1.53 % at tt (H2 0.93 %, H3 1.17 %) and 5.1 % at ss_cold. The transconductor is a square-law
-   class-A pair, and its tail sits at 0.17 V at ss_cold.
+   class-A pair, and its tail sits at 0.17 V at ss_cold. The output stages tried since are recorded under Output
+   stage attempts.
 
 Read spread under mismatch
    In the ten mismatch samples the test-mode read of state 4 lies between 8 % below and 10 % above the g of a
    separate cdta, and the trimmed edge spreads from 5.69 to 6.39 MHz. The read sees one state only, so the mismatch
-   between that state and the ladder's mean is trimmed in. No row holds the edge under mismatch, and the passband
-   row under mismatch is met.
+   between that state and the ladder's mean is trimmed in. The project row edge_mismatch now holds the edge over
+   the same run and is listed, while the passband row under mismatch is met.
 
 Bias and output stage
 ---------------------
