@@ -333,6 +333,13 @@ Second analysis with a cosimulated controller
    gets the same draw from its seed in each, and the final run starts with the one analysis that needs the
    controller.
 
+Transient operating point of the chip
+   With the series gates behind a logic gate, the chip's operating point failed gmin and source stepping at
+   ss_cold, and the transient that ngspice falls back on runs 10 us by default. The units' reference nodes settle
+   with a 1.9 us time constant, so they were left a few mV short, vout came out 0.596 V or 0.720 V in two runs of
+   the same deck, and the first read of the trim search drifted. Every command bench now sets the fallback
+   transient to 40 us (optran), after which 40 and 60 us give the same vout (0.7417 V) at ss_cold.
+
 Reset in a trim search
    Every ``reset`` re-expands the kit's models for the whole chip, about 18 s. The benches change sources between
    analyses with ``alter`` and the temperature with ``option temp``, and never reset. A PWL source keeps the
