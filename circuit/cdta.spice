@@ -28,7 +28,7 @@ xmirror_cascode_out z cascode_n output_source vss sky130_fd_pr__nfet_01v8 w=14 l
 xmirror_out output_source mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * transconductor, z against ref
-* w/l for g = 650 uA/V at 200 uA a side
+* w/l for g = 650 uA/V at 200 uA a side, 1.06 um against the 0.5 % that the replica pair took off x+ at ss_cold
 xpair_z xn z tail vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.35 m=8 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
 xpair_ref xp ref tail vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.35 m=8 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
 * 16 units of the ig diode give 400 uA, wide for a low v_dsat
@@ -49,6 +49,8 @@ xfeed z xp sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 * above the filter pole, 6 % apart at tt and 12 % at ss_cold.
 xig ig ig vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=0.5 m=2 ad=1.972 as=1.972 pd=14.18 ps=14.18
 xreplica_tail replica_tail ig vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=0.5 m=4 ad=1.972 as=1.972 pd=14.18 ps=14.18
+* 1.19 um rather than 1.05 um: the replica drains sit at the load gate, far below x, and the wider pair
+* puts replica_tail back on tail, which kept g of x- 2 % under g of x+ at ss_cold
 xreplica_pair_ref bias_replica ref replica_tail vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.35 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
 xreplica_pair_z bias_replica z replica_tail vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.35 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
 * holds the replica load drain near the x level
