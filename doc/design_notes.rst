@@ -57,6 +57,17 @@ Outputs apart above the replica's filter
    gates directly, the outputs stay within 0.6 % at tt and 2 % at ss_cold, and the z-to-tail lead capacitor was cut
    from 0.55 pF to 53 fF to hold the sum of the x+ and x- phase errors near zero.
 
+Replica tail below the main tail
+   With the replica pair at the main pair's width, its drains sat at the load gates (0.47 V at ss_cold) while
+   the main pair's drains sit at x (1.37 V). The replica tail then settled 17 mV below the main tail at ss_cold
+   (0.153 against 0.170 V) and 15 mV below at tt, and its tail device, nearer the edge of saturation, returned more
+   than its eighth of the common-mode current to the loads. g of x- fell below g of x+, with ratios of 0.980, 0.9966
+   and 0.9971 at ss_cold, tt and ff_hot. The replica pair is 1.19 um wide, which puts the replica tail on the main
+   tail, and the main pair is 1.06 um wide because g of x+ lost 0.5 % at ss_cold once the outputs matched. The
+   ratios are then 1.0007, 0.9994 and 0.9982, g is within 0.6 % of its earlier value at every corner, and the loop
+   phase at 5 MHz is +0.044, +0.016 and -0.001 degree (from +0.050, +0.021 and +0.003). The x+ phase error at
+   5 MHz rose from 0.103 to 0.151 degree at ss_cold, and THD of x+ at 2 MHz from 0.52 to 0.71 %.
+
 Reference divider in power-down
    The z reference divider stays on in power-down, and at 3 uA a unit the seven units drew 21 uA against a
    10 uA limit for the chip. The divider is 3.7 MOhm, about 0.5 uA.
