@@ -67,9 +67,10 @@ Replica tail below the main tail
    ratios are then 1.0007, 0.9994 and 0.9982, g is within 0.6 % of its earlier value at every corner, and the loop
    phase at 5 MHz is +0.044, +0.016 and -0.001 degree (from +0.050, +0.021 and +0.003). The x+ phase error at
    5 MHz rose from 0.103 to 0.151 degree at ss_cold, and THD of x+ at 2 MHz from 0.52 to 0.71 %.
-   In the filter bench the passband deviation at ss_cold fell from 0.574 to 0.137 dB, and it is 0.147 dB at tt.
-   The wider replica also moves the outputs' DC balance, so vout rests 86 mV above VDD/2 at tt and 29 mV at
-   ss_cold, and the read error is -2.56 % at tt and -3.13 % at ss_cold.
+   In the filter bench the passband deviation at ss_cold fell from 0.574 to 0.137 dB, and it is 0.147 dB at tt
+   and 0.102 dB at ff_hot. The wider replica also moves the outputs' DC balance, so vout rests 86 mV above VDD/2
+   at tt, 29 mV at ss_cold and 276 mV at ff_hot, and the read error is -2.56, -3.13 and -1.93 %. On the extracted
+   cdta_l1 the loop phase at 5 MHz is -0.025, +0.004 and -0.047 degree at tt, ss_cold and ff_hot.
 
 Reference divider in power-down
    The z reference divider stays on in power-down, and at 3 uA a unit the seven units drew 21 uA against a
