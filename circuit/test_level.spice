@@ -7,12 +7,12 @@
 
 * string totals, res_high_po w=0.35 as head_ohm plus sheet_ohm per um, switch drops at tt
 .param force_total = 600
-.param dump_total = 6250
+.param dump_total = 1560
 .param pre_total = 1.3e6
 .param head_ohm = 718.3
 .param sheet_ohm = 994.9
 .param switch_ohm = 7.7
-.param dump_switch_ohm = 38.4
+.param dump_switch_ohm = 9.6
 
 .param lo_ratio = {z_ratio - force_step}
 .param hi_ratio = {z_ratio + force_step}
@@ -22,8 +22,8 @@
 .param mid_length = {((lo_ratio * force_total - switch_ohm) * 32 - head_ohm) / sheet_ohm - 0.247}
 .param step_length = {((step_ohm - switch_ohm * (switch_scale - 1)) * 115 - head_ohm) / sheet_ohm - 0.247}
 .param hi_finger = {10 / switch_scale}
-.param dump_top_length = {((1 - dump_ratio) * dump_total * 3 - head_ohm) / sheet_ohm - 0.247}
-.param dump_bottom_length = {((dump_ratio * dump_total - dump_switch_ohm) * 4 - head_ohm) / sheet_ohm - 0.247}
+.param dump_top_length = {((1 - dump_ratio) * dump_total * 6 - head_ohm) / sheet_ohm - 0.247}
+.param dump_bottom_length = {((dump_ratio * dump_total - dump_switch_ohm) * 8 - head_ohm) / sheet_ohm - 0.247}
 .param pre_top_length = {((1 - z_ratio) * pre_total / 5 - head_ohm) / sheet_ohm - 0.247}
 .param pre_bottom_length = {(z_ratio * pre_total / 5 - head_ohm) / sheet_ohm - 0.247}
 
@@ -57,9 +57,9 @@ xlo_switch lo_end lo_on vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10 ad=2.9 
 xhi_switch hi_end hi_on vss vss sky130_fd_pr__nfet_01v8 w={hi_finger} l=0.15 m=10 ad={hi_finger*0.29} as={hi_finger*0.29} pd={2*(hi_finger+0.29)} ps={2*(hi_finger+0.29)} $ scaled so both levels move alike with switch drop
 
 * dump string, its top always on, so that dump rests at vdd and never floats while no state is selected
-xdump_top vdd dump vss sky130_fd_pr__res_high_po w=0.35 l={dump_top_length} m=3 $ 1.5 kohm source, x- current is 35 uA
-xdump_bottom dump dump_end vss sky130_fd_pr__res_high_po w=0.35 l={dump_bottom_length} m=4 $ less the switch drop
-xdump_switch dump_end dump_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 ohm, 0.3 mA
+xdump_top vdd dump vss sky130_fd_pr__res_high_po w=0.35 l={dump_top_length} m=6 $ 200 ohm source, since x- moving against it takes 0.7 % off a read at 0.8 kohm
+xdump_bottom dump dump_end vss sky130_fd_pr__res_high_po w=0.35 l={dump_bottom_length} m=8 $ less the switch drop
+xdump_switch dump_end dump_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ohm, 1.2 mA in test mode only
 
 * precharge string, always on
 xpre_top1 vdd pre_t1 vss sky130_fd_pr__res_high_po w=0.35 l={pre_top_length} $ 1.3 Mohm in all for 2 uA at ff_hot

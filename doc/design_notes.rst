@@ -299,6 +299,14 @@ Read against the x output resistance
    a 100 Ohm dump would leave 1.03 %. The switches alone cannot bring the read within 0.5 % at this output
    resistance, so the read stays open until the units' outputs are redrawn.
 
+Dump impedance in the read
+   Once g of x- matched g of x+, the trimmed edge followed the unit's g, and the read's own error showed in the edge
+   prediction: -3.13 % of read error and 3.53 % of prediction error at ss_cold (filter bench, no mismatch samples).
+   x- moving against the dump string's 0.8 kOhm during a read reaches x+ through the pair's tail. The dump string
+   is 200 Ohm at its tap, 1.2 mA while a state is selected, and the read error is -1.81, -2.61 and -1.44 % at tt,
+   ss_cold and ff_hot, with prediction errors of 1.16, 2.66 and 0.97 %. The rest of the read error is the pad gate
+   and the tester's 100 Ohm against the x output resistance.
+
 Test mode and controller
 ------------------------
 
