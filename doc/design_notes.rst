@@ -71,6 +71,12 @@ Replica tail below the main tail
    and 0.102 dB at ff_hot. The wider replica also moves the outputs' DC balance, so vout rests 86 mV above VDD/2
    at tt, 29 mV at ss_cold and 276 mV at ff_hot, and the read error is -2.56, -3.13 and -1.93 %. On the extracted
    cdta_l1 the loop phase at 5 MHz is -0.025, +0.004 and -0.047 degree at tt, ss_cold and ff_hot.
+   In the CI run of commit 4165b3e the mismatch run then gave 0.345 dB at its ninth sample (at most 0.3 dB, row
+   passband_mismatch), with the response rising toward 5.0 MHz at an edge of 6.07 MHz, and THD at 2 MHz was 1.31 %
+   at tt and 1.98 % at ss_cold. The replica change is not the cause: with the narrower replica the same sample gave
+   0.386 dB, and with every unit simulated from its schematic other samples gave 0.36 to 0.60 dB under either
+   replica (filter bench, tt, ten samples). The earlier runs that met the row did so by the draw of their samples,
+   and any change of the chip's netlist draws them anew. The units' mismatch (design review, L4) is what is left.
 
 Reference divider in power-down
    The z reference divider stays on in power-down, and at 3 uA a unit the seven units drew 21 uA against a

@@ -154,9 +154,9 @@ contributions by device.
        unit's g, and the trimmed edge spreads from 5.69 to 6.39 MHz.
      - high
      - Open. The spread comes from the small devices that set g and from the replica-biased loads. Neither larger
-       devices nor a read of all seven states within one transient has been built, and the row edge_mismatch is
-       listed with its figures.
-     - project row edge_mismatch (filter bench, 10 samples at tt).
+       devices nor a read of all seven states within one transient has been built. The row edge_mismatch is listed,
+       and the row passband_mismatch misses at one of its ten samples (0.345 dB) in the CI run of 4165b3e.
+     - project row edge_mismatch and row passband_mismatch (filter bench, 10 samples at tt).
    * - L5
      - At 40 points a decade the AC sweep reads an ideal ladder's edge up to 1.4 % low and interpolates the 5.0 MHz
        point across the skirt.

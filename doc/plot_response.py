@@ -3,7 +3,8 @@
 
     python3 doc/plot_response.py BUILD_SIGNOFF_FOLDER COMMIT
 
-BUILD_SIGNOFF_FOLDER is the build/signoff/midlad folder of a whole run, which holds spec/filter/CORNER/ac.txt.
+BUILD_SIGNOFF_FOLDER is the build/signoff/midlad folder of a whole run, which holds the linear passband sweep
+spec/filter/CORNER/ac_pass.txt and the stopband sweep ac_stop.txt.
 """
 
 import os
@@ -25,14 +26,16 @@ def main():
     folder, commit = sys.argv[1], sys.argv[2]
     figure, (full, zoom) = plt.subplots(1, 2, figsize=(9, 3.6))
     for corner in CORNERS:
-        path = os.path.join(folder, "spec", "filter", corner, "ac.txt")
-        data = np.loadtxt(path)
+        pieces = [np.loadtxt(os.path.join(folder, "spec", "filter", corner, name))
+                  for name in ("ac_pass.txt", "ac_stop.txt")]
+        data = np.concatenate([pieces[0], pieces[1][1:]])
         freq, gain = data[:, 0] / 1e6, 20 * np.log10(data[:, 1] / 1e3)
         full.semilogx(freq, gain, label=corner)
         zoom.plot(freq, gain - np.interp(0.1, freq, gain), label=corner)
     full.set_xlabel("frequency (MHz)")
     full.set_ylabel("transresistance (dB kOhm)")
     full.set_ylim(-70, 20)
+    full.set_xlim(0.05, 100)
     full.axvline(8.0, color="grey", linewidth=0.5)
     zoom.set_xlabel("frequency (MHz)")
     zoom.set_ylabel("gain from 100 kHz (dB)")
@@ -43,7 +46,7 @@ def main():
     for axes in (full, zoom):
         axes.grid(True, linewidth=0.3)
         axes.legend(fontsize=8)
-    figure.suptitle("filter bench after trim, schematic, CI run of commit %s" % commit, fontsize=9)
+    figure.suptitle("filter bench after trim, schematic with S2 extracted, CI run of commit %s" % commit, fontsize=9)
     figure.tight_layout()
     out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "plots", "response.png")
     figure.savefig(out, dpi=90)
