@@ -16,6 +16,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
+
+import measure  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
@@ -28,8 +32,8 @@ def main():
     for corner in CORNERS:
         pieces = [np.loadtxt(os.path.join(folder, "spec", "filter", corner, name))
                   for name in ("ac_pass.txt", "ac_stop.txt")]
-        data = np.concatenate([pieces[0], pieces[1][1:]])
-        freq, gain = data[:, 0] / 1e6, 20 * np.log10(data[:, 1] / 1e3)
+        freq, rt = measure.joined_sweeps(*((piece[:, 0], piece[:, 1]) for piece in pieces))
+        freq, gain = freq / 1e6, 20 * np.log10(rt / 1e3)
         full.semilogx(freq, gain, label=corner)
         zoom.plot(freq, gain - np.interp(0.1, freq, gain), label=corner)
     full.set_xlabel("frequency (MHz)")
