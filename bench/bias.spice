@@ -62,7 +62,7 @@ vmam iamp dam 0
 xlam dam dam vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gm probe on the ig1 load: 10 % of ig taken out, then put in
-iprobe dg1 vss pwl(0 0 3u 0 3.001u 2.5u 3.9u 2.5u 3.901u -2.5u 4.8u -2.5u 4.801u 0)
+iprobe dg1 vss pwl(0 0 3u 0 3.001u 5u 3.9u 5u 3.901u -5u 4.8u -5u 4.801u 0)
 
 .csparam supply={vdd}
 
@@ -170,7 +170,7 @@ foreach celsius 27 0 85
   let igt = mean(ig[2.8u/dt,3u/dt])
   let vlow = mean(load[3.7u/dt,3.9u/dt])
   let vhigh = mean(load[4.6u/dt,4.8u/dt])
-  let gm = 5u/(vhigh - vlow)
+  let gm = 10u/(vhigh - vlow)
   set ig_$celsius = "$&igt"
   set gm_$celsius = "$&gm"
 end

@@ -6,7 +6,7 @@ vdut vdd_dut 0 {vdd}
 vrest vdd 0 {vdd}
 
 * device under test
-idut_g vdd ig1 25u
+idut_g vdd ig1 50u
 idut_i vdd ii1 25u
 iin_p 0 p1 dc 0 ac 1
 iin_n 0 n1 dc 0 ac 0
@@ -28,11 +28,11 @@ vmeas_xn xn1 xn1r 0
 xr_xn xn1r p3 0 sky130_fd_pr__res_high_po w=2 l=0.62
 
 * load units, each damped by its own outputs
-iload2_g vdd ig2 25u
+iload2_g vdd ig2 50u
 iload2_i vdd ii2 25u
 xload2 p2 n2 z2 n2 p2 ig2 ii2 vdd 0 cdta
 xcz2 z2 0 sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
-iload3_g vdd ig3 25u
+iload3_g vdd ig3 50u
 iload3_i vdd ii3 25u
 xload3 p3 n3 z3 n3 p3 ig3 ii3 vdd 0 cdta
 xcz3 z3 0 sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6

@@ -26,7 +26,7 @@ xb3ap bit3 bit3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 * temperature slope of xr and holds the gm of a w=4 l=1 nfet at ig within 1 % over 0 to 85 c
 xm1 core_n core_n vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 * four times m1
-xm2 core_p core_n core_r vss sky130_fd_pr__nfet_01v8 w=1.35 l=1 m=4 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+xm2 core_p core_n core_r vss sky130_fd_pr__nfet_01v8 w=1.35 l=1 m=4 mult=4 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 * sets 25 ua at tt
 xr core_r vss vss sky130_fd_pr__res_high_po w=0.35 l=5.72
 * diode on the resistor side, since a pfet diode over m1 does not fit 1.62 v, and wide so that m2 keeps
@@ -66,18 +66,18 @@ xtrim trim_n core_p vdd vdd sky130_fd_pr__pfet_01v8 w=58.98 l=1 ad=17.1042 as=17
 
 * input side, 39 units plus the segments of the zero bits
 * long l units for matching at 0.5 ua each
-xin trim_n trim_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=39 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin0 trim_n in0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin1 trim_n in1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin2 trim_n in2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin3 trim_n in3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin trim_n trim_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=39 mult=39 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin0 trim_n in0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin1 trim_n in1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin2 trim_n in2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin3 trim_n in3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output side, 3 units a step over a base of 30
-xout ig_p trim_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=30 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout0 ig_p out0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout1 ig_p out1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout2 ig_p out2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout3 ig_p out3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout ig_p trim_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=30 mult=30 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout0 ig_p out0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout1 ig_p out1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout2 ig_p out2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout3 ig_p out3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * segment gate switches, carry no dc current
 xsi0 in0 bit0_b trim_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -98,22 +98,23 @@ xso3 out3 bit3 trim_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xso3g out3 bit3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * trimmed outputs
-* 25 ua units, half of m4
-xgd ig_p ig_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xg1 ig1 ig_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xg2 ig2 ig_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xg3 ig3 ig_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xg4 ig4 ig_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xg5 ig5 ig_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xg6 ig6 ig_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xg7 ig7 ig_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 25 ua diode; l = 2 um and two fingers a copy give each unit 50 ua from 128 um2 at a 0.2 v overdrive,
+* since this copy's vt mismatch goes straight into that unit's g (sigma(g) between units, design notes)
+xgd ig_p ig_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xg1 ig1 ig_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 m=2 mult=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xg2 ig2 ig_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 m=2 mult=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xg3 ig3 ig_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 m=2 mult=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xg4 ig4 ig_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 m=2 mult=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xg5 ig5 ig_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 m=2 mult=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xg6 ig6 ig_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 m=2 mult=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xg7 ig7 ig_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 m=2 mult=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * reference mirror
 * series switch opens iref in power-down
 xiref iref pd_b ref_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2.5 ua a unit, four units for 10 ua
-xr1 ref_n ref_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr2 ref_p ref_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1 ref_n ref_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr2 ref_p ref_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * near half a unit, so that the outputs give 25 ua at tt
 xr3 ref_p ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=15.55 l=1 ad=4.5095 as=4.5095 pd=31.68 ps=31.68
 xi1 ii1 ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58

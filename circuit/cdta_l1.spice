@@ -4,59 +4,61 @@
 
 * p input
 * 185 uA sets the class-a input range, wide for a low v_dsat
-xinput_p_source p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.5 m=5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xinput_p_source p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.5 m=5 mult=5 ad=4.93 as=4.93 pd=34.58 ps=34.58
 * short l for f_t, wide for a low v_dsat under z, body on source
-xinput_p_common_gate z drive_p p p sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinput_p_common_gate z drive_p p p sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=7 mult=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * same size and current as xreplica, so p settles at top
-xinput_p_sense sense_p level p p sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinput_p_sense sense_p level p p sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 1:4 mirror, small gates keep the sense node fast
 xinput_p_diode sense_p sense_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinput_p_gain drive_p sense_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinput_p_gain drive_p sense_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 20 uA, long l for loop gain
 xinput_p_load drive_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 * 128 fF puts the loop crossing near 250 MHz with 60 degrees
 xinput_p_compensation drive_p vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * n input, a copy of the p input with its output into the mirror
-xinput_n_source n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.5 m=5 ad=4.93 as=4.93 pd=34.58 ps=34.58
-xinput_n_common_gate mirror drive_n n n sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xinput_n_sense sense_n level n n sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinput_n_source n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.5 m=5 mult=5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xinput_n_common_gate mirror drive_n n n sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=7 mult=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinput_n_sense sense_n level n n sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xinput_n_diode sense_n sense_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinput_n_gain drive_n sense_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinput_n_gain drive_n sense_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinput_n_load drive_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xinput_n_compensation drive_n vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * n current into z, long l and cascodes for r_z
-xmirror_cascode_in mirror cascode_n mirror_source vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xmirror_in mirror_source mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xmirror_cascode_out z cascode_n output_source vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xmirror_out output_source mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmirror_cascode_in mirror cascode_n mirror_source vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 mult=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmirror_in mirror_source mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 mult=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmirror_cascode_out z cascode_n output_source vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 mult=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmirror_out output_source mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 mult=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * transconductor, z against ref
 * w/l for g = 650 uA/V at 200 uA a side, 1.06 um against the 0.5 % that the replica pair took off x+ at ss_cold
-xpair_z xn z tail vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.35 m=8 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-xpair_ref xp ref tail vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.35 m=8 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-* 16 units of the ig diode give 400 uA, wide for a low v_dsat
-xtail tail ig vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=0.5 m=32 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xpair_z xn z tail vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.35 m=8 mult=8 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
+xpair_ref xp ref tail vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.35 m=8 mult=8 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
+* 8 units of the ig diode give 400 uA, wide for a v_dsat near 85 mV under the pair at ss_cold;
+* l = 1 um so that the diode, an eighth of the tail at the same density, has 54 um2 (sigma(g) between units)
+xtail tail ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=32 mult=32 ad=3.944 as=3.944 pd=27.78 ps=27.78
 * four times the replica load each
-xload_p xp bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=16 ad=2.813 as=2.813 pd=19.98 ps=19.98
-xload_n xn bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=16 ad=2.813 as=2.813 pd=19.98 ps=19.98
+xload_p xp bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=16 mult=16 ad=2.813 as=2.813 pd=19.98 ps=19.98
+xload_n xn bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=16 mult=16 ad=2.813 as=2.813 pd=19.98 ps=19.98
 
 * lead capacitors
 * z to tail gives x- a lead, sized with xfeed so that the x+ and x- errors cancel around each ladder loop
 xlead z tail sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* z to x+ makes up the input and x node lag on x+
-xfeed z xp sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+* z to x+ makes up the input and x node lag on x+, and 0.015 deg of the tail's drain (8.6 um2 of mim a 0.03 deg)
+xfeed z xp sky130_fd_pr__cap_mim_m3_1 w=10.04 l=10.04
 
 * load bias from an eighth-scale replica that sees z too
-xig ig ig vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=0.5 m=2 ad=1.972 as=1.972 pd=14.18 ps=14.18
-xreplica_tail replica_tail ig vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=0.5 m=4 ad=1.972 as=1.972 pd=14.18 ps=14.18
+* 50 uA from the bias: its vt mismatch sets most of sigma(g), so it has four tail fingers rather than two
+xig ig ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=4 mult=4 ad=3.944 as=3.944 pd=27.78 ps=27.78
+xreplica_tail replica_tail ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=4 mult=4 ad=3.944 as=3.944 pd=27.78 ps=27.78
 * wider than an eighth of the pair, so that replica_tail sits on tail
 xreplica_pair_ref bias_replica ref replica_tail vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.35 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
 xreplica_pair_z bias_replica z replica_tail vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.35 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
 * holds the replica load drain near the x level
-xreplica_cascode bias_replica level replica_drain replica_drain sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xreplica_load replica_drain bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=4 ad=2.813 as=2.813 pd=19.98 ps=19.98
+xreplica_cascode bias_replica level replica_drain replica_drain sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=10 mult=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xreplica_load replica_drain bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=4 mult=4 ad=2.813 as=2.813 pd=19.98 ps=19.98
 
 * input bias
 xii ii ii vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -70,11 +72,11 @@ xcascode_diode cascode_n cascode_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad
 xdrop_diode drop_gate drop_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrop_sink drop_gate replica_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdrop_source top bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdrop_follower vss drop_gate top top sky130_fd_pr__pfet_01v8 w=4.6 l=0.5 m=4 ad=1.334 as=1.334 pd=9.78 ps=9.78
-xreplica level level top top sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdrop_follower vss drop_gate top top sky130_fd_pr__pfet_01v8 w=4.6 l=0.5 m=4 mult=4 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xreplica level level top top sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * copies of the input load and of the 1:4 mirror give xreplica the current of the sense devices
 xreplica_sink level replica_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreplica_diode replica_gate replica_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreplica_diode replica_gate replica_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplica_source replica_gate bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * z level, a = 0.70, 20 equal units of 185 kOhm
@@ -103,6 +105,6 @@ xref_cap ref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * cl1, the s2 integrating capacitor less the z node's own share, in 16 equal units
 * 15.03 pF = 16 x 2 fF/um2 x (21.52 + 0.15 um)^2
-xcl1 z vss sky130_fd_pr__cap_mim_m3_1 w=21.52 l=21.52 m=16
+xcl1 z vss sky130_fd_pr__cap_mim_m3_1 w=21.52 l=21.52 m=16 mult=16
 
 .ends cdta_l1

@@ -39,23 +39,23 @@ xofff fold_p pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 
 * transconductor
 * 100 ua each, the g_o set mostly by xdeg so that it follows 1/r like the cdta
-xta src_a igo vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xtb src_b igo vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xta src_a igo vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 m=4 mult=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtb src_b igo vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 m=4 mult=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * moderate inversion for headroom at 1.62 v, l=1 against the drain offset
-xga sum in src_a vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xgb fold_b level src_b vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xga sum in src_a vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=2 mult=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xgb fold_b level src_b vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=2 mult=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * sets g_o near 500 ua/v, a third of the pair's own gm
 xdeg src_a src_b vss sky130_fd_pr__res_high_po w=0.35 l=1.36
 * 150 ua folding sources, l=2 so that the 0.2 v between their drains hardly matters
-xba sum fold_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 m=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xbb fold_b fold_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 m=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xba sum fold_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 m=6 mult=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xbb fold_b fold_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 m=6 mult=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * xrs lifts fold_b to near the level of sum, so both halves see the same drain voltage
 xrs fold_b fold_g vss sky130_fd_pr__res_high_po w=0.35 l=2.24
 xna fold_g fold_g vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnb sum fold_g vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * amplifier, first stage
-xa5 tail iamp vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xa5 tail iamp vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * wide, as only 0.2 v is left under the 0.81 v input
 xa1 first_d sum tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xa2 first mid tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -66,8 +66,8 @@ xoffx first pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * amplifier, output stage
 * six times xa4 for 150 ua
-xa6 out first vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 m=6 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xa7 out iamp vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xa6 out first vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 m=6 mult=6 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xa7 out iamp vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 m=6 mult=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * miller capacitor for about 30 mhz of unity gain, with a nulling resistor near 1/gm of xa6
 xcc first comp sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xrz comp out vss sky130_fd_pr__res_high_po w=0.35 l=0.5

@@ -50,16 +50,16 @@ xdump_pa dump_mid active_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as
 xdump_pb dump_on hold dump_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series
 
 * force string, level picks the bottom switch so that no switch sits at the force tap
-xforce_top vdd force vss sky130_fd_pr__res_high_po w=0.35 l={top_length} m=42 $ 150 ohm source resistance at the tap
-xforce_mid force lo_end vss sky130_fd_pr__res_high_po w=0.35 l={mid_length} m=32 $ less the lo switch drop
-xforce_step lo_end hi_end vss sky130_fd_pr__res_high_po w=0.35 l={step_length} m=115 $ units near 10 um, as the others
-xlo_switch lo_end lo_on vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 8 ohm, 3 mA
-xhi_switch hi_end hi_on vss vss sky130_fd_pr__nfet_01v8 w={hi_finger} l=0.15 m=10 ad={hi_finger*0.29} as={hi_finger*0.29} pd={2*(hi_finger+0.29)} ps={2*(hi_finger+0.29)} $ scaled so both levels move alike with switch drop
+xforce_top vdd force vss sky130_fd_pr__res_high_po w=0.35 l={top_length} m=42 mult=42 $ 150 ohm source resistance at the tap
+xforce_mid force lo_end vss sky130_fd_pr__res_high_po w=0.35 l={mid_length} m=32 mult=32 $ less the lo switch drop
+xforce_step lo_end hi_end vss sky130_fd_pr__res_high_po w=0.35 l={step_length} m=115 mult=115 $ units near 10 um, as the others
+xlo_switch lo_end lo_on vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10 mult=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 8 ohm, 3 mA
+xhi_switch hi_end hi_on vss vss sky130_fd_pr__nfet_01v8 w={hi_finger} l=0.15 m=10 mult=10 ad={hi_finger*0.29} as={hi_finger*0.29} pd={2*(hi_finger+0.29)} ps={2*(hi_finger+0.29)} $ scaled so both levels move alike with switch drop
 
 * dump string, its top always on, so that dump rests at vdd and never floats while no state is selected
-xdump_top vdd dump vss sky130_fd_pr__res_high_po w=0.35 l={dump_top_length} m=6 $ 200 ohm source, since x- moving against it takes 0.7 % off a read at 0.8 kohm
-xdump_bottom dump dump_end vss sky130_fd_pr__res_high_po w=0.35 l={dump_bottom_length} m=8 $ less the switch drop
-xdump_switch dump_end dump_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ohm, 1.2 mA in test mode only
+xdump_top vdd dump vss sky130_fd_pr__res_high_po w=0.35 l={dump_top_length} m=6 mult=6 $ 200 ohm source, since x- moving against it takes 0.7 % off a read at 0.8 kohm
+xdump_bottom dump dump_end vss sky130_fd_pr__res_high_po w=0.35 l={dump_bottom_length} m=8 mult=8 $ less the switch drop
+xdump_switch dump_end dump_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ohm, 1.2 mA in test mode only
 
 * precharge string, always on
 xpre_top1 vdd pre_t1 vss sky130_fd_pr__res_high_po w=0.35 l={pre_top_length} $ 1.3 Mohm in all for 2 uA at ff_hot

@@ -26,22 +26,22 @@ xforce_inv_p force_onb force_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.
 
 * series gates to the ladder
 * x and the p inputs sit near vdd - 0.25 V, where an nfet gate has no overdrive, so the gates are pfets alone
-xseries_p xp open xpl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 150 ohm at ss_cold, 210 uA
-xseries_n xn open xnl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the x+ gate
+xseries_p xp open xpl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 150 ohm at ss_cold, 210 uA
+xseries_n xn open xnl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the x+ gate
 
 * hold, each output back into its own unit's inputs
 * near zero current once z has settled, so the size only sets how fast x follows during the settling
-xhold_xp xp holdb n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xhold_xn xn holdb p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xhold_xp xp holdb n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xhold_xn xn holdb p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ties x+ to x- in power-down, so that both inputs of the unit sit alike and their leakage into z cancels,
 * which kept the precharge level 11 mV high at ff_hot
 xtie xp pdb xn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * test access
-xpad_p xp selb tpad vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 150 ohm, since the drop moves x against its output resistance during a read
+xpad_p xp selb tpad vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 150 ohm, since the drop moves x against its output resistance during a read
 xdump_p xn selb dump vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ dump sits at the x level
-xforce_n z force_on force vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ helps at ff_hot only, z is near 0.6 vdd
-xforce_p z force_onb force force sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ own well on force for vth, wide for the stray z current, l 0.25 for leakage
+xforce_n z force_on force vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ helps at ff_hot only, z is near 0.6 vdd
+xforce_p z force_onb force force sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=20 mult=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ own well on force for vth, wide for the stray z current, l 0.25 for leakage
 * precharge in power-down only, so that no z node is tied to another while the units settle on their own loops
 xpre_n z pd pre vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries leakage only
 xpre_p z pdb pre vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries leakage only, l 0.25 for leakage

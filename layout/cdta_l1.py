@@ -24,11 +24,11 @@ DEVICES = [
     ("mirror_out", "n", 14, 1, 4, "output_source", "mirror", "vss", "vss"),
     ("pair_z", "n", 1.06, 0.35, 8, "xn", "z", "tail", "vss"),
     ("pair_ref", "n", 1.06, 0.35, 8, "xp", "ref", "tail", "vss"),
-    ("tail", "n", 6.8, 0.5, 32, "tail", "ig", "vss", "vss"),
+    ("tail", "n", 13.6, 1, 32, "tail", "ig", "vss", "vss"),
     ("load_p", "p", 9.7, 0.5, 16, "xp", "bias_replica", "vdd", "vdd"),
     ("load_n", "p", 9.7, 0.5, 16, "xn", "bias_replica", "vdd", "vdd"),
-    ("ig", "n", 6.8, 0.5, 2, "ig", "ig", "vss", "vss"),
-    ("replica_tail", "n", 6.8, 0.5, 4, "replica_tail", "ig", "vss", "vss"),
+    ("ig", "n", 13.6, 1, 4, "ig", "ig", "vss", "vss"),
+    ("replica_tail", "n", 13.6, 1, 4, "replica_tail", "ig", "vss", "vss"),
     ("replica_pair_ref", "n", 1.19, 0.35, 1, "bias_replica", "ref", "replica_tail", "vss"),
     ("replica_pair_z", "n", 1.19, 0.35, 1, "bias_replica", "z", "replica_tail", "vss"),
     ("replica_cascode", "p", 10, 0.18, 10, "bias_replica", "level", "replica_drain", "replica_drain"),
@@ -50,7 +50,7 @@ DEVICES = [
 
 # mim capacitors: name, top plate, bottom plate, w, l, units
 CAPACITORS = [
-    ("feed", "z", "xp", 9.9, 9.9, 1),
+    ("feed", "z", "xp", 10.04, 10.04, 1),
     ("lead", "z", "tail", 5, 5, 1),
     ("cl1", "z", "vss", 21.52, 21.52, 16),
     ("input_p_compensation", "drive_p", "vss", 8, 8, 1),
@@ -69,7 +69,7 @@ DIVIDER = {"units": 20, "ref_after": 6, "w": 0.35, "l": 200, "segments": 2}
 ROWS = [
     [("pair", ["pair_z", "pair_z", "pair_ref", "pair_ref", "pair_ref", "pair_ref", "pair_z", "pair_z"] * 2),
      ("replica_pair", ["replica_pair_z", "replica_pair_ref"]),
-     ("tail", ["tail"] * 16 + ["replica_tail"] * 2 + ["ig"] * 2 + ["replica_tail"] * 2 + ["tail"] * 16)],
+     ("tail", ["tail"] * 16 + ["replica_tail"] * 2 + ["ig"] * 4 + ["replica_tail"] * 2 + ["tail"] * 16)],
     [("loads", ["load_p", "load_p", "load_n", "load_n", "load_n", "load_n", "load_p", "load_p"] * 2
       + ["replica_load"] * 4
       + ["load_p", "load_p", "load_n", "load_n", "load_n", "load_n", "load_p", "load_p"] * 2),
