@@ -3,7 +3,7 @@ Crossings
 
 The locked corners put slow devices with high resistors and capacitors, and fast devices with low ones. The
 specification's ranges also allow the four crossings below. The filter bench and the shortest bench of each block
-were run once at each of them, outside CI, by ``make crossings`` on commit 6d4b0cd (bench/crossings.toml, no
+were run once at each of them, outside CI, by ``make crossings`` on commit 2f2a3da (bench/crossings.toml, no
 mismatch samples). Every figure is from the schematic, with S2 as the extracted cdta_l1 in the filter bench.
 
 .. list-table::
@@ -49,69 +49,71 @@ Trimmed through the test mode at 27 C, then measured at the crossing's temperatu
      - ff_hot_low_vdd
      - ff_cold_low
    * - band edge (MHz)
-     - 6.823
-     - 5.149
-     - 5.358
-     - 6.922
+     - 6.994
+     - 5.249
+     - 5.291
+     - 6.658
    * - passband deviation to 5.0 MHz (dB)
-     - 0.271
-     - 3.380
-     - 0.601
-     - 0.139
+     - 0.095
+     - 0.614
+     - 0.226
+     - 0.148
    * - attenuation at 8 MHz (dB)
-     - 65.7
-     - 54.6
-     - 51.4
-     - 50.0
+     - 45.0
+     - 49.0
+     - 50.4
+     - 50.9
    * - least attenuation, 8 to 100 MHz (dB)
-     - 51.1
-     - 53.9
-     - 50.6
+     - 45.0
+     - 48.9
+     - 50.0
      - 50.0
    * - transresistance (kOhm)
-     - 4.28
-     - 5.86
-     - 4.21
-     - 3.95
+     - 3.84
+     - 3.82
+     - 4.05
+     - 4.09
    * - edge prediction error (%)
-     - 0.27
-     - 4.35
-     - 0.41
-     - 1.39
+     - 2.94
+     - 2.03
+     - 0.11
+     - 0.70
    * - trim code
      - 5
      - 12
-     - 12
-     - 3
+     - 11
+     - 2
    * - g read at 27 C (uS)
-     - 665.0
-     - 656.8
-     - 652.3
-     - 663.5
+     - 659.8
+     - 654.7
+     - 647.5
+     - 642.7
    * - read error (%)
-     - -2.02
-     - -2.40
-     - -2.45
-     - -1.93
+     - -2.88
+     - -3.08
+     - -2.33
+     - -1.37
    * - vout less VDD/2 (mV)
-     - -68.5
-     - -183.1
-     - 192.8
-     - 52.8
+     - 44.7
+     - 289.7
+     - 246.1
+     - 58.4
 
-The filter misses rows of the specification at two crossings, which stay listed in signoff/pending (key
-crossings) with their figures. At ss_hot_high the passband rises 2.5 dB by 5.0 MHz, the transresistance is
-5.86 kOhm and the edge prediction is 4.35 % off. There the cdta's loop phase is +0.083 degree and g of x- lies
-2.5 % below g of x+ (table below), and the edge factor is near the bottom of its window (k = 0.867), where the
-ladder's group delay multiplies that lead. At ff_hot_low_vdd the passband is 0.60 dB, with the same edge factor
-and a loop phase of -0.051 degree. At ss_cold_low and ff_cold_low every row of the specification that the filter
-bench measures is met. The rest level of vout and the read error, rows of the project's own, miss at every
-crossing, as they do at the locked corners.
+The filter misses one row of the specification at one crossing, which stays listed in signoff/pending (key
+crossings) with its figure: at ss_hot_high the passband deviation to 5.0 MHz is 0.614 dB. There the cdta's loop
+phase is +0.068 degree and g of x- lies 0.7 % above g of x+ (table below), and the trim code is 12, so the edge
+factor is near the bottom of its window, where the ladder's group delay multiplies that lead. At ff_hot_low_vdd
+the passband is 0.226 dB with a loop phase of -0.064 degree. At the other crossings every row of the
+specification that the filter bench measures is met. At ss_hot_high the transresistance (3.82 kOhm) and the edge
+prediction (2.03 %) are met too, against 5.86 kOhm and 4.35 % on the unit of commit 6d4b0cd. The band edge follows the MIM corner, which the
+DC test cannot see, so edge_typical, a row that the specification sets at the typical corner only, does not
+apply here (the crossing run prints it as missed at all four). The rest level of vout and
+the read error, rows of the project's own, miss at every crossing, as they do at the locked corners.
 
 CDTA
 ----
 
-One cdta at ig = 25 uA with 15 pF on z, its outputs into other cdta units through 300 Ohm (cdta bench).
+One cdta at ig = 50 uA with 15 pF on z, its outputs into other cdta units through 300 Ohm (cdta bench).
 
 .. list-table::
    :header-rows: 1
@@ -122,54 +124,54 @@ One cdta at ig = 25 uA with 15 pF on z, its outputs into other cdta units throug
      - ff_hot_low_vdd
      - ff_cold_low
    * - g of x+ (uS)
-     - 648.8
-     - 551.8
-     - 602.1
-     - 732.6
+     - 659.4
+     - 555.7
+     - 612.2
+     - 742.6
    * - g of x- over g of x+
-     - 0.9797
-     - 0.9750
-     - 0.9886
-     - 0.9980
+     - 0.9997
+     - 1.0072
+     - 0.9973
+     - 0.9992
    * - x+ phase error at 5 MHz (deg)
-     - 0.042
-     - 0.118
-     - 0.159
-     - 0.163
+     - 0.131
+     - 0.252
+     - 0.251
+     - 0.195
    * - x- phase error at 5 MHz (deg)
-     - -0.001
-     - -0.034
-     - -0.210
-     - -0.150
+     - -0.099
+     - -0.184
+     - -0.315
+     - -0.181
    * - loop phase at 5 MHz (deg)
-     - 0.040
-     - 0.083
-     - -0.051
+     - 0.031
+     - 0.068
+     - -0.064
      - 0.013
    * - r_z (MOhm)
-     - 2.67
-     - 1.90
-     - 1.86
+     - 2.69
+     - 1.99
+     - 1.87
      - 2.51
    * - input loop phase margin (deg)
      - 56.9
-     - 67.2
+     - 66.9
      - 69.6
      - 59.9
    * - supply current (uA)
-     - 869
-     - 890
-     - 892
-     - 918
+     - 893
+     - 912
+     - 911
+     - 929
    * - THD of x+ for 0.1 V on z at 2 MHz (%)
-     - 0.53
-     - 0.39
-     - 0.47
-     - 0.61
+     - 0.64
+     - 0.63
+     - 0.46
+     - 0.58
 
-The loop phase misses at ss_hot_high and, by 0.001 degree, at ff_hot_low_vdd. The ratio misses at every crossing
-but ff_cold_low, as it does at the locked corners. Both are listed with the project rows cdta_loop_phase and
-cdta_ratio.
+The loop phase misses at ss_hot_high (+0.068 degree) and ff_hot_low_vdd (-0.064 degree), and the ratio at the
+same two crossings (1.0072 and 0.9973). Both are project rows (cdta_loop_phase and cdta_ratio), met at the locked
+corners, and these two crossings are listed under the key crossings.
 
 Bias, output stage and test mux
 -------------------------------

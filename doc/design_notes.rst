@@ -78,6 +78,42 @@ Replica tail below the main tail
    replica (filter bench, tt, ten samples). The earlier runs that met the row did so by the draw of their samples,
    and any change of the chip's netlist draws them anew. The units' mismatch (design review, L4) is what is left.
 
+Units apart in g
+   The cause of the miss above was found in two parts, each measured on one unit outside CI (tt, 40 to 60 fixed
+   seeds, the unit fed by a copy of the bias block's ig mirror, its outputs on fixed levels, g from a 108 mV step
+   of z).
+
+   The first is in the netlists. The kit's device subcircuits take the area of their mismatch draw from the
+   instance parameter mult, not from m. An nfet of 6.8/0.5 um written with m = 32 drew 2.80 mV of threshold
+   spread over 20 seeds, the same as one finger (2.42 mV), and 0.34 mV with mult = 32 beside it. Every
+   multi-finger device of the schematics (the pair, the tail, the loads, the force string's 115 resistor units)
+   was therefore simulated as one finger, with its spread up to sqrt(m) too large. The extraction of cdta_l1
+   writes each finger as a device of its own, so S2 was not affected. Every kit instance with m now carries mult
+   equal to m, as the kit's own schematic symbols write it; netgen drops mult when it compares.
+
+   The second is in the unit. With the netlists right, sigma(g)/g was 1.27 % against the plan's 0.7 %. With the
+   mismatch of one group at a time: the ig diode 1.21 % (6.8 um2 at a gm/I of 17 per volt), the bias block's copy
+   0.79 % (32 um2 at 11.5 per volt), the tail 0.21 %, the pair 0.08 % and the replica 0.09 %. The tail cannot take
+   a larger overdrive, since it sits at 0.17 V at ss_cold with 80 mV of v_dsat, so the mirror got area at the
+   same density: ig is 50 uA, and the tail mirror is L = 1 um with its width doubled, which makes the ig diode
+   54 um2 (an eighth of the tail) with v_dsat still near 85 mV at ss_cold. Each bias copy is two fingers of
+   32/2 um (128 um2 at 0.2 V of overdrive) from a 32/2 um diode. sigma(g)/g is then 0.53 % and the x- to x+
+   ratio spreads by 0.16 % (60 seeds). The chip draws 25 uA more a unit.
+
+   A 435 um, L = 1 um tail was set aside earlier (Tail capacitance over corners) while the z-to-tail lead was
+   0.55 pF. With the 53 fF lead of today its drain moved the loop phase by -0.006 to -0.017 degree, taken up by
+   the z-to-x+ capacitor at 10.04 um rather than 9.9 um. The loop phase at 5 MHz is then +0.019, +0.041 and +0.005
+   degree at tt, ss_cold and ff_hot (cdta bench, schematic), and -0.027, -0.005 and -0.045 degree on the
+   extracted cdta_l1 (signoff/cdta_l1.toml, SIGNOFF PASS). The ratio is 0.9995, 0.9997 and 0.9989.
+
+   In the filter bench at tt with ten samples (S2 extracted, run on commit 2f2a3da outside CI) the passband
+   deviation is 0.105 to 0.151 dB (row passband_mismatch, at most 0.3 dB) and the trimmed edge 5.948 to
+   6.125 MHz (row edge_mismatch, 5.82 to 6.18 MHz), against 0.345 dB and 5.97 to 6.34 MHz before. Until the
+   force string's resistors carried mult, the forced step of z spread from 105.0 to 112.7 mV over the samples
+   and four edges lay outside. The new bench matching prints sigma(g)/g over the seven units as the chip feeds
+   them, and the project row g_matching holds its mean over the ten samples at 0.7 % or less. Wake-up at ss_cold
+   is 0.74 us.
+
 Reference divider in power-down
    The z reference divider stays on in power-down, and at 3 uA a unit the seven units drew 21 uA against a
    10 uA limit for the chip. The divider is 3.7 MOhm, about 0.5 uA.
@@ -193,7 +229,9 @@ Candidate against its budgets
 
    The inputs stay class A at 185 uA, short of the +-350 uA and +-150 uA ranges. The mirrors are sized for speed,
    and in ten mismatch samples at tt (run before the z mirror was widened) sigma(g) is 22 uS (3.5 %) against
-   0.7 %, sigma of the x- to x+ ratio 4.2 % and sigma of the p level 65 mV.
+   0.7 %, sigma of the x- to x+ ratio 4.2 % and sigma of the p level 65 mV. Those samples were drawn before the
+   kit instances carried mult (CDTA, Units apart in g), so each multi-finger device drew the spread of one finger
+   and the figures overstate the candidate's mismatch.
 
 Why the candidate is not in the unit
    The class-A candidate meets the ratio, the z offset, the current balance and the output margins, and halves the
@@ -223,7 +261,8 @@ Read spread under mismatch
    In the ten mismatch samples the test-mode read of state 4 lies between 8 % below and 10 % above the g of a
    separate cdta, and the trimmed edge spreads from 5.69 to 6.39 MHz. The read sees one state only, so the mismatch
    between that state and the ladder's mean is trimmed in. The project row edge_mismatch now holds the edge over
-   the same run and is listed, while the passband row under mismatch is met.
+   the same run. It was met once the units matched and the force string's resistors carried mult (CDTA, Units
+   apart in g).
 
 Bias and output stage
 ---------------------

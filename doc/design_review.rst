@@ -153,10 +153,14 @@ contributions by device.
      - The units do not match. Over 10 mismatch samples the read of state 4 lies 8 % below to 10 % above another
        unit's g, and the trimmed edge spreads from 5.69 to 6.39 MHz.
      - high
-     - Open. The spread comes from the small devices that set g and from the replica-biased loads. Neither larger
-       devices nor a read of all seven states within one transient has been built. The row edge_mismatch is listed,
-       and the row passband_mismatch misses at one of its ten samples (0.345 dB) in the CI run of 4165b3e.
-     - project row edge_mismatch and row passband_mismatch (filter bench, 10 samples at tt).
+     - Larger devices where g is set, so the single-state read stays. Every multi-finger kit device now carries
+       mult beside m, since the kit draws its mismatch from mult and each such device was simulated as one
+       finger. ig is 50 uA into a tail mirror of L = 1 um (ig diode 54 um2), and the bias block's copies are
+       128 um2 at L = 2 um. sigma(g)/g is 0.53 % on one unit (60 seeds) and the x- to x+ ratio spreads by
+       0.16 %; over ten samples at tt the passband is 0.105 to 0.151 dB and the edge 5.948 to 6.125 MHz (design
+       notes, CDTA, Units apart in g).
+     - project rows g_matching (matching bench, sigma(g)/g over the seven units, mean of 10 samples at tt) and
+       edge_mismatch, row passband_mismatch (filter bench, 10 samples at tt).
    * - L5
      - At 40 points a decade the AC sweep reads an ideal ladder's edge up to 1.4 % low and interpolates the 5.0 MHz
        point across the skirt.
