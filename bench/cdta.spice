@@ -68,6 +68,9 @@ echo "vin_v = $&vin"
 * dc transfer of z about its zero-current level
 let vstart = vref - 0.2
 let vstop = vref + 0.2
+set vref_v = "$&vref"
+* the output devices' drain-source and saturation voltages along the sweep, for their margins
+save all @m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xtail.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtail.msky130_fd_pr__nfet_01v8[vdsat]
 dc vforce $&vstart $&vstop 1m
 let vz0 = 1e30
 meas dc vz0 when i(vmeas_xp)=0 > /dev/null
@@ -95,6 +98,73 @@ let g_us = 1e6*(ixp_hi - ixp_lo)/0.108
 let g_xn_us = -1e6*(ixn_hi - ixn_lo)/0.108
 let rz_mohm = 1e-6*0.108/(iz_hi - iz_lo)
 echo "vz0_v = $&vz0"
+
+* zero-current z level against the unit's own reference, and the z-node current balance there:
+* the current that the unit drives into z at zero input, which vmeas_z carries out to the forcing source
+let iz_zero = 1e30
+meas dc iz_zero find i(vmeas_z) at=$&vz0 > /dev/null
+if failed(iz_zero)
+  echo "error: z current at the zero-current level"
+end
+let vz_offset_mv = 1000*(vz0 - $vref_v)
+let iz_balance_ua = -1e6*iz_zero
+echo "vz_offset_mv = $&vz_offset_mv"
+echo "iz_balance_uA = $&iz_balance_ua"
+
+* saturation margins, |vds| less |vdsat| in mV, at the ends of the 2 MHz full-scale swing (z +- 0.1 V);
+* bench/cdta_margins.py picks the smallest of the output devices
+let sat_pair_z = 1000*(abs(@m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_pair_ref = 1000*(abs(@m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_load_p = 1000*(abs(@m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_load_n = 1000*(abs(@m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_tail = 1000*(abs(@m.xdut.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
+let vswing_hi = vz0 + 0.1
+let vswing_lo = vz0 - 0.1
+let margin_hi = 1e30
+let margin_lo = 1e30
+meas dc margin_hi find sat_pair_z at=$&vswing_hi > /dev/null
+meas dc margin_lo find sat_pair_z at=$&vswing_lo > /dev/null
+if failed(margin_hi) | failed(margin_lo)
+  echo "error: saturation margin of pair_z"
+end
+echo "margin_pair_z_hi_mv = $&margin_hi"
+echo "margin_pair_z_lo_mv = $&margin_lo"
+let margin_hi = 1e30
+let margin_lo = 1e30
+meas dc margin_hi find sat_pair_ref at=$&vswing_hi > /dev/null
+meas dc margin_lo find sat_pair_ref at=$&vswing_lo > /dev/null
+if failed(margin_hi) | failed(margin_lo)
+  echo "error: saturation margin of pair_ref"
+end
+echo "margin_pair_ref_hi_mv = $&margin_hi"
+echo "margin_pair_ref_lo_mv = $&margin_lo"
+let margin_hi = 1e30
+let margin_lo = 1e30
+meas dc margin_hi find sat_load_p at=$&vswing_hi > /dev/null
+meas dc margin_lo find sat_load_p at=$&vswing_lo > /dev/null
+if failed(margin_hi) | failed(margin_lo)
+  echo "error: saturation margin of load_p"
+end
+echo "margin_load_p_hi_mv = $&margin_hi"
+echo "margin_load_p_lo_mv = $&margin_lo"
+let margin_hi = 1e30
+let margin_lo = 1e30
+meas dc margin_hi find sat_load_n at=$&vswing_hi > /dev/null
+meas dc margin_lo find sat_load_n at=$&vswing_lo > /dev/null
+if failed(margin_hi) | failed(margin_lo)
+  echo "error: saturation margin of load_n"
+end
+echo "margin_load_n_hi_mv = $&margin_hi"
+echo "margin_load_n_lo_mv = $&margin_lo"
+let margin_hi = 1e30
+let margin_lo = 1e30
+meas dc margin_hi find sat_tail at=$&vswing_hi > /dev/null
+meas dc margin_lo find sat_tail at=$&vswing_lo > /dev/null
+if failed(margin_hi) | failed(margin_lo)
+  echo "error: saturation margin of tail"
+end
+echo "margin_tail_hi_mv = $&margin_hi"
+echo "margin_tail_lo_mv = $&margin_lo"
 echo "g_uS = $&g_us"
 echo "g_xn_uS = $&g_xn_us"
 let ratio_xn_xp = g_xn_us/g_us
@@ -102,6 +172,8 @@ echo "ratio_xn_xp = $&ratio_xn_xp"
 echo "rz_Mohm = $&rz_mohm"
 
 * integrator phase and p input resistance, z free
+delete all
+save all
 alter vforce dc=$&vz0
 alter rforce 1e15
 ac dec 50 1e5 1e8

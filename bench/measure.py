@@ -248,3 +248,32 @@ def noise_contributors(log_text):
         key = noise_group(name)
         groups[key] = groups.get(key, 0.0) + value ** 2
     return sorted(((key, math.sqrt(power)) for key, power in groups.items()), key=lambda item: (-item[1], item[0]))
+
+
+MARGIN_LINE = re.compile(r"^margin_(\w+)_(hi|lo)_mv = (\S+)\s*$")
+
+
+def saturation_margins(log_text, devices):
+    """(device, end, mV) of the smallest saturation margin among the named devices, from the cdta bench's
+    margin_DEVICE_hi_mv and margin_DEVICE_lo_mv lines; each named device must give both ends."""
+    found = {}
+    for line in log_text.splitlines():
+        if not line.startswith("margin_"):
+            continue
+        match = MARGIN_LINE.match(line)
+        if not match:
+            raise MeasureError("margin: cannot read %r" % line)
+        device, end, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError("margin: %s at the %s end reads %r" % (device, end, text))
+        if not math.isfinite(value) or abs(value) > 1e6:
+            raise MeasureError("margin: %s at the %s end is %r" % (device, end, value))
+        found[(device, end)] = value
+    if not devices:
+        raise MeasureError("margin: no devices named")
+    missing = [(d, e) for d in devices for e in ("hi", "lo") if (d, e) not in found]
+    if missing:
+        raise MeasureError("margin: no figure for %s" % ", ".join("%s at the %s end" % item for item in missing))
+    return min(((d, e, found[(d, e)]) for d in devices for e in ("hi", "lo")), key=lambda item: (item[2], item[0], item[1]))

@@ -112,7 +112,9 @@ Units apart in g
    force string's resistors carried mult, the forced step of z spread from 105.0 to 112.7 mV over the samples
    and four edges lay outside. The new bench matching prints sigma(g)/g over the seven units as the chip feeds
    them, and the project row g_matching holds its mean over the ten samples at 0.7 % or less. Wake-up at ss_cold
-   is 0.74 us.
+   is 0.74 us. Without samples the passband deviation is 0.139, 0.144 and 0.103 dB at tt, ss_cold and ff_hot.
+   The edge prediction at ss_cold came to 2.95 % against 3 % (2.66 % before): the read lies 3.08 % below the
+   unit's own g there (row read_error, design review L8), and that is most of the prediction's error.
 
 Reference divider in power-down
    The z reference divider stays on in power-down, and at 3 uA a unit the seven units drew 21 uA against a

@@ -273,3 +273,32 @@ def test_noise_contributors_refuse_a_missing_or_garbled_listing():
         measure.noise_group("m.")
     with pytest.raises(MeasureError):
         measure.noise_group("m.xdut")
+
+
+MARGINS = """margin_pair_z_hi_mv = 412.5
+margin_pair_z_lo_mv = 388.0
+margin_load_p_hi_mv = 96.25
+margin_load_p_lo_mv = 143.0
+margin_tail_hi_mv = 70.0
+margin_tail_lo_mv = 31.5
+"""
+
+
+def test_saturation_margins_pick_the_smallest_in_both_orders():
+    assert measure.saturation_margins(MARGINS, ("pair_z", "load_p")) == ("load_p", "hi", 96.25)
+    reversed_lines = "\n".join(reversed(MARGINS.splitlines()))
+    assert measure.saturation_margins(reversed_lines, ("load_p", "pair_z")) == ("load_p", "hi", 96.25)
+    assert measure.saturation_margins(MARGINS, ("tail",)) == ("tail", "lo", 31.5)
+
+
+def test_saturation_margins_refuse_missing_and_garbled_figures():
+    with pytest.raises(MeasureError):
+        measure.saturation_margins(MARGINS, ("pair_z", "load_n"))
+    with pytest.raises(MeasureError):
+        measure.saturation_margins(MARGINS.replace("96.25", "1e+30"), ("load_p",))
+    with pytest.raises(MeasureError):
+        measure.saturation_margins(MARGINS.replace("= 96.25", "= nan"), ("load_p",))
+    with pytest.raises(MeasureError):
+        measure.saturation_margins(MARGINS + "margin_load_p_hi_mv = \n", ("load_p",))
+    with pytest.raises(MeasureError):
+        measure.saturation_margins("", ("load_p",))
