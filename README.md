@@ -20,44 +20,46 @@ test_en, sclk, sdata --> test_ctrl --> sel[7:1], level, active --> test_mux (one
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone of commit 4165b3e (2026-12-23, 1463 s on 8 cores), whose
-verdict was SIGNOFF PASS for cdta_l1 and SIGNOFF FAIL for midlad. The one failure is passband_mismatch, a row that
-the first CI runs met: its ninth sample gives 0.345 dB. Every figure comes from transistor-level schematics of the
-blocks, with S2 simulated from the extraction of the drawn core (capacitance only), trimmed through the test mode
-at 27 C with the controller acting in ngspice, and measured at the corner's temperature. The real-number model is
-not built.
+Figures from the CI run of `.ci/run` on a clean clone of commit 25ad899 (2026-12-23, 954 s on 8 cores), whose
+verdict was SIGNOFF PASS for cdta_l1 and SIGNOFF OPEN for midlad: every row that fails is in signoff/pending.
+Every figure comes from transistor-level schematics of the blocks, with S2 simulated from the extraction of the
+drawn core (capacitance only), trimmed through the test mode at 27 C with the controller acting in ngspice, and
+measured at the corner's temperature. The real-number model is not built.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| edge_typical | 5.82 to 6.18 MHz | 6.050 | | | filter | met |
-| transresistance | 3.6 to 4.4 kOhm | 3.993 | 3.823 | 4.125 | filter | met |
-| passband | at most 0.3 dB | 0.147 | 0.215 | 0.102 | filter | met |
-| passband_mismatch | at most 0.3 dB, 10 samples | 0.110 to 0.345 | | | filter | missed (one sample) |
-| atten_8m | at least 38 dB | 68.1 | 50.9 | 48.5 | filter | met |
-| atten_8m_stretch | at least 45 dB | 68.1 | 50.9 | 48.5 | filter | met (stretch) |
-| edge_prediction | at most 3 % | 1.16 | 2.66 | 0.97 | filter | met |
-| thd | at most 1 % | 1.31 | 1.98 | | thd | pending |
-| wakeup | at most 2 us | 0.84 | 0.75 | 1.07 | wakeup | met |
-| power | at most 16 mW | 13.36 | | | power | met |
-| pd_current | at most 10 uA | | | 8.30 | power | met |
-| noise (stretch) | SNR at least 60 dB | 40.2 | 41.0 | 38.6 | noise (estimate from .noise) | missed (stretch) |
+| edge_typical | 5.82 to 6.18 MHz | 6.117 | | | filter | met |
+| transresistance | 3.6 to 4.4 kOhm | 3.947 | 3.758 | 4.265 | filter | met |
+| passband | at most 0.3 dB | 0.139 | 0.144 | 0.103 | filter | met |
+| passband_mismatch | at most 0.3 dB, 10 samples | 0.105 to 0.151 | | | filter | met |
+| atten_8m | at least 38 dB | 61.2 | 52.1 | 51.1 | filter | met |
+| atten_8m_stretch | at least 45 dB | 61.2 | 52.1 | 51.1 | filter | met (stretch) |
+| edge_prediction | at most 3 % | 1.14 | 2.95 | 1.35 | filter | met |
+| thd | at most 1 % | 1.47 | 1.42 | | thd | pending |
+| wakeup | at most 2 us | 0.84 | 0.74 | 0.96 | wakeup | met |
+| power | at most 16 mW | 13.81 | | | power | met |
+| pd_current | at most 10 uA | | | 9.38 | power | met |
+| noise (stretch) | SNR at least 60 dB | 42.1 | 42.7 | 40.8 | noise (estimate from .noise) | missed (stretch) |
 | stability | at least 50 deg | 68.0 | 73.6 | 58.4 | stability | met |
 | startup | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | met |
-| edge_mismatch | 5.82 to 6.18 MHz, 10 samples | 5.97 to 6.34 | | | filter | pending |
-| vout_mid | -50 to +50 mV | +85.8 | +34.6 | +275.6 | filter | pending |
-| read_error | -0.5 to +0.5 % | -1.81 | -2.61 | -1.44 | filter | pending |
-| cdta_loop_phase | -0.05 to +0.05 deg | +0.016 | +0.044 | -0.001 | cdta | met |
-| cdta_ratio | 0.998 to 1.002 | 0.9994 | 1.0007 | 0.9982 | cdta | met |
-| cdta_phase_5m | within 0.03 deg | | +0.151 | | cdta | pending |
+| edge_mismatch | 5.82 to 6.18 MHz, 10 samples | 5.948 to 6.125 | | | filter | met |
+| g_matching | sigma(g)/g at most 0.7 %, mean of 10 samples | 0.443 | | | matching | met |
+| vout_mid | -50 to +50 mV | +92.1 | +47.0 | +225.2 | filter | pending |
+| read_error | -0.5 to +0.5 % | -1.87 | -3.08 | -1.37 | filter | pending |
+| cdta_loop_phase | -0.05 to +0.05 deg | +0.019 | +0.041 | +0.005 | cdta | met |
+| cdta_ratio | 0.998 to 1.002 | 0.9995 | 0.9997 | 0.9989 | cdta | met |
+| cdta_phase_5m | within 0.03 deg | | +0.192 | | cdta | pending |
 | cdta_loop_margin | at least 50 deg | 61.9 | 61.4 | 64.6 | cdta | met |
-| core_loop_phase (cdta_l1) | -0.05 to +0.05 deg | -0.025 | +0.004 | -0.047 | core, extracted | met |
+| core_loop_phase (cdta_l1) | -0.05 to +0.05 deg | -0.027 | -0.005 | -0.045 | core, extracted | met |
 | model_agreement, logic_bench, flow rows | | | | | | not built, pending |
 
-The drawn core cdta_l1 measures 210.0 by 199.4 um (41870 um2) and is clean in KLayout's and Magic's DRC and in
-netgen's LVS. Its row core_loop_phase comes from the run of signoff/cdta_l1.toml in the same CI, on the
-extraction. The cdta rows come from one unit's schematic at ig = 25 uA. The crossings are recorded in
-doc/crossings.rst, from the unit before the replica change of the design notes.
+Two rows met with little room: edge_prediction at ss_cold (2.95 % against 3 %), where the read error of -3.08 % is
+most of it, and pd_current at ff_hot (9.38 uA against 10 uA). The drawn core cdta_l1 measures 221.0 by 199.4 um
+(44063 um2) and is clean in KLayout's and Magic's DRC and in netgen's LVS. Its row core_loop_phase comes from the
+run of signoff/cdta_l1.toml in the same CI, on the extraction. The cdta rows come from one unit's schematic at
+ig = 50 uA. The crossings are recorded in doc/crossings.rst, from commit 2f2a3da, whose circuits differ from
+those of 25ad899 in comments only.
 
 ![Transresistance after trim at the three corners](doc/plots/response.png)
 
