@@ -116,7 +116,7 @@ Units apart in g
    The edge prediction at ss_cold came to 2.95 % against 3 % (2.66 % before): the read lies 3.08 % below the
    unit's own g there (row read_error, design review L8), and that is most of the prediction's error.
    In the CI run of commit 25ad899 THD at 2 MHz is 1.47 % at tt and 1.42 % at ss_cold (1.31 and 1.98 % before),
-   the power-down current at ff_hot 9.38 uA against 10 uA (8.30 uA before; the larger mirror devices leak more),
+   the power-down current at ff_hot 9.38 uA against 10 uA (8.30 uA before, not yet traced to a device),
    the power 13.81 mW, and the noise estimate 42.1 dB at tt (40.2 dB before).
 
 Reference divider in power-down
