@@ -12,7 +12,7 @@ xiamp iamp iamp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 chold hold 0 300f
 
 * every z on one source about the z reference, every x on the pad level through its own meter;
-* p and n are left to their own regulation loops, as a state's inputs sit between reads
+* p and n carry no current, as in the cdta bench
 vz z 0 {0.70 * vdd}
 vx x 0 {0.85 * vdd}
 x1 p1 n1 z xp1 xn1 ig1 ii1 vdd 0 cdta
