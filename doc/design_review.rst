@@ -140,7 +140,9 @@ contributions by device.
        ff_hot against VDD/2.
      - high
      - The bench's input source returns to the p input's rest level, and the output stage's own offset is within 5
-       mV. The z-node current balance of the unit is still open, and the row vout_mid is listed with its figures.
+       mV. One unit alone holds its z-node current balance within 0.3 uA at the three corners and its zero-current
+       z level within 5 mV at tt and ss_cold (-6.8 mV at ff_hot), but vout still rests 92, 47 and 225 mV above
+       VDD/2 (CI run of 25ad899), so the row vout_mid is listed with its figures.
      - project row vout_mid (filter bench ``vout_mid_mv``), cdta bench ``vz_offset_mv`` and ``iz_balance_ua``.
    * - L3
      - Wake-up starts the ladder away from equilibrium, and vout rings for 1.5 us after pd falls: 2.25 to 2.69 us.
