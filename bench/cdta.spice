@@ -120,51 +120,17 @@ let sat_load_n = 1000*(abs(@m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vds]) - abs(
 let sat_tail = 1000*(abs(@m.xdut.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
 let vswing_hi = vz0 + 0.1
 let vswing_lo = vz0 - 0.1
-let margin_hi = 1e30
-let margin_lo = 1e30
-meas dc margin_hi find sat_pair_z at=$&vswing_hi > /dev/null
-meas dc margin_lo find sat_pair_z at=$&vswing_lo > /dev/null
-if failed(margin_hi) | failed(margin_lo)
-  echo "error: saturation margin of pair_z"
+foreach device pair_z pair_ref load_p load_n tail
+  let margin_hi = 1e30
+  let margin_lo = 1e30
+  meas dc margin_hi find sat_$device at=$&vswing_hi > /dev/null
+  meas dc margin_lo find sat_$device at=$&vswing_lo > /dev/null
+  if failed(margin_hi) | failed(margin_lo)
+    echo "error: saturation margin of $device"
+  end
+  echo margin_{$device}_hi_mv = $&margin_hi
+  echo margin_{$device}_lo_mv = $&margin_lo
 end
-echo "margin_pair_z_hi_mv = $&margin_hi"
-echo "margin_pair_z_lo_mv = $&margin_lo"
-let margin_hi = 1e30
-let margin_lo = 1e30
-meas dc margin_hi find sat_pair_ref at=$&vswing_hi > /dev/null
-meas dc margin_lo find sat_pair_ref at=$&vswing_lo > /dev/null
-if failed(margin_hi) | failed(margin_lo)
-  echo "error: saturation margin of pair_ref"
-end
-echo "margin_pair_ref_hi_mv = $&margin_hi"
-echo "margin_pair_ref_lo_mv = $&margin_lo"
-let margin_hi = 1e30
-let margin_lo = 1e30
-meas dc margin_hi find sat_load_p at=$&vswing_hi > /dev/null
-meas dc margin_lo find sat_load_p at=$&vswing_lo > /dev/null
-if failed(margin_hi) | failed(margin_lo)
-  echo "error: saturation margin of load_p"
-end
-echo "margin_load_p_hi_mv = $&margin_hi"
-echo "margin_load_p_lo_mv = $&margin_lo"
-let margin_hi = 1e30
-let margin_lo = 1e30
-meas dc margin_hi find sat_load_n at=$&vswing_hi > /dev/null
-meas dc margin_lo find sat_load_n at=$&vswing_lo > /dev/null
-if failed(margin_hi) | failed(margin_lo)
-  echo "error: saturation margin of load_n"
-end
-echo "margin_load_n_hi_mv = $&margin_hi"
-echo "margin_load_n_lo_mv = $&margin_lo"
-let margin_hi = 1e30
-let margin_lo = 1e30
-meas dc margin_hi find sat_tail at=$&vswing_hi > /dev/null
-meas dc margin_lo find sat_tail at=$&vswing_lo > /dev/null
-if failed(margin_hi) | failed(margin_lo)
-  echo "error: saturation margin of tail"
-end
-echo "margin_tail_hi_mv = $&margin_hi"
-echo "margin_tail_lo_mv = $&margin_lo"
 echo "g_uS = $&g_us"
 echo "g_xn_uS = $&g_xn_us"
 let ratio_xn_xp = g_xn_us/g_us
