@@ -4,7 +4,7 @@ BASE_PYTHON ?= /usr/bin/python3
 # benches and tests run with the project's own python packages first on the path
 RUN = PATH="$(CURDIR)/$(VENV)/bin:$$PATH" PIP_CACHE_DIR="$(CURDIR)/build/pip-cache"
 
-.PHONY: all setup rtl ladder filter signoff crossings test test-python test-rtl clean
+.PHONY: all setup rtl ladder filter signoff crossings model-sweeps test test-python test-rtl clean
 
 all: setup rtl ladder layout
 
@@ -45,6 +45,14 @@ crossings: all
 		cat build/crossings/$$bench.txt; \
 	done
 	! grep -l "not measured\|exited [2-9]" build/crossings/*.txt
+
+# long sweeps on the model from the model bench's parameters at the three corners; doc/model_sweeps.rst records them
+model-sweeps: all
+	rm -rf build/model_sweeps
+	# a missed row is a result to record, so the exit of signoff sim is kept in the log; missing parameters stop the script
+	-$(RUN) signoff sim signoff/midlad.toml model --corner tt,ss_cold,ff_hot --samples 0 --out build/model_sweeps -j 3 > build/model_sweeps.log 2>&1
+	$(RUN) python3 bench/model_sweeps.py build/model_sweeps > build/model_sweeps.rst
+	cp build/model_sweeps.rst doc/model_sweeps.rst
 
 test: test-python test-rtl
 

@@ -1,0 +1,198 @@
+Midlad datasheet
+================
+
+Midlad is a seventh-order elliptic lowpass filter with 0.1 dB ripple to 5.75 MHz, built as transistor-level analog IP
+on SKY130 for the anti-aliasing stage ahead of a video ADC. A single-ended video current enters and a voltage leaves
+about mid-supply with a passband transresistance of 4 kOhm, so a 100 uA peak input gives 0.4 V peak at vout. The
+filter is a doubly terminated LC ladder simulated by seven identical current differencing transconductance
+amplifiers (CDTA), one for each reactive state, on cap_mim_m3_1 capacitors. A constant-gm bias with a 4-bit trim sets
+the transconductance g of every unit, and a DC test mode lets a production tester read g on one pad and choose the
+trim code without an AC source.
+
+.. code-block:: text
+
+   iin --> S1 --x+--> S2 --x+--> S3 --x+--> S4 --x+--> S5 --x+--> S6 --x+--> S7 --z7--> iv_out --> vout --> ADC
+           <--x-- S2 <--x-- S3 <--x-- S4 <--x-- S5 <--x-- S6 <--x-- S7
+            C1     CL1      C3     CL2      C5     CL3      C7        Cb1 z1-z3, Cb2 z3-z5, Cb3 z5-z7
+
+   iref, pd, trim[3:0] --> bias --> ig (trimmed), ii, igo, iamp, hold
+   test_en, sclk, sdata --> test_ctrl --> sel[7:1], level, active --> test_mux (one a state), test_level --> tpad
+
+Each state integrates the difference of the currents into its p and n inputs on the capacitor of its z node, and
+returns g times its z voltage on x+ to the next state and on x- to the previous one. S1 returns its own x- into its
+p input and S7 its own x+ into its n input, which are the ladder's two terminations. The output stage senses z7 and
+gives vout = vdd/2 + R_f g_o (v_z7 - v_ref). Its transresistance after the ladder is R_f g_o / (2 g), a resistor
+ratio once g is trimmed.
+
+Pins
+----
+
+==========  ==============  =========  ==============================  ==========================================
+pin         type            direction  level                           limits
+==========  ==============  =========  ==============================  ==========================================
+iin         analog current  in         rests at the p-input level,     up to 100 uA peak; source impedance as the
+                                       about 0.85 vdd                  preceding stage (200 kOhm, 0.3 pF)
+iref        analog current  in         pmos-mirror compliance          10 uA into the pin
+pd          digital         in         vdd logic                       high: every current off, below 10 uA
+trim[3:0]   digital         in         vdd logic                       static; code 0 to 15
+test_en     digital         in         vdd logic                       low: normal filter, test registers cleared
+sclk        digital         in         vdd logic                       at most 10 MHz
+sdata       digital         in         vdd logic                       sampled on rising sclk
+tpad        analog current  in/out     held by the tester at 0.85 vdd  through at most 100 Ohm; idle outside reads
+vout        analog voltage  out        vdd/2, 0.4 V peak full scale    ADC sampling network (2 pF MIM behind a
+                                                                       transmission gate, 27 MHz)
+vdd, vss    supply                     1.8 V                           1.62 to 1.98 V
+==========  ==============  =========  ==============================  ==========================================
+
+Default conditions
+------------------
+
+Figures hold at the three corners below, after the trim search at 27 C with the code then held at the corner's
+temperature. The input comes through 200 kOhm and 0.3 pF returned to the p-input level, the reference from a pmos
+mirror, every digital pin through 1 kOhm, and vout drives the ADC's sampling network.
+
+========  =======  ======  ========  ==================
+corner    process  vdd     temp      resistors and MIM
+========  =======  ======  ========  ==================
+tt        tt       1.80 V  27 C      typical
+ss_cold   ss       1.62 V  0 C       high
+ff_hot    ff       1.98 V  85 C      low
+========  =======  ======  ========  ==================
+
+Figures
+-------
+
+Every figure below comes from the CI run of commit @@RUN@@. Source says what was simulated. Schematic means
+transistor-level schematics of every block with S2 simulated from the extraction of its drawn core (capacitance
+only) and the other units with estimated wire loads, which is how every filter bench runs. Extraction means the
+drawn core alone, and model means the real-number model with parameters taken from block runs at the same corner.
+
+================================  ==================  ==========  =========  ==========  ==================
+figure                            limit               tt          ss_cold    ff_hot      source, bench
+================================  ==================  ==========  =========  ==========  ==================
+band edge after trim              5.82 to 6.18 MHz    6.117       5.518      6.702       schematic, filter
+                                  (tt)
+transresistance at 100 kHz        3.6 to 4.4 kOhm     3.947       3.758      4.265       schematic, filter
+passband deviation to 5.0 MHz     at most 0.3 dB      0.139       0.144      0.103       schematic, filter
+passband, 10 mismatch samples     at most 0.3 dB      0.105 to                           schematic, filter
+                                                      0.151
+edge, 10 mismatch samples         5.82 to 6.18 MHz    5.948 to                           schematic, filter
+                                                      6.125
+attenuation at 8 MHz              at least 38 dB      61.2        52.1       51.1        schematic, filter
+stopband minimum, 8 to 100 MHz                        50.0        50.2       49.6        schematic, filter
+edge predicted from the DC read   within 3 %          1.14        2.95       1.35        schematic, filter
+trim code kept                                        7           12         2           schematic, filter
+g read at 27 C                                        661.7 uS    654.7 uS   642.7 uS    schematic, filter
+read against an isolated unit     within 0.5 %        -1.87       -3.08      -1.37       schematic, filter
+vout at rest less vdd/2           within 50 mV        +92.1       +47.0      +225.2      schematic, filter
+THD, 2 MHz, 100 uA peak           at most 1 %         1.47        1.42                   schematic, thd
+THD, 5.75 MHz, 100 uA peak                            1.66        0.74                   schematic, thd
+wake-up to 1 %                    at most 2 us        0.84        0.74       0.96        schematic, wakeup
+power                             at most 16 mW       13.81                  16.73       schematic, power
+power-down current                at most 10 uA       7.37                   9.38        schematic, power
+output noise to 5.75 MHz          estimate            2.19 mV     2.04 mV    2.54 mV     schematic, noise
+                                                                                         (.noise)
+SNR to 0.28 V rms (stretch)       at least 60 dB      42.1        42.7       40.8        schematic, noise
+                                                                                         (.noise)
+phase margin, worst amplifier     at least 50 deg     68.0        73.6       58.4        schematic, stability
+bias start-up, settled ratio      0.98 to 1.02        1.000       1.000      1.000       schematic, startup
+sigma(g)/g between units          at most 0.7 %       0.443                              schematic, matching
+                                                      (mean)
+cdta loop phase at 5 MHz          within 0.05 deg     +0.019      +0.041     +0.005      schematic, cdta
+cdta x- to x+ ratio               0.998 to 1.002      0.9995      0.9997     0.9989      schematic, cdta
+drawn core loop phase at 5 MHz    within 0.05 deg     -0.027      -0.005     -0.045      extraction, core
+model band edge against the       within 2 %          @@          @@         @@          model and schematic,
+transistors                                                                              model
+================================  ==================  ==========  =========  ==========  ==================
+
+Power at ff_hot is printed for information; its limit applies at tt. Where a figure misses its limit, it is listed
+as open in the project's pending list with its reason: THD at 2 MHz, the read error and vout at rest miss at every
+corner they are held at, and the noise is a stretch figure that is printed only.
+
+Trim
+----
+
+The trim mirror scales the ig current of every unit, so g = 1.03 g0 (0.70 + 0.04 code) at tt with g0 = 650 uA/V.
+Code 7 is the aim of 1.01 g0, which centres the band edge on the MIM spread.
+
+=====  ===========  =====  ===========  =====  ===========  =====  ===========
+code   g / g0       code   g / g0       code   g / g0       code   g / g0
+=====  ===========  =====  ===========  =====  ===========  =====  ===========
+0      0.721        4      0.886        8      1.051        12     1.215
+1      0.762        5      0.927        9      1.092        13     1.257
+2      0.803        6      0.968        10     1.133        14     1.298
+3      0.845        7      1.010        11     1.174        15     1.339
+=====  ===========  =====  ===========  =====  ===========  =====  ===========
+
+The step is 0.041 g0, which is 5.7 % of g at code 0, 4.1 % at code 7 and 3.1 % at code 15. The tester's search
+reads g at code 7, moves to the code that the nominal line implies, reads again, steps once toward the aim, and
+keeps the code whose read lies nearest 1.01 g0. Three reads at most are needed.
+
+Test mode
+---------
+
+test_ctrl shifts sdata on rising sclk while test_en is high, MSB first. A frame has five bits, state[2:0] then
+mode[1:0]. After the fifth bit the frame is copied to the output register, so the switches never see a partial
+frame. test_en low clears both registers at once and the filter returns to normal operation.
+
+=============  ======================================================
+field          value
+=============  ======================================================
+state[2:0]     1 to 7 select S1 to S7, 0 selects none
+mode[1:0]      01 force low, 10 force high, 00 and 11 select none
+=============  ======================================================
+
+A selected state's x+ goes to tpad and its x- to the dump level, so that no ladder current returns to its z node,
+and its z is forced to (0.70 -/+ 0.03) vdd. A read of g takes these steps:
+
+1. Hold tpad at 0.85 vdd through the tester's source (at most 100 Ohm), raise test_en, and wait 50 ns.
+2. Shift state 4, force low (10001) at 10 MHz, and average the pad current I_low over the last 0.3 us of the 1 us
+   that follows the frame.
+3. Shift state 4, force high (10010), and average I_high in the same way.
+4. g = (I_high - I_low) / (0.06 vdd). Drop test_en.
+
+The predicted band edge is 5.940 MHz (g / g0) (C_nom / C_corner).
+
+Capacitor spread
+----------------
+
+The DC read sees g and not the capacitors, so the MIM spread moves the trimmed edge directly. cap_mim_m3_1 is
+2 fF/um2 at nominal and moves by about +11.5 % and -11 % at the kit's cap corners. The model's edge at each corner's
+kept code, with every ladder capacitor scaled, is listed in doc/model_sweeps.rst (``make model-sweeps``). On the
+transistors, the edge is 5.518 MHz at ss_cold with the MIM high and 6.702 MHz at ff_hot with the MIM low, within the
+5.13 to 7.09 MHz in which the passband and 8 MHz limits still hold on a lossless ladder.
+
+Power-down and wake-up
+----------------------
+
+pd high turns every current off and disconnects iref, and the z nodes are held near their level from a precharge
+divider. On pd falling, the bias restarts, hold keeps each state on its own loop for 0.2 us more, and the ladder then
+closes near equilibrium. vout is back within 1 % of its value before power-down in 0.74 to 0.96 us.
+
+.. image:: plots/wakeup.png
+
+Drawn core
+----------
+
+One CDTA with its integrating capacitor (S2 with CL1) is drawn by layout/cdta_l1.py. It measures 221.0 by 199.4 um
+(44063 um2), is clean in KLayout's and Magic's DRC and in netgen's LVS, and every filter bench simulates its
+extraction.
+
+.. image:: plots/cdta_l1.png
+
+Plots
+-----
+
+.. image:: plots/response.png
+
+.. image:: plots/thd_spectrum.png
+
+The third harmonic dominates at 2 MHz, from the square-law pair of each unit's transconductor.
+
+Estimates and later work
+------------------------
+
+Noise is an estimate from .noise on the schematic, integrated to 5.75 MHz. The output stage's 4 kOhm and the ADC's
+sampling network are included, the ADC's own kT/C is not. The fifth-order all-pass group-delay equalizer is later
+work and is not built. The power-down current excludes the leakage of the test controller's standard cells, which
+is not simulated.
