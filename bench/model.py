@@ -15,8 +15,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
 import model_params as mp  # noqa: E402
-from midlad_bench import (A_Z, ROOT, VTPAD_RATIO, BenchError, echoed, environment, figure, fixture, kept_lines,  # noqa: E402
-                          read_wrdata, run_ngspice, trim)
+from midlad_bench import (A_Z, ROOT, VTPAD_RATIO, BenchError, echoed, environment, figure, fixture,  # noqa: E402
+                          read_lines, read_wrdata, run_ngspice, trim)
 
 PASS_START = 50e3
 PASS_STOP = 8.5e6
@@ -28,6 +28,9 @@ EDGE_BRACKET = (4.5e6, 7.5e6)
 STEP_NS = 2.0
 Z_SPAN = 0.15
 X_SPAN = 0.05
+# every dc point of these units takes gmin stepping under the header's hspice mode, so the sweeps are coarse;
+# 5 mV keeps 41 points in the fit of the output shape
+DC_STEP = 5e-3
 
 # one unit with its own bias at the code, as the ladder loads it (x through its test_mux gates into p inputs),
 # a copy with both outputs held at the p level, and the output stage into the adc's sampling network
@@ -107,7 +110,7 @@ def unit_runs(env, code):
     body = unit_body(env, code)
     level = A_Z * vdd
     control = "\n".join([
-        "dc vforce %.6g %.6g 1m" % (level - Z_SPAN, level + Z_SPAN),
+        "dc vforce %.6g %.6g %.6g" % (level - Z_SPAN, level + Z_SPAN + DC_STEP / 2, DC_STEP),
         "wrdata unit_dc.txt v(za) i(vmxp) i(vmxn) v(xpa) v(xna) i(vmz) i(vxpb) i(vxnb)",
     ])
     run_ngspice(env, "model_unit_dc", body, control)
@@ -119,13 +122,13 @@ def unit_runs(env, code):
     control = "\n".join([
         "alter vforce dc = %.9g" % v_zero,
         "alter vino dc = %.9g" % v_zero,
-        "dc vxpb %.6g %.6g 5m" % (x_level - X_SPAN, x_level + X_SPAN),
+        "dc vxpb %.6g %.6g %.6g" % (x_level - X_SPAN, x_level + X_SPAN + DC_STEP / 2, DC_STEP),
         "wrdata unit_go_p.txt i(vxpb)",
         "destroy all",
-        "dc vxnb %.6g %.6g 5m" % (x_level - X_SPAN, x_level + X_SPAN),
+        "dc vxnb %.6g %.6g %.6g" % (x_level - X_SPAN, x_level + X_SPAN + DC_STEP / 2, DC_STEP),
         "wrdata unit_go_n.txt i(vxnb)",
         "destroy all",
-        "dc vino %.6g %.6g 2m" % (v_zero - 0.03, v_zero + 0.03),
+        "dc vino %.6g %.6g %.6g" % (v_zero - 0.03, v_zero + 0.03 + DC_STEP / 2, DC_STEP),
         "wrdata unit_out_dc.txt v(out)",
         "destroy all",
         "alter rforce 1e15",
@@ -161,9 +164,12 @@ def unit_runs(env, code):
     a_out = mp.slope(out_dc[:, 0], out_dc[:, 1], "output stage")
     vout_rest = float(np.interp(v_zero, out_dc[:, 0], out_dc[:, 1]))
 
+    # the unit's z node at 5 MHz has a real part that differs from its dc g_z; it is folded into the pole, so that the
+    # model's integrator x / iin has the unit's own phase error (the cdta bench's) with g_z and the measured C
     v_ac = complex(echoed(log, "vz_re"), echoed(log, "vz_im"))
-    y_p = complex(echoed(log, "xp_re"), echoed(log, "xp_im")) / v_ac
-    y_n = -complex(echoed(log, "xn_re"), echoed(log, "xn_im")) / v_ac
+    z_node = complex(g_z, (1 / v_ac).imag)
+    y_p = complex(echoed(log, "xp_re"), echoed(log, "xp_im")) * z_node
+    y_n = -complex(echoed(log, "xn_re"), echoed(log, "xn_im")) * z_node
     cz = echoed(log, "cz_im") / (2 * math.pi * CZ_FREQ)
     h_out = complex(echoed(log, "out_re"), echoed(log, "out_im"))
     c_out = -echoed(log, "in_im") / (2 * math.pi * OUT_FREQ)
@@ -232,7 +238,10 @@ def model_edge(env, parameters):
 
 
 def transistor_edge(env, code):
-    control = kept_lines(env, code) + [
+    # the same sequence as the filter bench: a read at the corner's temperature, then its operating point
+    control = read_lines(env, code, env["temp"]) + [
+        "op",
+        "destroy all",
         "ac lin %d %.6g %.6g" % (PASS_POINTS, PASS_START, PASS_STOP),
         "let rt = abs(v(vout))",
         "wrdata ac_pass.txt rt"]

@@ -75,7 +75,7 @@ class Model:
         return float(found[0])
 
     def edge(self, values):
-        return self.figure(values, "model_edge_hz", "+mode=edge", "+f_low=3.5e6", "+f_high=9e6")
+        return self.figure(values, "model_edge_hz", "+mode=edge", "+f_low=2e6", "+f_high=14e6")
 
     def response(self, values):
         path = os.path.join(self.folder, "freqs.txt")
@@ -115,6 +115,7 @@ def main():
             os.path.join(folder, "model_trim.txt")).read(), re.M)
         codes[corner] = int(found[-1])
     model = Model(base)
+    failures = []
 
     out = []
     out.append("Long sweeps on the ladder model\n===============================\n")
@@ -136,9 +137,14 @@ def main():
         for code in range(16):
             factor = (TRIM_OFFSET + TRIM_SLOPE * code) / (TRIM_OFFSET + TRIM_SLOPE * codes[corner])
             values = scaled(parameters[corner], ("g_p", "g_n"), factor)
-            reference, deviation, atten = model.response(values)
-            rows.append((corner, code, "kept" if code == codes[corner] else "", "%.3f" % (model.edge(values) / 1e6),
-                         "%.3f" % deviation, "%.1f" % atten, "%.3f" % (reference / 1e3)))
+            kept = "kept" if code == codes[corner] else ""
+            try:
+                reference, deviation, atten = model.response(values)
+                rows.append((corner, code, kept, "%.3f" % (model.edge(values) / 1e6), "%.3f" % deviation,
+                             "%.1f" % atten, "%.3f" % (reference / 1e3)))
+            except RuntimeError as error:
+                failures.append("%s code %d: %s" % (corner, code, str(error).splitlines()[0]))
+                rows.append((corner, code, kept, "failed", "", "", ""))
     out.append(table(("corner", "code", "", "edge MHz", "passband dB", "atten 8 MHz dB", "rt kOhm"), rows))
 
     out.append("Edge over the MIM spread\n------------------------\n")
@@ -148,7 +154,11 @@ def main():
     for corner in CORNERS:
         for scale in MIM_SCALES:
             values = scaled(parameters[corner], ("c_z", "c_b"), scale)
-            rows.append((corner, "%.3f" % scale, "%.3f" % (model.edge(values) / 1e6)))
+            try:
+                rows.append((corner, "%.3f" % scale, "%.3f" % (model.edge(values) / 1e6)))
+            except RuntimeError as error:
+                failures.append("%s C scale %.3f: %s" % (corner, scale, str(error).splitlines()[0]))
+                rows.append((corner, "%.3f" % scale, "failed"))
     out.append(table(("corner", "C scale", "edge MHz"), rows))
 
     out.append("THD against amplitude and frequency\n-----------------------------------\n")
@@ -160,8 +170,11 @@ def main():
             rows.append([corner, "%.2f" % (freq / 1e6)] + ["%.3f" % model.thd(parameters[corner], freq, amplitude)
                                                             for amplitude in AMPLITUDES])
     out.append(table(["corner", "MHz"] + ["%d uA" % round(a * 1e6) for a in AMPLITUDES], rows))
+    out.append("Failed runs\n-----------\n")
+    out.append("\n".join("- " + line for line in failures) + "\n" if failures else "None.\n")
     print("\n".join(out))
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -442,3 +442,32 @@ Wiring left on the x- and drive nets
    corner comes from x- (0.026 degree) and the p input's regulation drive (0.023 degree). The extracted wiring is
    46 fF on x+, 32 fF on x-, 32 and 34 fF on the two drive nodes (against 128 fF of compensation), about 70 fF on
    p and n, and 173 fF on z (136 fF of it to ground), against the 60 fF estimate inside ``cz_unit``.
+
+Model
+-----
+
+Figures in this section come from runs of the model bench at tt (``signoff sim signoff/midlad.toml model``, and the
+same bench's functions called on one tt run folder with the code held at 7) and of the model's own testbench.
+
+Icarus too slow for the edge search
+   The model first ran its frequency testbench in Icarus. One band-edge search (14 bisections, each tone settled
+   for 10 us) took 3 min 54 s at a 0.5 ns step and 21.6 s at a 5 ns step, because Icarus executes the Runge-Kutta
+   steps at about 1900 a second. The model bench and the long sweeps now compile the same sources with Verilator
+   (0.07 s for one search at a 5 ns step, 8 s to compile), and the controller's testbench keeps Icarus at a 5 ns step. The
+   nominal model's edge is 5.9393 MHz at 5 ns and 5.9397 MHz at 2 ns, against 1.0330 times 5.75 MHz (5.9398 MHz).
+
+Parameter names matched with case
+   A ``case`` on a string compiled in Icarus 13 but failed at run time (``%cmp/u operand width mismatch``), so every
+   line of the parameter file was dropped without an error and the model ran its nominal values. Names are now
+   compared in an if-else chain, and an unknown name or a fourth bridge stops the run.
+
+Output stage taken for an excess phase
+   The first extraction refused the output stage because its phase at 6 MHz is -13.2 degree, beyond the 10 degree
+   that a z-node pole is taken for. That phase is iv_out's own pole, about 6.2 ns with the ADC's network on vout,
+   and 1.1 % of gain is lost there. The output stage is now extracted as one pole up to 45 degree.
+
+Block runs slow under the header's HSPICE mode
+   The unit run's z sweep took 4 min under signoff and 4.6 s when ngspice was run on the same deck by hand. The
+   run folder's .spiceinit selects ``ngbehavior=hsa`` before the netlist is read, and in that mode every dc point of
+   these units starts with gmin stepping (the cdta bench shows the same). The sweeps now take 5 mV steps, 41 points
+   in the fit of the output shape, and the block runs take about 1 min.

@@ -103,6 +103,8 @@ module ladder (
         if (fd == 0)
             $fatal(1, "ladder: cannot open %s", path);
         while ($fscanf(fd, "%s %d %f", name, unit, value) == 3) begin
+            if (name == "c_b" && unit > 3)
+                $fatal(1, "ladder: there are three bridges, not %0d", unit);
             count = 0;
             for (int k = 1; k <= N; k++) begin
                 if (unit == 0 || unit == k) begin
