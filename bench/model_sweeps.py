@@ -24,6 +24,13 @@ PASS_FREQS = [100e3] + [0.25e6 * k for k in range(2, 21)]
 MIM_SCALES = (0.885, 1.0, 1.115)
 
 
+def commit():
+    result = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    dirty = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
 def read_parameters(path):
     values = {}
     for line in open(path):
@@ -119,9 +126,10 @@ def main():
 
     out = []
     out.append("Long sweeps on the ladder model\n===============================\n")
-    out.append("This file is written by ``make model-sweeps`` (bench/model_sweeps.py) from the parameters that the "
-               "model bench extracted at each corner in the run folder %s. Every figure below is from the model, "
-               "none from the transistors.\n" % base)
+    out.append("This file is written by bench/model_sweeps.py, the last step of ``make model-sweeps``, from the "
+               "parameters that the model bench extracted at each corner in the run folder %s of commit %s. Every "
+               "figure below is from the model, none from the transistors, except the transistor edges in the "
+               "model bench's own lines.\n" % (base, commit()))
 
     out.append("Agreement at the corners\n------------------------\n")
     out.append("The model bench's own lines from that run, with the transistor filter's edge beside the model's:\n")
