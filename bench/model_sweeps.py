@@ -171,7 +171,9 @@ def main():
 
     out.append("THD against amplitude and frequency\n-----------------------------------\n")
     out.append("THD of vout to the ninth harmonic, from the polynomial of each output's current against z that "
-               "the model bench fitted over z +- 0.1 V. Amplitude is the peak input current.\n")
+               "the model bench fitted over z +- 0.1 V. Amplitude is the peak input current. Near the edge at full scale the "
+               "z nodes swing up to about 0.33 V, where the polynomial is extrapolated, and the input stages' own "
+               "distortion is not in the model.\n")
     rows = []
     for corner in CORNERS:
         for freq in THD_FREQS:
