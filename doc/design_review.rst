@@ -248,3 +248,51 @@ Review of the revision
        stay class A, and fcs_outputs is listed in signoff/pending with the analysis and the best attempt's
        figures.
      - cdta bench, signoff/pending.
+
+Model, controller bench and flow
+--------------------------------
+
+The real-number model, its bench and the long sweeps were read as the model bench prints them: the trim code, g of
+both outputs held and loaded, the output conductance and the series path, r_z, the poles, the fitted shape, every
+z-node capacitance and the output stage, beside the two edges. Figures below come from the model bench at the three
+corners (doc/model_sweeps.rst) and from the cdta bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With the pole taken from x / z alone, the model's x+ had a 250 ps lead and its loop 0.37 degree of lead at
+       5 MHz, against +0.019 degree on the cdta bench, because the unit's z node has a real part at 5 MHz that is
+       not its dc r_z. The model's passband was 0.39 dB at tt.
+     - medium
+     - That real part is folded into the pole, so the model's integrator has the unit's own phase error. The
+       model's passband is then 0.26 dB at tt and ff_hot and 0.38 dB at ss_cold, and its edge lies within 0.42 %
+       of the transistors' at every corner.
+     - row model_agreement. The model's passband is not held to the row passband.
+   * - M2
+     - A slip in a figure that the model takes cannot be caught by model_agreement, since the model takes its
+       parameters from the same corner's runs.
+     - medium
+     - The planted fault cdta_feed_cap_size draws the z to x+ lead capacitor 11.04 um square. It moves x+'s pole
+       and the unit's loop phase to +0.112 degree at tt.
+     - row cdta_loop_phase, fault cdta_feed_cap_size.
+   * - M3
+     - The kept codes span 2 (ff_hot) to 12 (ss_cold). At ff_hot two codes remain below the kept one, and the
+       model gives 6.386 and 6.041 MHz there.
+     - low
+     - None needed at the locked corners. A faster process or a lower MIM than ff_hot's would reach the end of
+       the trim range.
+     - doc/model_sweeps.rst, response over the trim codes.
+   * - M4
+     - The model's THD at 2 MHz and 100 uA peak is 1.59 % at tt and 1.71 % at ss_cold from the fitted output
+       shape alone, against 1.47 % and 1.42 % on the transistors.
+     - high
+     - Open with L1. The outputs' square-law shape accounts for the distortion, so the input stages are not its
+       cause.
+     - row thd, doc/model_sweeps.rst.
