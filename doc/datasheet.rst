@@ -62,7 +62,7 @@ ff_hot    ff       1.98 V  85 C      low
 Figures
 -------
 
-Every figure below comes from the CI run of commit @@RUN@@. Source says what was simulated. Schematic means
+Every figure below comes from the CI run of commit 6d12e00 (.ci/run on a clean clone, 1378 s on 8 cores). Source says what was simulated. Schematic means
 transistor-level schematics of every block with S2 simulated from the extraction of its drawn core (capacitance
 only) and the other units with estimated wire loads, which is how every filter bench runs. Extraction means the
 drawn core alone, and model means the real-number model with parameters taken from block runs at the same corner.
@@ -101,11 +101,20 @@ sigma(g)/g between units          at most 0.7 %       0.443                     
 cdta loop phase at 5 MHz          within 0.05 deg     +0.019      +0.041     +0.005      schematic, cdta
 cdta x- to x+ ratio               0.998 to 1.002      0.9995      0.9997     0.9989      schematic, cdta
 drawn core loop phase at 5 MHz    within 0.05 deg     -0.027      -0.005     -0.045      extraction, core
-model band edge against the       within 2 %          @@          @@         @@          model and schematic,
+model band edge against the       within 2 %          0.25        0.20       0.42        model and schematic,
 transistors                                                                              model
+model band edge                                       6.132       5.529      6.730       model, model
+controller testbench failures     0                   0                                  RTL and model, logic
+unknown outputs after reset       0                   0                                  RTL, logic
+controller setup slack, slow and  at least 0 ns       77.811                             routed layout, flow
+fast Liberty, 5 % derate
+controller hold slack             at least 0 ns       0.229                              routed layout, flow
+detailed-route violations         0                   0                                  routed layout, flow
 ================================  ==================  ==========  =========  ==========  ==================
 
-Power at ff_hot is printed for information; its limit applies at tt. Where a figure misses its limit, it is listed
+Power at ff_hot is printed for information; its limit applies at tt. The controller's rows have no process
+corner: its testbench runs the RTL with the model at its nominal parameters, and the flow times its own slow and
+fast Liberty corners. Where a figure misses its limit, it is listed
 as open in the project's pending list with its reason: THD at 2 MHz, the read error and vout at rest miss at every
 corner they are held at, and the noise is a stretch figure that is printed only.
 

@@ -20,11 +20,13 @@ test_en, sclk, sdata --> test_ctrl --> sel[7:1], level, active --> test_mux (one
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone of commit 25ad899 (2026-12-23, 954 s on 8 cores), whose
+Figures from the CI run of `.ci/run` on a clean clone of commit 6d12e00 (2026-12-23, 1378 s on 8 cores), whose
 verdict was SIGNOFF PASS for cdta_l1 and SIGNOFF OPEN for midlad: every row that fails is in signoff/pending.
-Every figure comes from transistor-level schematics of the blocks, with S2 simulated from the extraction of the
-drawn core (capacitance only), trimmed through the test mode at 27 C with the controller acting in ngspice, and
-measured at the corner's temperature. The real-number model is not built.
+The analog figures come from transistor-level schematics of the blocks, with S2 simulated from the extraction of
+the drawn core (capacitance only), trimmed through the test mode at 27 C with the controller acting in ngspice, and
+measured at the corner's temperature. model_agreement sets the real-number model, with parameters from block runs
+at the same corner and code, against the transistor filter's edge. The logic rows come from Icarus and from the
+controller routed by the stock OpenROAD flow. Every planted fault was caught (three in midlad, one in cdta_l1).
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
@@ -52,18 +54,23 @@ measured at the corner's temperature. The real-number model is not built.
 | cdta_phase_5m | within 0.03 deg | | +0.192 | | cdta | pending |
 | cdta_loop_margin | at least 50 deg | 61.9 | 61.4 | 64.6 | cdta | met |
 | core_loop_phase (cdta_l1) | -0.05 to +0.05 deg | -0.027 | -0.005 | -0.045 | core, extracted | met |
-| model_agreement, logic_bench, flow rows | | | | | | not built, pending |
+| model_agreement | at most 2 % | 0.25 | 0.20 | 0.42 | model | met |
+| logic_bench | 0 failures | 0 | | | logic (Icarus, RTL and model) | met |
+| flow_setup | at least 0 ns | 77.811 | | | flow (slow and fast Liberty, 5 % derate) | met |
+| flow_hold | at least 0 ns | 0.229 | | | flow | met |
+| flow_routing | 0 violations | 0 | | | flow | met |
 
 Two rows met with little room: edge_prediction at ss_cold (2.95 % against 3 %), where the read error of -3.08 % is
 most of it, and pd_current at ff_hot (9.38 uA against 10 uA). The drawn core cdta_l1 measures 221.0 by 199.4 um
 (44063 um2) and is clean in KLayout's and Magic's DRC and in netgen's LVS. Its row core_loop_phase comes from the
 run of signoff/cdta_l1.toml in the same CI, on the extraction. The cdta rows come from one unit's schematic at
 ig = 50 uA. The crossings are recorded in doc/crossings.rst, from commit 2f2a3da, whose circuits differ from
-those of 25ad899 in comments only.
+those of 6d12e00 in comments only.
 
 ![Transresistance after trim at the three corners](doc/plots/response.png)
 
-The plot is drawn by doc/plot_response.py from the AC files of that run.
+The plot is drawn by doc/plot_response.py from the AC files of that run. doc/plot_datasheet.py draws the
+datasheet's THD spectrum and wake-up plots from the same run.
 
 ![Layout of cdta_l1](doc/plots/cdta_l1.png)
 
@@ -76,10 +83,12 @@ The layout plot is drawn by doc/plot_layout.py from the GDS that `make layout` w
 | circuit/ | one subcircuit a block (cdta, bias, iv_out, test_mux, test_level), the drawn core's schematic cdta_l1, the top level midlad.spice, the ladder synthesis and its generated values |
 | layout/ | cdta_l1.py, the klayout.db script that draws the core (one cdta with CL1) |
 | rtl/ | the test controller (test_ctrl.sv), its cosimulation wrapper and build |
-| bench/ | ngspice decks, the command benches with the tester's trim search, the measurements, the crossing corners |
+| model/ | ladder.sv, the real-number SystemVerilog model of the ladder |
+| flow/ | the controller's run through the stock OpenROAD flow on sky130hd: its configuration, SDC, script, timing script and report reader |
+| bench/ | ngspice decks, the command benches with the tester's trim search, the model bench with its parameter extraction and the model's testbench, the controller's testbench around the model, the long sweeps on the model, the measurements, the crossing corners |
 | signoff/ | the two signoff configurations (midlad of kind models, cdta_l1 of kind analog), the locked limits and the pending list |
 | tests/ | the project's own tests, their cases and planted faults |
-| doc/ | design review, design notes, crossing runs, plots and their generators |
+| doc/ | datasheet, design review, design notes, crossing runs, the model's long sweeps, plots and their generators |
 
 ## Use
 
@@ -91,11 +100,14 @@ Set up and run the main job, the filter bench at the typical corner (trim throug
 
     make filter
 
-Run the tests (the measurements, the trim search, the ladder values and the controller's testbench):
+Run the tests (the measurements, the trim search, the ladder values, the model's parameter extraction and its
+nominal edge, the flow's report reader and the controller's testbench):
 
     make test
 
 `make layout` draws the core into build/gds, `make signoff` runs the whole sign-off of midlad, and `.ci/run` does
 everything that CI does, both configurations included. `make crossings` runs the filter and the block benches at
-the four crossings of doc/crossings.rst, outside CI. The Python packages that the benches import are listed in
+the four crossings of doc/crossings.rst, and `make model-sweeps` the model's long sweeps of doc/model_sweeps.rst,
+both outside CI. The model bench and the sweeps compile the model with Verilator, and the controller's testbench
+runs it in Icarus. The datasheet is doc/datasheet.rst. The Python packages that the benches import are listed in
 requirements.txt.
