@@ -16,7 +16,7 @@ if ! orfs finish > "$work/flow.log" 2>&1; then
     exit 1
 fi
 
-# routed design, one corner a session
+# routed design, one corner a run
 for corner in slow fast; do
     orfs run RUN_SCRIPT="$root/flow/timing.tcl" RUN_LOG_NAME_STEM="7_timing_$corner" TIMING_CORNER="$corner" \
         > "$work/timing_$corner.log" 2>&1 || { tail -n 30 "$work/timing_$corner.log" >&2; exit 1; }
