@@ -152,8 +152,9 @@ def unit_runs(env, code):
     values = {}
     g_p, k2_p, k3_p = mp.output_shape(vz, dc[:, 13], v_zero, +1, "x+ held")
     g_n, k2_n, k3_n = mp.output_shape(vz, dc[:, 15], v_zero, -1, "x- held")
-    g_loaded = mp.slope(vz[np.abs(vz - v_zero) <= 0.054], dc[np.abs(vz - v_zero) <= 0.054, 3], "x+ loaded")
-    g_z = mp.slope(vz[np.abs(vz - v_zero) <= 0.054], dc[np.abs(vz - v_zero) <= 0.054, 11], "z node")
+    read_span = np.abs(vz - v_zero) <= 0.054
+    g_loaded = mp.slope(vz[read_span], dc[read_span, 3], "x+ loaded")
+    g_z = mp.slope(vz[read_span], dc[read_span, 11], "z node")
     r_path = mp.slope(dc[:, 3], dc[:, 7], "x+ path")
     go_p = read_wrdata(os.path.join(folder, "unit_go_p.txt"), 2)
     go_n = read_wrdata(os.path.join(folder, "unit_go_n.txt"), 2)
@@ -210,11 +211,9 @@ def capacitor_runs(env):
     return measured
 
 
-def model_edge(env, parameters):
-    folder = env["SIGNOFF_DIR"]
-    path = os.path.join(folder, "ladder_parameters.txt")
-    with open(path, "w") as out:
-        out.write(mp.parameter_file(parameters))
+def compile_model(folder):
+    """The model with its frequency testbench, built by Verilator in folder/model_obj; returns the binary."""
+    folder = os.path.abspath(folder)
     build = os.path.join(folder, "model_obj")
     shutil.rmtree(build, ignore_errors=True)
     compile_log = os.path.join(folder, "model_build.log")
@@ -225,7 +224,16 @@ def model_edge(env, parameters):
                                 cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise BenchError("verilator failed on the model, see %s" % compile_log)
-    result = subprocess.run([os.path.join(build, "model_tb"), "+ladder_parameters=%s" % path, "+mode=edge",
+    return os.path.join(build, "model_tb")
+
+
+def model_edge(env, parameters):
+    folder = env["SIGNOFF_DIR"]
+    path = os.path.join(folder, "ladder_parameters.txt")
+    with open(path, "w") as out:
+        out.write(mp.parameter_file(parameters))
+    binary = compile_model(folder)
+    result = subprocess.run([binary, "+ladder_parameters=%s" % path, "+mode=edge",
                              "+f_low=%g" % EDGE_BRACKET[0], "+f_high=%g" % EDGE_BRACKET[1]],
                             cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "model_run.log"), "w") as out:

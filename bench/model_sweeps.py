@@ -13,6 +13,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
+from model import compile_model  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -57,11 +58,7 @@ def scaled(values, names, factor):
 class Model:
     def __init__(self, folder):
         self.folder = folder
-        self.binary = os.path.join(folder, "model_obj", "model_tb")
-        subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-j", "1", "--top-module", "model_tb",
-                        "-Mdir", os.path.dirname(self.binary), "-o", "model_tb",
-                        os.path.join(ROOT, "model", "ladder.sv"), os.path.join(ROOT, "bench", "model_tb.sv")],
-                       check=True, capture_output=True)
+        self.binary = compile_model(folder)
         self.count = 0
 
     def run(self, values, *arguments):

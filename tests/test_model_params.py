@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 import model_params as mp  # noqa: E402
+from model import compile_model  # noqa: E402
 from model_params import ParameterError  # noqa: E402
 
 VZ = np.arange(1.10, 1.4001, 0.002)
@@ -138,11 +139,8 @@ def test_parameter_file():
 # the model itself, nominal: the prototype's edge, 1.0330 times 5.75 MHz
 
 def test_nominal_model_edge(tmp_path):
-    build = tmp_path / "obj"
-    subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-j", "1", "--top-module", "model_tb",
-                    "-Mdir", str(build), "-o", "model_tb", os.path.join(ROOT, "model", "ladder.sv"),
-                    os.path.join(ROOT, "bench", "model_tb.sv")], check=True, capture_output=True)
-    result = subprocess.run([str(build / "model_tb"), "+mode=edge", "+f_low=5.5e6", "+f_high=6.5e6"],
+    binary = compile_model(str(tmp_path))
+    result = subprocess.run([binary, "+mode=edge", "+f_low=5.5e6", "+f_high=6.5e6"],
                             check=True, capture_output=True, text=True)
     values = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(values["model_edge_hz"]) == pytest.approx(1.0330 * 5.75e6, rel=5e-4)
