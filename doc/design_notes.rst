@@ -246,6 +246,58 @@ Why the candidate is not in the unit
    0.25 VDD also puts z7 at 0.405 V at ss_cold, below the input range of the output stage's NMOS pair, so the
    output stage and the test levels would have to change with it.
 
+Input range
+-----------
+
+The figures in this section come from two kinds of run made outside CI on commit d6a5702, with S2 extracted. The
+first is the thd bench's 5.75 MHz transient at tt (100 uA peak, code 7 held), with the drain current of every
+common-gate input device saved. The second is the cdta bench at each corner on a development copy of the unit. The
+changed netlists are not kept in the project, and cdta_inputs stays listed in signoff/pending.
+
+Peaks that the inputs carry
+   The p and n inputs are class-A common-gate stages biased at 185 uA (180 uA measured at tt). At 5.75 MHz and full
+   scale the p devices of S3 and S5 are cut off for part of every cycle. With inputs biased high enough not to
+   clip, the ladder asks S3 for +-277 uA and S5 for +-245 uA, and S4 for +-176, S1 for +-148, S7 for +-137 and S6
+   for +-91 uA. The n inputs carry signal only where the routing puts some: S7's own x+ (+-33 uA), and at most 16
+   uA elsewhere. Yet the n path must carry the same bias as p, because the n mirror is what takes p's bias back out
+   of z. THD at vout is 1.68 % there (H2 1.44 %), while at 2 MHz, where no input clips, it is 1.47 %.
+
+Attempt 1, both inputs at twice the bias
+   Every p and n source of the schematic units was doubled to 365 uA. No input clips, but the chip's supply current
+   rose from 7.68 to 9.89 mA, so the chip took 17.8 mW against the specification's 16 mW at tt (S2 still at its
+   drawn 180 uA). THD at vout rose to 2.79 % (H2 2.30 %, H3 1.53 %), so the clipping of S3 and S5 is not what sets
+   the distortion at 5.75 MHz.
+
+Attempt 2, a larger p bias returned by a sink on z
+   p got a second source of 148 uA (333 uA in all, 1.2 times the S3 peak), and a cascoded NMOS copy of ii took
+   the extra current back out of z, sized so that the balance was near zero at tt. The n input stayed at 180 uA.
+   The sink and the extra source are mirrors of opposite polarity, so their ratio drifts over the corners, and the
+   sink's output resistance halves r_z, which costs the integrator its phase at 5 MHz.
+
+   ==========================  =========  =========  =========  ================  ========
+   figure                      tt         ss_cold    ff_hot     unit today        target
+   ==========================  =========  =========  =========  ================  ========
+   iz_balance_uA               +1.01      -3.15      +6.63      -0.13 to -0.28    +-0.3
+   idd_ua                      1069       1037       1100       893 to 946        1000
+   rz_Mohm                     1.23       1.05       1.15       2.65 to 2.94
+   loop_phase_5m_deg           +0.235     +0.253     +0.261     +0.005 to +0.041  +-0.05
+   thd_x_pct                   0.46       0.62       0.42       0.42 to 0.62
+   ==========================  =========  =========  =========  ================  ========
+
+Attempt 3, a class-AB input
+   A class-AB current input on the principle of the DCCCS of section 3 of "Seventh-order elliptic video filter
+   with 0.1 dB pass band ripple employing CMOS CDTAs" puts the input node between the source of an nfet and the
+   source of a pfet, and turns each drain current to z through a mirror on the opposite rail. The stack from rail
+   to rail is then V_GS,n + V_SG,p plus two saturation voltages. V_GS,n + V_SG,p alone is 1.97 V for 23 uA at ss and
+   0 C, the same stack that rules out a literal floating current source, against a 1.62 V supply, so the input
+   was not built.
+
+Where this leaves the inputs
+   A class-A input that carries the S3 peak with 10 % to spare needs about 305 uA on p, and the same on n if the
+   z-node balance is to come from matched mirrors. That costs 7 x 250 uA more than today, 3.2 mW, and brings the
+   chip to about 17 mW at tt. The inputs stay at 180 uA, and S3 and S5 clip on their p inputs at 5.75 MHz and
+   full scale.
+
 Open at the first full run
 --------------------------
 
