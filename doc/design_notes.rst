@@ -260,7 +260,7 @@ Peaks that the inputs carry
    clip, the ladder asks S3 for +-277 uA and S5 for +-245 uA, and S4 for +-176, S1 for +-148, S7 for +-137 and S6
    for +-91 uA. The n inputs carry signal only where the routing puts some: S7's own x+ (+-33 uA), and at most 16
    uA elsewhere. Yet the n path must carry the same bias as p, because the n mirror is what takes p's bias back out
-   of z. THD at vout is 1.68 % there (H2 1.44 %), while at 2 MHz, where no input clips, it is 1.47 %.
+   of z. THD at vout is 1.68 % there (H2 1.44 %), against 1.47 % at 2 MHz (thd bench, CI run of 6d12e00).
 
 Attempt 1, both inputs at twice the bias
    Every p and n source of the schematic units was doubled to 365 uA. No input clips, but the chip's supply current
