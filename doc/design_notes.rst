@@ -471,3 +471,114 @@ Block runs slow under the header's HSPICE mode
    run folder's .spiceinit selects ``ngbehavior=hsa`` before the netlist is read, and in that mode every dc point of
    these units starts with gmin stepping (the cdta bench shows the same). The sweeps now take 5 mV steps, 41 points
    in the fit of the output shape, and the block runs take about 1 min.
+
+Phase of one output
+-------------------
+
+The unit of circuit/cdta.spice holds the sum of its two output phase errors at 5 MHz, but not each output: x+
+leads by 0.236, 0.192 and 0.240 degree at tt, ss_cold and ff_hot, and x- lags by 0.217, 0.152 and 0.236 degree
+(cdta bench). A positive error is a lead on an ideal integrator, as the bench prints it. The errors were traced on
+a scratch copy of the cdta bench that keeps its loading units and runs the AC analysis alone, and three candidate
+units were built on a development copy of the cdta and measured with the cdta bench. None of them is in
+circuit/cdta.spice.
+
+Trace of the errors
+   Each row below is what one group of capacitances adds to the phase error at 5 MHz, found by taking the group
+   out of the unit under test while the loading units kept theirs. MIM capacitors were deleted, junctions were
+   removed by zero ad, as, pd and ps, and gate capacitances were cancelled by negative capacitors equal to the
+   operating point's cgs, cgd and cgb. Each entry gives x+ then x-, in degree. The scratch run reads within
+   0.005 degree of the cdta bench.
+
+   ==========================================  ===============  ===============  ===============
+   capacitance                                 tt               ss_cold          ff_hot
+   ==========================================  ===============  ===============  ===============
+   p input drive node (128 fF, common gate)    -0.132 -0.131    -0.135 -0.135    -0.137 -0.136
+   own x node (drain junction of the load)     -0.024 -0.024    -0.028 -0.028    -0.020 -0.020
+   pair tail (tail drain and gate, pair)       -0.102 +0.096    -0.188 +0.185    -0.083 +0.077
+   replica tail                                +0.101 -0.100    +0.189 -0.188    +0.082 -0.082
+   load gate node (loads and replica)          -0.059 +0.053    -0.138 +0.130    -0.048 +0.045
+   xlead, z to tail, 53 fF                     +0.040 -0.042    +0.046 -0.050    +0.036 -0.038
+   xfeed, z to x+, 0.2 pF                      +0.447 +0.003    +0.494 +0.003    +0.426 +0.004
+   other devices                               -0.006 -0.005    -0.007 -0.005    -0.008 -0.006
+   not attributed                              -0.029 -0.066    -0.038 -0.060    -0.013 -0.084
+   total, scratch run                          +0.236 -0.217    +0.195 -0.149    +0.235 -0.241
+   ==========================================  ===============  ===============  ===============
+
+   The regulation loop of the p input lags both outputs alike by 0.13 degree at every corner, through its drive
+   node, whose 128 fF compensation and the common-gate device's gate set its pole. The x nodes add 0.02 to 0.03
+   degree each. xfeed makes up the lag of both outputs on x+ alone, so the sum meets and each output misses by
+   about half of xfeed's lead.
+
+   The pair's tail lags x+ and leads x- by equal amounts, and the replica's tail, which has the same pole, cancels
+   it within 0.006 degree. The load gate node carries the replica's copy of the tail's common-mode current to
+   both loads. Its pole delays that copy, and the tail's common-mode current reaches x+ and x- in quadrature with
+   opposite signs. The term is largest at ss_cold, where the tail comes within 46 mV of the edge of saturation over
+   the 2 MHz swing, and it is the part of the error that moves most between corners. xlead leads x+ and lags x-.
+
+   The unattributed rest includes the lead of about 0.04 degree that r_z (2.7 to 2.9 MOhm) gives an integrator on
+   15 pF, the transcapacitances that two-terminal cancellation leaves, and the bench's output path. It was not
+   split further. Without the 2.4 pF reference bypass both outputs move by -3.8 to -5.0 degree. The bypass is not a
+   lag of its own and is left out of the table.
+
+Tail balance
+   A capacitance from the tail to ground lags x+ and leads x- by the same amount and leaves the sum unchanged, so
+   it can split xfeed's lead evenly between the two outputs. Every attempt removes xlead, which works the other
+   way, and adds a tail capacitor sized so that x+ and x- meet at ss_cold. xfeed is then trimmed for the sum.
+
+Attempt 1, a MIM capacitor on the tail
+   A 10 um square MIM runs from the tail to vss and xfeed is 9.7 um. xfeed and the tail capacitor are both MIM
+   against the same g, so their balance holds over the MIM corners, but the load gate node does not follow. The
+   difference between x+ and x- is -0.019 degree at ss_cold, 0.122 at tt and 0.170 at ff_hot, and x- at ff_hot
+   comes within 0.003 degree of its 0.1 degree budget.
+
+Attempt 2, a quarter-scale replica
+   The replica that biases the loads was doubled to a quarter of the main pair (replica tail 8 fingers at
+   100 uA, replica pair, cascode and load doubled, the loads twice the replica load each), which speeds up the
+   load gate node at the same current density. The tail MIM is 12.8 um and xfeed 9.7 um. The spread of x+ less x-
+   over the corners is 0.117 degree against 0.188 in attempt 1, and the unit draws 46 uA more.
+
+Attempt 3, a pfet capacitor on the tail
+   Attempt 2 with the tail capacitor made as a pfet gate (two fingers of 6.5/4 um, source, drain and well on vdd,
+   inverted at every corner) and xfeed at 9.8 um. The MIM is about 11 % low at ff_hot and 11.5 % high at ss_cold,
+   and the pfet's gate does not follow it, so against xfeed the tail capacitor grows at ff_hot and shrinks at
+   ss_cold, which is the direction that the load gate node needs. In the trace of this candidate the pfet lags x+
+   by 0.188 degree at ss_cold and 0.218 degree at ff_hot, and the load gate node gives -0.071 and +0.064 degree at
+   ss_cold and -0.024 and +0.021 degree at ff_hot, half of the unit's. Each output stays within 0.015 degree at
+   5 MHz at every corner.
+
+   ==========================  =========  =========  =========  =========  ==============
+   figure (cdta bench)         unit       attempt 1  attempt 2  attempt 3  target
+   ==========================  =========  =========  =========  =========  ==============
+   phase_err_5m_deg, tt        +0.236     +0.056     +0.018     +0.002     +-0.1
+   phase_err_5m_deg, ss_cold   +0.192     -0.003     -0.005     +0.006     +-0.03
+   phase_err_5m_deg, ff_hot    +0.240     +0.073     +0.035     -0.007     +-0.1
+   phase_xn_5m_deg, tt         -0.217     -0.066     -0.029     -0.005     +-0.1
+   phase_xn_5m_deg, ss_cold    -0.152     +0.015     +0.015     +0.014     +-0.03
+   phase_xn_5m_deg, ff_hot     -0.236     -0.097     -0.062     -0.012     +-0.1
+   loop_phase_5m_deg, tt       +0.019     -0.010     -0.012     -0.003     +-0.05
+   loop_phase_5m_deg, ss_cold  +0.041     +0.012     +0.011     +0.020     +-0.05
+   loop_phase_5m_deg, ff_hot   +0.005     -0.024     -0.027     -0.019     +-0.05
+   phase_err_6m_deg, ss_cold   +0.210     -0.024     -0.022     -0.010
+   phase_xn_6m_deg, ss_cold    -0.190     +0.011     +0.007     +0.006
+   idd_ua, tt                  920        920        968        968        1000
+   idd_ua, ff_hot              946        946        995        995        1000
+   cz_pf, tt                   0.271      0.228      0.230      0.234
+   ==========================  =========  =========  =========  =========  ==============
+
+Candidate against its budgets
+   No attempt changes a DC figure of the unit, since the capacitors carry no current and the quarter-scale replica
+   runs at the same current density as before. At tt, ss_cold and ff_hot g is 661.5, 655.7 and 633.8 uS, the x- to
+   x+ ratio 0.9995, 0.9997 and 0.9989, the z offset -2.9, -0.9 and -6.8 mV, the z-node current balance -0.18,
+   -0.13 and -0.28 uA, the smallest output margin 103, 90 and 135 mV, the tail's margin 169, 46 and 293 mV, and
+   THD of x at 2 MHz 0.46, 0.62 and 0.42 %, for the unit and for every attempt. The z offset at ff_hot misses its
+   5 mV as it does in the unit. Over the ten samples of the matching bench at tt the mean
+   sigma(g)/g is 0.442 % for attempt 3 and 0.443 % for the unit, and the mean sigma of the x- to x+ ratio 0.232 %
+   against 0.254 %.
+
+   Attempt 3 meets the phase of each output and the loop sum with margin at the three corners, and draws 968 uA
+   at tt and 995 uA at ff_hot. It is not in the unit because the drawn core would have to change with it: xlead
+   goes, xfeed shrinks to 9.8 um, a pfet of 52 um2 of gate in its own well on vdd joins the tail, and the replica
+   gains four tail fingers of 13.6/1 um, one finger of each replica pair device, ten cascode fingers and four load
+   fingers. z then carries about 37 fF less at tt, which the ladder's integrating capacitors take up. The drawn core lost
+   0.046 to 0.050 degree of loop sum against its schematic (Drawn core), so xfeed and the tail capacitor must be set
+   again on the extraction of the redrawn core.
