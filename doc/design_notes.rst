@@ -565,20 +565,19 @@ Attempt 3, a pfet capacitor on the tail
    cz_pf, tt                   0.271      0.228      0.230      0.234
    ==========================  =========  =========  =========  =========  ==============
 
-Candidate against its budgets
+Attempt 3 against the unit's budgets
    No attempt changes a DC figure of the unit, since the capacitors carry no current and the quarter-scale replica
    runs at the same current density as before. At tt, ss_cold and ff_hot g is 661.5, 655.7 and 633.8 uS, the x- to
    x+ ratio 0.9995, 0.9997 and 0.9989, the z offset -2.9, -0.9 and -6.8 mV, the z-node current balance -0.18,
    -0.13 and -0.28 uA, the smallest output margin 103, 90 and 135 mV, the tail's margin 169, 46 and 293 mV, and
    THD of x at 2 MHz 0.46, 0.62 and 0.42 %, for the unit and for every attempt. The z offset at ff_hot misses its
-   5 mV as it does in the unit. Over the ten samples of the matching bench at tt the mean
-   sigma(g)/g is 0.442 % for attempt 3 and 0.443 % for the unit, and the mean sigma of the x- to x+ ratio 0.232 %
-   against 0.254 %.
+   5 mV as it does in the unit. Over the ten samples of the matching bench at tt the mean sigma(g)/g is 0.442 %
+   for attempt 3 and 0.443 % for the unit, and the mean sigma of the x- to x+ ratio 0.232 % against 0.254 %.
 
    Attempt 3 meets the phase of each output and the loop sum with margin at the three corners, and draws 968 uA
    at tt and 995 uA at ff_hot. It is not in the unit because the drawn core would have to change with it: xlead
    goes, xfeed shrinks to 9.8 um, a pfet of 52 um2 of gate in its own well on vdd joins the tail, and the replica
    gains four tail fingers of 13.6/1 um, one finger of each replica pair device, ten cascode fingers and four load
-   fingers. z then carries about 37 fF less at tt, which the ladder's integrating capacitors take up. The drawn core lost
-   0.046 to 0.050 degree of loop sum against its schematic (Drawn core), so xfeed and the tail capacitor must be set
-   again on the extraction of the redrawn core.
+   fingers. z then carries about 37 fF less at tt, which the ladder's integrating capacitors take up. The drawn
+   core lost 0.046 to 0.050 degree of loop sum against its schematic (Drawn core), so xfeed and the tail capacitor
+   must be set again on the extraction of the redrawn core.
