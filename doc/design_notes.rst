@@ -581,3 +581,21 @@ Attempt 3 against the unit's budgets
    fingers. z then carries about 37 fF less at tt, which the ladder's integrating capacitors take up. The drawn
    core lost 0.046 to 0.050 degree of loop sum against its schematic (Drawn core), so xfeed and the tail capacitor
    must be set again on the extraction of the redrawn core.
+
+Attempt 3 at the crossings
+   The cdta bench was run on attempt 3 at the four crossings of Crossings. Each entry gives x+, x- and their sum
+   at 5 MHz in degree, with the unit's figures from Crossings (commit 2f2a3da) beside them.
+
+   ==============  ========================  ========================
+   crossing        attempt 3                 unit
+   ==============  ========================  ========================
+   ss_cold_low     -0.039  +0.054  +0.015    +0.131  -0.099  +0.031
+   ss_hot_high     +0.056  -0.017  +0.040    +0.252  -0.184  +0.068
+   ff_hot_low_vdd  +0.028  -0.121  -0.092    +0.251  -0.315  -0.064
+   ff_cold_low     -0.019  +0.013  -0.005    +0.195  -0.181  +0.013
+   ==============  ========================  ========================
+
+   Each output comes nearer zero at every crossing, but the loop sum at ff_hot_low_vdd falls from -0.064 to
+   -0.092 degree, mostly because xfeed was cut from 10.04 to 9.8 um to centre the sum on the locked corners. That
+   crossing already misses on the unit's loop sum, and a candidate for the unit has to be centred with it in
+   view.
