@@ -44,7 +44,7 @@ xload_p xp bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=16 mult=16
 xload_n xn bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=16 mult=16 ad=2.813 as=2.813 pd=19.98 ps=19.98
 
 * lead capacitors
-* z to tail gives x- a lead, sized with xfeed so that the x+ and x- errors cancel around each ladder loop
+* z to tail leads x+ and lags x- by about 0.04 deg each, leaving their sum to xfeed
 xlead z tail sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * z to x+ makes up the input and x node lag on x+; 10.04 um rather than 9.9 um takes up the 0.006 to 0.017 deg that the tail's drain adds
 xfeed z xp sky130_fd_pr__cap_mim_m3_1 w=10.04 l=10.04
