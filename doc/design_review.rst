@@ -48,7 +48,10 @@ First review
      - high
      - The 50 dB prototype with the lowest zero in the last arm, g0 = 650 uA/V, inputs for 350 uA and outputs for
        250 uA.
-     - thd bench ``thd_5m75_pct``, a full-scale case at 5.75 MHz (printed, no row).
+     - thd bench ``thd_5m75_pct``, a full-scale case at 5.75 MHz (printed, no row). The inputs are still class A
+       at 185 uA and the p inputs of S3 and S5 clip there. Three attempts at a wider range missed the power, the
+       z-node balance or the headroom (design notes, Input range), and cdta_inputs stays listed in
+       signoff/pending.
    * - 5
      - The band-edge window had no margin at tt and failed at the crossings of process, temperature and capacitor
        corner.
@@ -98,9 +101,11 @@ Second review
        lies at 1.002 of the ripple edge, where the ladder's normalised group delay is about 26, so 0.1 degree in
        every integrator costs about 0.4 dB on top of the 0.14 dB of the ideal ladder.
      - high
-     - Held for the plan and still open. The cdta's phase error is held near 0.1 degree at 6 MHz, and the project
-       row cdta_phase_5m asks for 0.03 degree at 5 MHz at ss_cold. Both that row and the passband at ss_cold are
-       listed in signoff/pending with their figures.
+     - Held for the plan. The passband at ss_cold is met (0.144 dB, CI run of 6d12e00) because the sum of the two
+       outputs' errors, which each ladder loop sees, is +0.041 degree there. Each output alone still misses the
+       project row cdta_phase_5m (x+ +0.192 degree at ss_cold), which stays listed in signoff/pending. Of three
+       candidate units traced and measured with the cdta bench (design notes, Phase of one output), the third
+       meets it, and is not in the unit because the drawn core would have to change with it.
      - project row cdta_phase_5m (cdta bench ``phase_err_5m_deg``), row passband at ss_cold.
    * - B
      - A prediction from a read at the AC run's temperature hides drift after trim. If g falls 3.3 % from 27 to
