@@ -651,3 +651,140 @@ Attempt 3 at the crossings
    -0.092 degree, mostly because xfeed was cut from 10.04 to 9.8 um to centre the sum on the locked corners. That
    crossing already misses on the unit's loop sum, and a candidate for the unit has to be centred with it in
    view.
+
+Output noise
+------------
+
+The noise bench gives 42.1 dB at tt against the 60 dB of the stretch row noise, with 0.28 V rms as full scale and
+the noise integrated at vout from 1 kHz to 5.75 MHz. The figures in this section come from runs made outside CI on
+commit b7d71bc, with S2 simulated from the extraction of the drawn cdta_l1. Each attempt was built on a
+development copy of circuit/cdta.spice that was used for its runs and not kept, so it changes the six schematic
+units and leaves S2 as drawn. None of the attempts is in circuit/cdta.spice.
+
+===========================  ================================  ===============  ==============================
+figures                      bench                             corner           netlist
+===========================  ================================  ===============  ==============================
+unit                         noise (no samples), cdta          tt               circuit/cdta.spice
+attempt 1, 2 or 3            noise (no samples), cdta          tt               the attempt's development copy
+split by band and by source  copy of the noise bench's deck    tt               that of the run it copies
+unit and attempt 3           cdta                              ss_cold, ff_hot  circuit/cdta.spice, attempt 3
+===========================  ================================  ===============  ==============================
+
+The split comes from a copy of the deck in the noise bench's run folder that repeats the noise analysis from
+1 kHz to 100 kHz and from 100 kHz to 5.75 MHz and writes the spectrum. It reads the same total as the bench.
+
+Spectrum of the unit
+   Of the 2191 uV rms at vout, 985 uV lies below 100 kHz and 1957 uV above, so 20 % of the power is below
+   100 kHz. The density is 11.8 uV per root hertz at 1 kHz, 1.79 at 100 kHz and 0.85 at 1 MHz, levels off near
+   0.74 from 2 to 4 MHz and rises to 0.89 at 5.6 MHz with the passband's edge. The band split understates the
+   flicker noise, which above 100 kHz is as large as the channel noise (1343 against 1403 uV). By source, the
+   flicker noise of the MOSFETs gives 1647 uV (57 % of the power) and their channel noise 1414 uV (42 %).
+
+   The replica tails of the six schematic units give 1357 uV, of which 976 uV is flicker and 943 uV channel
+   noise, so longer gates alone can take at most half of their power. The replica loads give 592 uV, 532 uV of it
+   channel noise. The noise current of a replica device is copied four times larger into each load. The replica
+   tail therefore puts about eight times the power of the main tail (465 uV) on vout, because each output takes
+   half of the main tail's noise current and four times the replica tail's. At the same current density the
+   replica's noise power at the outputs scales with the load to replica ratio.
+
+   The bench groups S2's devices by their extracted instance names, so S2 is not in cdta.xreplica_tail. Its four
+   replica tail fingers give 280 uV each (559 uV together), and the replica and ig diode of S2 give 609 uV. The
+   replicas of all seven units give 1613 uV and everything else 1482 uV.
+
+Attempt 1, a longer tail mirror
+   The ig diode, the replica tail and the main tail are L = 2 um with their width doubled to 27.2 um, which keeps
+   the current density and both mirror ratios and gives each device four times its gate area. The flicker noise
+   of the replica tails fell from 976 to 503 uV while their channel noise stayed at 967 uV, and the main tail's
+   flicker noise fell from 334 to 172 uV. The gate area of the main tail grows from 435 to 1741 um2, and its
+   drain junction doubles.
+
+   ======================  ===========================  ===========================  ==============
+   figure                  unit                         attempt 1                    budget
+   ======================  ===========================  ===========================  ==============
+   snr_db                  42.13                        42.84                        60 (stretch)
+   noise_uv                2191                         2019
+   first group, uV         cdta.xreplica_tail 1357      cdta.xreplica_tail 1091
+   second group, uV        cdta.xreplica_load 592       cdta.xreplica_load 592
+   third group, uV         cdta.xpair_ref 479           cdta.xpair_ref 479
+   g_us                    661.53                       662.75
+   ratio_xn_xp             0.99954                      0.99956                      0.998 to 1.002
+   loop_phase_5m_deg       +0.019                       +0.010                       +-0.05
+   iz_balance_ua           -0.183                       -0.183                       +-0.3
+   idd_ua                  920.3                        922.2                        1000
+   ======================  ===========================  ===========================  ==============
+
+Attempt 2, a quarter-scale replica
+   The replica is doubled as in attempt 2 of Phase of one output, without that attempt's tail capacitor. The
+   replica tail has eight fingers (100 uA from the four-finger ig diode), the replica pair two fingers a side,
+   the replica cascode 20 and the replica load eight, so that each load is twice the replica load. The flicker
+   and channel noise of the replica tails both fell by half in power (690 and 667 uV) and the replica loads fell
+   to 419 uV, as the ratio of two predicts. The phase of each output at 5 MHz moves by 0.03 degree (x+ +0.267,
+   x- -0.250 degree), while their sum holds.
+
+   ======================  ===========================  ===========================  ==============
+   figure                  unit                         attempt 2                    budget
+   ======================  ===========================  ===========================  ==============
+   snr_db                  42.13                        43.31                        60 (stretch)
+   noise_uv                2191                         1913
+   first group, uV         cdta.xreplica_tail 1357      cdta.xreplica_tail 960
+   second group, uV        cdta.xreplica_load 592       cdta.xpair_ref 479
+   third group, uV         cdta.xpair_ref 479           cdta.xpair_z 476
+   g_us                    661.53                       661.53
+   ratio_xn_xp             0.99954                      0.99954                      0.998 to 1.002
+   loop_phase_5m_deg       +0.019                       +0.017                       +-0.05
+   iz_balance_ua           -0.183                       -0.183                       +-0.3
+   idd_ua                  920.3                        968.3                        1000
+   ======================  ===========================  ===========================  ==============
+
+Attempt 3, both
+   Attempts 1 and 2 together, with the replica tail as eight fingers of 27.2/2 um. The replica tails give 771 uV
+   (356 uV flicker and 684 uV channel noise) and the replica loads 419 uV. The replica of the six units is then
+   898 uV against the unchanged 609 uV of S2.
+
+   ======================  ===========================  ===========================  ==============
+   figure                  unit                         attempt 3                    budget
+   ======================  ===========================  ===========================  ==============
+   snr_db                  42.13                        43.81                        60 (stretch)
+   noise_uv                2191                         1806
+   first group, uV         cdta.xreplica_tail 1357      cdta.xreplica_tail 771
+   second group, uV        cdta.xreplica_load 592       cdta.xpair_ref 479
+   third group, uV         cdta.xpair_ref 479           cdta.xpair_z 474
+   g_us                    661.53                       662.75
+   ratio_xn_xp             0.99954                      0.99956                      0.998 to 1.002
+   loop_phase_5m_deg       +0.019                       +0.008                       +-0.05
+   iz_balance_ua           -0.183                       -0.183                       +-0.3
+   idd_ua                  920.3                        970.4                        1000
+   ======================  ===========================  ===========================  ==============
+
+   Attempt 3 keeps the unit's budgets at ss_cold and ff_hot as well. At ff_hot it draws 997 uA, 51 uA more than
+   the unit and 3 uA under the limit.
+
+   =================  ==========================  ==========================
+   figure             unit, ss_cold and ff_hot    attempt 3, ss_cold and ff_hot
+   =================  ==========================  ==========================
+   g_us               655.75   633.82             657.83   634.74
+   ratio_xn_xp        0.99969  0.99885            0.99962  0.99889
+   loop_phase_5m_deg  +0.041   +0.005             +0.029   -0.010
+   iz_balance_ua      -0.130   -0.281             -0.130   -0.281
+   idd_ua             892.7    946.2              942.3    997.2
+   tail margin, mV    45.6     292.8              46.2     292.1
+   =================  ==========================  ==========================
+
+Reach of the class-A unit
+   With every replica device of the seven units taken out of the sum, 1482 uV is left in the unit's run, an SNR
+   of 45.5 dB, and 1444 uV (45.8 dB) in attempt 3's. Most of that rest is flicker noise (1214 uV in the unit's
+   run), from the pair (468 uV a side), the z mirror (324 uV a side), the p input's sense diode (375 uV) and the
+   bias block's xm1 (315 uV). Without the flicker noise 851 uV remains (50.4 dB), mainly channel noise. The units
+   give 682 uV of it (the main tail 323 uV, the z mirror 220 uV a side, the loads 164 uV a side and the input
+   current sources 141 uV a side), the bias block 357 uV and the output stage 351 uV. A class-A unit
+   whose replica adds nothing and whose flicker noise is made negligible by gate area therefore reaches about
+   50 dB. Attempt 3 on S2 as well, scaled from the six units rather than run, would give about 44.1 dB.
+
+   The ladder at these capacitors sets a far lower floor. With the simulated inductors open, the last node of the
+   prototype sees 21.6 pF (c7, with cb3 in series with the rest of the node capacitors), whose kT/C is 13.9 uV
+   rms at 27 C, or 73 uV at vout through the output stage's r_f g_o of 5.25. That is an SNR of 72 dB, and the
+   white remainder of the active ladder lies 21 dB above it. Noise power falls as 1/C when the capacitors and
+   every current are scaled together, so closing the last 10 dB to 60 dB by scaling alone would take ten times
+   both, well beyond the 16 mW limit. A 60 dB unit needs the replica's noise off the loads, its flicker noise
+   made negligible and a white noise factor near 10 dB lower, which the class-A pair with common-gate inputs at
+   these currents does not give.
