@@ -176,10 +176,13 @@ contributions by device.
        8 MHz, and sweeps on to 100 MHz at 40 points a decade.
      - test of the edge of a seventh-order elliptic response on the bench's grid (within 0.2 %), filter bench.
    * - L6
-     - Noise is dominated by one device group: each unit's replica tail puts 0.8 to 0.9 mV, mostly 1/f, on vout.
+     - Noise is dominated by one device group: each schematic unit's replica tail puts about 0.55 mV on vout, about
+       half of its power 1/f.
      - medium (stretch)
      - Open with L1, since the replica-biased loads are still in the unit. The noise bench names its three largest
-       device groups.
+       device groups. S2's extracted devices keep their extracted names there, so its replica tail is not counted
+       in the schematic units' group. Three attempts reached 43.8 dB at tt, and without replica and flicker noise
+       the unit would reach about 50 dB (design notes, Output noise).
      - stretch row noise, noise bench ``noise_top1_uv`` to ``noise_top3_uv`` with the groups named in its log.
    * - L7
      - The project row on phase tests one output, while each ladder loop sees the sum of x+ and x-, and g of x- is
