@@ -471,3 +471,97 @@ Block runs slow under the header's HSPICE mode
    run folder's .spiceinit selects ``ngbehavior=hsa`` before the netlist is read, and in that mode every dc point of
    these units starts with gmin stepping (the cdta bench shows the same). The sweeps now take 5 mV steps, 41 points
    in the fit of the output shape, and the block runs take about 1 min.
+
+Rest level of vout
+------------------
+
+Figures in this section come from the filter bench after trim without mismatch samples, from a dc trace of the
+filter bench's own deck (its read at temperature, then the operating point with every z, x and p level, each
+unit's reference and the current in each series gate), from the iv_out bench, and from one unit run alone at the
+chip's trim code from a copy of the bias block, with both outputs held at its own p level.
+
+Common-mode output current in the ladder
+   At z = ref both outputs of a unit source the same current, 1.96, 0.86 and 4.50 uA at tt, ss_cold and ff_hot for
+   the unit alone at codes 7, 12 and 2, and 1.98, 1.22 to 1.36 and 4.50 uA in the chip. This is the zero-current
+   z offset of the unit (x+ carries no current at -2.89, -1.25 and -6.82 mV, x- at the opposite level). Thirteen of
+   the fourteen outputs feed p inputs and only the termination of S7 feeds an n input, so every z node but z7
+   collects this current twice. The ladder's dc equations put the sum of the offset currents into all seven z
+   nodes, over 2g, on z7, which makes 12a/(2g) = 6a/g for a current a in each output. Each series-arm state lifts
+   the z levels after it by 2a/g (5.9 mV at tt and 13.9 mV at ff_hot), while z1 stays within 0.3 mV of its
+   reference. The parts below close on the traced z7 within 0.01 mV. They are given at vout through the iv_out
+   bench's gain (5.32, 5.09 and 5.57).
+
+   ===============================================  =========  =========  =========
+   part of vout_mid_mv, mV                          tt         ss_cold    ff_hot
+   ===============================================  =========  =========  =========
+   common-mode output currents of the units         +93.3      +58.1      +228.0
+   differential output offsets                      +0.3       +0.6       +1.0
+   z-node current balances                          -5.2       -10.2      -9.2
+   bench's input source                             -0.1       -0.2       +0.3
+   units' reference against iv_out's divider        -0.9       -0.9       -1.2
+   iv_out's own offset (iv_out bench)               +3.9       -1.3       +5.0
+   remainder                                        +0.9       +0.8       +1.3
+   vout_mid_mv (filter bench)                       +92.1      +47.0      +225.2
+   z7 less its reference, mV                        16.59      9.50       39.49
+   ===============================================  =========  =========  =========
+
+   The series gates carry up to 13.4, 7.8 and 30.9 uA with at most 0.94, 0.80 and 1.73 mV across them, so each x
+   node sits within 2 mV of the p input that it feeds, and the x output conductance (about 55 uS) carries under
+   0.1 uA against the neighbouring input levels. The test-mode gates leak under 10 nA into x and z. At ss_cold the
+   chip's operating point comes from the 40 us transient fallback, as in the filter bench (120 us gave the same
+   vout). There the chip's ii gate lies 4.8 mV below that of the bias block alone and the p level 6.8 mV above, which
+   raises the common-mode current from 0.86 to about 1.3 uA and the balances from -0.13 to about -0.5 uA. The older
+   figure of 34 mV a series-arm state at ff_hot (Output rest level) was taken at code 7.
+
+   The common-mode current is the replica-biased loads' current above half the pair's. xreplica_cascode holds the
+   replica load's drain 35.6, 17.9 and 78.7 mV above the x level, against about 55 uS of output conductance. The
+   cause is therefore inside the unit, and the plan's budget, which counts the zero-current z level of z7 once, does
+   not hold for this routing. The rest level needs a within about +-0.8 uA at every corner, which is a zero-current
+   z level within about +-1.2 mV rather than +-5 mV.
+
+Attempt 1, dc level of the output stage from z1
+   At dc the series arms are shorts and z1 carries the same signal as z7 with none of the common-mode part. The
+   output stage's input was taken from z7 through 20 pF and from z1 through 5 MOhm, a crossover near 1.6 kHz,
+   which moves the ideal ladder's gain by 0.007 dB at 100 kHz (a crossover at 32 kHz would move it by 0.13 dB).
+   vout rested 40.4, 19.3 and 3.5 mV above VDD/2 at tt, ss_cold and ff_hot, with a passband deviation of 0.127,
+   0.129 and 0.098 dB, an edge prediction error of 1.15, 2.96 and 1.36 %, a read error of -1.61, -3.08 and
+   -1.37 % and a transresistance of 3.89, 3.71 and 4.20 kOhm. Only ff_hot shows the circuit's dc level. With the
+   network the chip's operating point no longer converged at tt, and at ss_cold it never does, so both figures come
+   from the 40 us transient fallback, within which the 100 us crossover does not settle. A crossover that settles
+   there would cost the passband. Not kept.
+
+Attempt 2, iv_out's reference raised
+   iv_out's divider was made 17 units over 24 (0.7083 VDD), a fixed lift of 0.0083 VDD (15 mV at tt) at its input.
+   vout rested 12.2, -21.9 and 133.0 mV from VDD/2, with a passband deviation of 0.122, 0.123 and 0.092 dB, an edge
+   prediction error of 1.15, 2.96 and 1.36 % and a read error of -1.87, -2.82 and -1.37 %. The lift that z7 needs
+   runs from 9 mV at ss_cold to 40 mV at ff_hot, against +-9.5 mV of window, so no fixed reference covers the three
+   corners. Not kept. Moving vout toward VDD/2 alone raised the edge by 0.7 kHz at tt, so any fix of this row can be
+   expected to add about 0.01 % to the edge prediction error.
+
+Attempt 3, three states into n inputs
+   The common-mode part of z7 is a times the outputs into p inputs less those into n inputs, over 2g. On a scratch
+   copy of the chip, S1 fed its x+ into n1 and its x- into n2, and S4 and S5 fed x+ into the previous state's n and
+   x- into the next one's, which leaves seven outputs on each kind of input with the same signs in the ladder. vout
+   rested -2.1, -5.2 and -4.8 mV from VDD/2, but the passband deviation rose to 0.268, 0.302 and 0.167 dB, the edge
+   to 6.170, 5.553 and 6.781 MHz and the edge prediction error to 1.91, 2.99 and 2.51 %. The likely cause is the n
+   path, which passes the unit's cascoded NMOS mirror, a lag that the unit's lead capacitors were not sized for. Not
+   kept, and the routing of the project is unchanged.
+
+Replica cascode of the unit
+   These figures come from one unit alone at the chip's codes, with xreplica_cascode of 10 fingers (as drawn) and
+   of 20, 30 and 40 fingers. Common-mode output current at z = ref, uA:
+
+   =========  =========  =========  =========
+   fingers    tt         ss_cold    ff_hot
+   =========  =========  =========  =========
+   10         +1.96      +0.86      +4.50
+   20         -0.29      -1.22      +1.52
+   30         -1.34      -2.19      +0.20
+   40         -2.02      -2.82      -0.64
+   =========  =========  =========  =========
+
+   Twenty fingers give the cascode the current density of xreplica, and g stays within 0.1 %. The current still
+   spreads by 2.2 to 3.6 uA over the corners at every size, so a size alone cannot hold +-0.8 uA. The replica
+   pair's drains sit at the load gate (0.46 V at ss_cold, 0.99 V at ff_hot) while the output pair's sit at x, and
+   the replica load's drain sits a cascode's V_SG above level. Both have to follow the outputs' drain voltages
+   over the corners before the rest level can be met.
