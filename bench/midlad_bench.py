@@ -24,9 +24,11 @@ G_AIM = 1.01 * G0
 EDGE_PROTOTYPE = 5.940e6
 A_Z = 0.70
 FORCE_STEP = 0.06
-# the p-input and x level of the cdta as a ratio of the supply: the tester holds tpad there, and the input's
-# source impedance returns there, since the preceding stage's output rests at the p level
+# the p-input and x level of the cdta as a ratio of the supply: the input's source impedance returns there, since
+# the preceding stage's output rests at the p level
 VTPAD_RATIO = 0.85
+# the tester holds tpad at the supply, above the pad bus that the chip regulates
+TESTER_RATIO = 1.0
 
 # serial timing of the tester: sclk 10 MHz, 1 us wait after each frame
 SCLK_PERIOD = 100e-9
@@ -121,7 +123,7 @@ def fixture(env, extra=""):
         "vtrim3 tp3 0 0", "rtrim3 tp3 trim3 1k",
         "vpd pdp 0 pwl(%s)" % pwl_values(pd_points(0.5, 0.6), 0.0), "rpd pdp pd 1k",
         "* tester: serial pins through 1 kOhm, tpad held through 100 Ohm",
-        "vtp tpx 0 {%.4f*vdd}" % VTPAD_RATIO, "rtp tpad tpx 100",
+        "vtp tpx 0 {%.4f*vdd}" % TESTER_RATIO, "rtp tpad tpx 100",
  ] + ["%s %s 0 pwl(%s)" % (name, node, pwl_values(points, 0.0)) for name, node, points in
            zip(("ven", "vsclk", "vsdata"), ("enp", "sclkp", "sdatap"), serial_pwl(*read_schedule()))] + [
         "ren enp test_en 1k",

@@ -21,11 +21,13 @@ rlevel level_source level 1k
 voff off 0 0
 rsel_off off sel_off 1k
 
-* tester on the pad, held at the p-input level
-vtpad tpad_source 0 {x_level}
-rtpad tpad_source tpad 1k
+* tester on the pad, held at the supply above the regulated pad bus
+vtpad tpad_source 0 {vdd}
+rtpad tpad_source tpad 100
 
-xlevel active level hold force dump pre vdd_level 0 test_level
+* sense switches of states 4 and 5 follow sel, the others stay open
+xlevel active level hold force dump pre pad tpad xp1 xp1 xp1 xp4 xp5 xp1 xp1 xn1 xn1 xn1 xn4 xn5 xn1 xn1
++ sel_off sel_off sel_off sel sel sel_off sel_off vdd_level 0 test_level
 
 * series gates: x current into xp and xn, xpl and xnl at the next p input behind 100 ohm
 ixp 0 xp1 dc 0
@@ -44,7 +46,7 @@ vp1 p1_source 0 {x_level + 0.1}
 rp1 p1_source p1 100
 vn1 n1_source 0 {x_level + 0.1}
 rn1 n1_source n1 100
-xseries xp1 xn1 xpl1 xnl1 z1 p1 n1 force dump pre tpad sel_off hold pd vdd 0 test_mux
+xseries xp1 xn1 xpl1 xnl1 z1 p1 n1 force dump pre pad sel_off hold pd vdd 0 test_mux
 
 * hold gates, x current into xp and xn with the own inputs held at the x level
 ixph 0 xph dc 0
@@ -54,7 +56,7 @@ vnh nh 0 {x_level}
 vplh xplh 0 {x_level}
 vnlh xnlh 0 {x_level}
 rzh zh z_rest 1.5meg
-xheld xph xnh xplh xnlh zh ph nh force dump pre tpad sel_off vdd off vdd 0 test_mux
+xheld xph xnh xplh xnlh zh ph nh force dump pre pad sel_off vdd off vdd 0 test_mux
 
 * capacitance in normal operation: xp and xpl moved together, so the gate's own channel is not counted
 vxp2 xp2 0 dc {x_level} ac 1
@@ -64,13 +66,13 @@ vxnl2 xnl2 0 dc {x_level}
 vz2 z2 0 dc {z_level} ac 1
 vp2 p2 0 {x_level}
 vn2 n2 0 {x_level}
-xcap xp2 xn2 xpl2 xnl2 z2 p2 n2 force dump pre tpad sel_off off off vdd 0 test_mux
+xcap xp2 xn2 xpl2 xnl2 z2 p2 n2 force dump pre pad sel_off off off vdd 0 test_mux
 
 * leakage into z at the bottom of its swing, normal operation
 vz3 z3 0 {z_level - 0.33}
 vxp3 xp3 0 {x_level}
 vxn3 xn3 0 {x_level}
-xleak xp3 xn3 xp3 xn3 z3 xn3 xp3 force dump pre tpad sel_off off off vdd 0 test_mux
+xleak xp3 xn3 xp3 xn3 z3 xn3 xp3 force dump pre pad sel_off off off vdd 0 test_mux
 
 * two selected states, one with 3 uA of stray current into z, on 25 pF and the cdta's 1.5 Mohm
 * xpl4 sits 0.1 V off the pad for the leakage of the open series gate
@@ -81,20 +83,21 @@ rz4 z4 z_rest 1.5meg
 xcz4 z4 0 sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 vp4 p4 0 {x_level}
 vn4 n4 0 {x_level}
-xstray xp4 xn4 xpl4 xnl4 z4 p4 n4 force dump pre tpad sel hold pd vdd 0 test_mux
+xstray xp4 xn4 xpl4 xnl4 z4 p4 n4 force dump pre pad sel hold pd vdd 0 test_mux
 vxpl5 xpl5 0 {x_level}
 vxnl5 xnl5 0 {x_level}
 rz5 z5 z_rest 1.5meg
 xcz5 z5 0 sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 vp5 p5 0 {x_level}
 vn5 n5 0 {x_level}
-xclean xp5 xn5 xpl5 xnl5 z5 p5 n5 force dump pre tpad sel hold pd vdd 0 test_mux
+xclean xp5 xn5 xpl5 xnl5 z5 p5 n5 force dump pre pad sel hold pd vdd 0 test_mux
 
 * wire loads of the top level
 cforce force 0 150f
 cdump dump 0 150f
 cpre pre 0 150f
 ctpad tpad 0 200f
+cpad pad 0 200f
 
 .control
 set num_threads=1

@@ -24,13 +24,13 @@ x6 p6 n6 z6 xp6 xn6 ig6 ii6 vdd vss cdta
 x7 p7 n7 z7 xp7 xn7 ig7 ii7 vdd vss cdta
 
 * series gates and test access, x+ to the next p, x- to the previous p, both into the own unit while held
-xm1 xp1 xn1 p2 iin z1 iin n1 force dump pre tpad sel1 hold pd vdd vss test_mux
-xm2 xp2 xn2 p3 iin z2 p2 n2 force dump pre tpad sel2 hold pd vdd vss test_mux
-xm3 xp3 xn3 p4 p2 z3 p3 n3 force dump pre tpad sel3 hold pd vdd vss test_mux
-xm4 xp4 xn4 p5 p3 z4 p4 n4 force dump pre tpad sel4 hold pd vdd vss test_mux
-xm5 xp5 xn5 p6 p4 z5 p5 n5 force dump pre tpad sel5 hold pd vdd vss test_mux
-xm6 xp6 xn6 p7 p5 z6 p6 n6 force dump pre tpad sel6 hold pd vdd vss test_mux
-xm7 xp7 xn7 n7 p6 z7 p7 n7 force dump pre tpad sel7 hold pd vdd vss test_mux
+xm1 xp1 xn1 p2 iin z1 iin n1 force dump pre pad_bus sel1 hold pd vdd vss test_mux
+xm2 xp2 xn2 p3 iin z2 p2 n2 force dump pre pad_bus sel2 hold pd vdd vss test_mux
+xm3 xp3 xn3 p4 p2 z3 p3 n3 force dump pre pad_bus sel3 hold pd vdd vss test_mux
+xm4 xp4 xn4 p5 p3 z4 p4 n4 force dump pre pad_bus sel4 hold pd vdd vss test_mux
+xm5 xp5 xn5 p6 p4 z5 p5 n5 force dump pre pad_bus sel5 hold pd vdd vss test_mux
+xm6 xp6 xn6 p7 p5 z6 p6 n6 force dump pre pad_bus sel6 hold pd vdd vss test_mux
+xm7 xp7 xn7 n7 p6 z7 p7 n7 force dump pre pad_bus sel7 hold pd vdd vss test_mux
 
 * integrating capacitors
 xc1 z1 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((c1_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((c1_nom-cz_unit)/mim_ca)-mim_dw}
@@ -46,7 +46,7 @@ xcb2 z3 z5 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cb2_nom/mim_ca)-mim_dw} l={sqrt(cb
 xcb3 z5 z7 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cb3_nom/mim_ca)-mim_dw} l={sqrt(cb3_nom/mim_ca)-mim_dw}
 
 * test mode
-xlevel active level hold force dump pre vdd vss test_level
+xlevel active level hold force dump pre pad_bus tpad xp1 xp2 xp3 xp4 xp5 xp6 xp7 xn1 xn2 xn3 xn4 xn5 xn6 xn7 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd vss test_level
 xctrl test_en sclk sdata sel1 sel2 sel3 sel4 sel5 sel6 sel7 level active vdd vss test_ctrl_a
 
 * output stage
@@ -86,6 +86,7 @@ cw_z5 z5 vss 60f
 cw_z6 z6 vss 60f
 cw_z7 z7 vss 60f
 cw_tpad tpad vss 200f
+cw_pad_bus pad_bus vss 200f
 cw_force force vss 150f
 cw_pre pre vss 150f
 cw_dump dump vss 150f

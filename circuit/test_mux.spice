@@ -38,7 +38,7 @@ xhold_xn xn holdb p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2 mult=2 ad=2.9 as
 xtie xp pdb xn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * test access
-xpad_p xp selb tpad vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 150 ohm, since the drop moves x against its output resistance during a read
+xpad_p xp selb tpad vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 150 ohm, inside the x+ regulation
 xdump_p xn selb dump vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ dump sits at the x level
 xforce_n z force_on force vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ helps at ff_hot only, z is near 0.6 vdd
 xforce_p z force_onb force force sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=20 mult=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ own well on force for vth, wide for the stray z current, l 0.25 for leakage

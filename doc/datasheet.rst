@@ -151,14 +151,17 @@ state[2:0]     1 to 7 select S1 to S7, 0 selects none
 mode[1:0]      01 force low, 10 force high, 00 and 11 select none
 =============  ======================================================
 
-A selected state's x+ goes to tpad and its x- to the dump level, so that no ladder current returns to its z node,
-and its z is forced to (0.70 -/+ 0.03) vdd. A read of g takes these steps:
+A selected state's x+ goes to the pad bus and its x- to the dump, so that no ladder current returns to its z node,
+and its z is forced to (0.70 -/+ 0.03) vdd. Two amplifiers in test_level hold x+ and x- at 0.85 vdd while a state
+is selected. The x+ amplifier drives a PMOS from tpad into the pad bus against a fixed sink of about 100 uA, so the
+pad current flows into the chip and is the sink current less the x+ current. Neither the tester's source nor the
+pad gate moves x+. A read of g takes these steps:
 
-1. Hold tpad at 0.85 vdd through the tester's source (at most 100 Ohm), raise test_en, and wait 50 ns.
+1. Hold tpad at vdd through the tester's source (at most 100 Ohm), raise test_en, and wait 50 ns.
 2. Shift state 4, force low (10001) at 10 MHz, and average the pad current I_low over the last 0.3 us of the 1 us
    that follows the frame.
 3. Shift state 4, force high (10010), and average I_high in the same way.
-4. g = (I_high - I_low) / (0.06 vdd). Drop test_en.
+4. g = (I_high - I_low) / (0.06 vdd), with the pad current counted out of the chip. Drop test_en.
 
 The predicted band edge is 5.940 MHz (g / g0) (C_nom / C_corner).
 

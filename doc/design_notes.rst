@@ -471,3 +471,45 @@ Block runs slow under the header's HSPICE mode
    run folder's .spiceinit selects ``ngbehavior=hsa`` before the netlist is read, and in that mode every dc point of
    these units starts with gmin stepping (the cdta bench shows the same). The sweeps now take 5 mV steps, 41 points
    in the fit of the output shape, and the block runs take about 1 min.
+
+Read error
+----------
+
+Figures in this section come from the filter bench without mismatch samples, or from development decks built from
+its runs. A development deck holds one unit with its own test_mux and test_level at code 12 and 27 C with ss
+devices at 1.62 V, with ideal control levels and the parts of the read path taken out one at a time, or the whole
+chip with the controller replaced by ideal levels and the read transient of the bench.
+
+Parts of the read error at ss_cold
+   Before the changes below, the read lay 3.08 % below the isolated unit at ss_cold (code 12). Against the same unit
+   with ideal levels (673.95 uS), the tester's 100 Ohm and the pad gate took 1.51 % off g, because x+ moved 13.0 mV
+   between the two forced levels. The dump took 0.79 %, because x- moved 51 mV, 13.5 mV of it on the dump string and
+   the rest in the one-finger dump gate. Both together took 2.28 %, and the one-unit read was 2.19 % low, since the
+   force string alone gives a step 0.08 % long. In the whole chip the selected unit's p input carries 16.2 uA from
+   the x+ of S3 and the x- of S5, which leaves its z through the force gate. That gate drops 2.1 mV at the low level
+   and 1.3 mV at the high level, so the z step came out 0.53 % short. The isolated unit of the filter bench read
+   675.49 uS, 0.23 % above the same unit at the same code in the development decks (673.5 to 674.0 uS). These parts
+   add to -3.03 %.
+
+Attempt 1, regulated pad bus and dump
+   The pad gates of the seven states now meet on a pad bus. In test_level an amplifier (an NMOS pair with a PMOS
+   mirror) compares the selected x+, brought through a sense switch that carries only its divider's 3 uA, with a
+   tap at 0.85 vdd, and drives a PMOS from tpad into the pad bus against a fixed 100 uA sink. The tester holds tpad
+   at vdd. A second amplifier holds x- at the same level by driving a PMOS from vdd into the dump against a second
+   sink. The x level is divided to 0.7 of itself at the amplifier inputs, because an NMOS pair at 0.85 vdd leaves
+   no drain headroom under a PMOS mirror at ss. The sense switches sit in test_level, so that test_mux keeps its
+   ports. In the whole chip at ss_cold (code 12), x+ now moves 1.45 mV and x- 0.74 mV between the two levels, and
+   the z step is still 0.53 % short. The first version of the reference string (2.5 MOhm) had not settled 0.7 us
+   after the first frame and the trim went to code 0. At 250 kOhm the filter bench gives a read error of -0.26 %,
+   -0.77 % and -0.19 % at tt, ss_cold and ff_hot, and edge prediction errors of 0.41, 0.40 and 0.17 %. vout rests
+   73, 34 and 225 mV above VDD/2, and the passband deviation at ff_hot is 0.103 dB. The test_mux bench holds the
+   dump at 1.540, 1.402 and 1.693 V, and test_level draws 3.16, 2.60 and 3.82 mA while a state is selected. The trim now keeps code 11 at ss_cold rather than 12, and code 6 at tt, so the edge falls to 5.90 and
+   5.36 MHz and the passband deviation, which is taken up to 5.0 MHz, rises to 0.147 and 0.171 dB.
+
+Attempt 2, regulated force bus
+   A third amplifier was to sense the selected z and drive the force bus from vdd against a sink, so that the force
+   string's tap becomes a reference that carries no current. In the whole chip at ss_cold (code 12) the force bus
+   rests at vdd outside reads, z rose to 1.54 V when the force gate closed, the NMOS pair left its input range and
+   the loop stayed there. The z regulation is not in the design, and the 0.53 % of z step at ss_cold stays open.
+   It needs a start from the string's tap rather than from vdd, or a force gate whose resistance is the same at both
+   levels.
