@@ -32,9 +32,10 @@ xcontrol test_en sclk sdata sel1 sel2 sel3 sel4 sel5 sel6 sel7 level active vdd 
 vhold hold 0 0
 vx_level x_level_node 0 {x_level}
 vz_rest z_rest 0 {z_level}
-vtpad tpad_source 0 {x_level}
-rtpad tpad_source tpad 1k
-xlevel active level hold force dump pre vdd 0 test_level
+vtpad tpad_source 0 {vdd}
+rtpad tpad_source tpad 100
+xlevel active level hold force dump pre pad tpad x1 x2 x3 x4 x5 x6 x7 x1 x2 x3 x4 x5 x6 x7
++ sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd 0 test_level
 rx1 x1 x_level_node 100k
 rx2 x2 x_level_node 100k
 rx3 x3 x_level_node 100k
@@ -56,17 +57,18 @@ xcz4 z4 0 sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xcz5 z5 0 sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xcz6 z6 0 sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xcz7 z7 0 sky130_fd_pr__cap_mim_m3_1 w=110 l=110
-xmux1 x1 x1 x_level_node x_level_node z1 x_level_node x_level_node force dump pre tpad sel1 hold 0 vdd 0 test_mux
-xmux2 x2 x2 x_level_node x_level_node z2 x_level_node x_level_node force dump pre tpad sel2 hold 0 vdd 0 test_mux
-xmux3 x3 x3 x_level_node x_level_node z3 x_level_node x_level_node force dump pre tpad sel3 hold 0 vdd 0 test_mux
-xmux4 x4 x4 x_level_node x_level_node z4 x_level_node x_level_node force dump pre tpad sel4 hold 0 vdd 0 test_mux
-xmux5 x5 x5 x_level_node x_level_node z5 x_level_node x_level_node force dump pre tpad sel5 hold 0 vdd 0 test_mux
-xmux6 x6 x6 x_level_node x_level_node z6 x_level_node x_level_node force dump pre tpad sel6 hold 0 vdd 0 test_mux
-xmux7 x7 x7 x_level_node x_level_node z7 x_level_node x_level_node force dump pre tpad sel7 hold 0 vdd 0 test_mux
+xmux1 x1 x1 x_level_node x_level_node z1 x_level_node x_level_node force dump pre pad sel1 hold 0 vdd 0 test_mux
+xmux2 x2 x2 x_level_node x_level_node z2 x_level_node x_level_node force dump pre pad sel2 hold 0 vdd 0 test_mux
+xmux3 x3 x3 x_level_node x_level_node z3 x_level_node x_level_node force dump pre pad sel3 hold 0 vdd 0 test_mux
+xmux4 x4 x4 x_level_node x_level_node z4 x_level_node x_level_node force dump pre pad sel4 hold 0 vdd 0 test_mux
+xmux5 x5 x5 x_level_node x_level_node z5 x_level_node x_level_node force dump pre pad sel5 hold 0 vdd 0 test_mux
+xmux6 x6 x6 x_level_node x_level_node z6 x_level_node x_level_node force dump pre pad sel6 hold 0 vdd 0 test_mux
+xmux7 x7 x7 x_level_node x_level_node z7 x_level_node x_level_node force dump pre pad sel7 hold 0 vdd 0 test_mux
 cforce force 0 150f
 cdump dump 0 150f
 cpre pre 0 150f
 ctpad tpad 0 200f
+cpad pad 0 200f
 
 .control
 set num_threads=1

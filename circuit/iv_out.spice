@@ -15,8 +15,8 @@ xpdp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 
 * references
 * 20 parallel units share the divider so that its ratio is exact
-xzt vdd level vss sky130_fd_pr__res_high_po w=0.35 l=267.5 m={20*iv_out_z_level}
-xzb level zbot vss sky130_fd_pr__res_high_po w=0.35 l=267.5 m={20*(1-iv_out_z_level)}
+xzt vdd level vss sky130_fd_pr__res_high_po w=0.35 l=267.5 m={20*iv_out_z_level} mult={20*iv_out_z_level}
+xzb level zbot vss sky130_fd_pr__res_high_po w=0.35 l=267.5 m={20*(1-iv_out_z_level)} mult={20*(1-iv_out_z_level)}
 * switched at the foot only, and wide, so that the level moves by under 0.3 mv
 xzn zbot pd_b vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * 50 ns with the 12.5 kohm divider

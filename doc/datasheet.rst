@@ -38,7 +38,7 @@ trim[3:0]   digital         in         vdd logic                       static; c
 test_en     digital         in         vdd logic                       low: normal filter, test registers cleared
 sclk        digital         in         vdd logic                       at most 10 MHz
 sdata       digital         in         vdd logic                       sampled on rising sclk
-tpad        analog current  in/out     held by the tester at 0.85 vdd  through at most 100 Ohm; idle outside reads
+tpad        analog current  in/out     held by the tester at vdd       through at most 100 Ohm; idle outside reads
 vout        analog voltage  out        vdd/2, 0.4 V peak full scale    ADC sampling network (2 pF MIM behind a
                                                                        transmission gate, 27 MHz)
 vdd, vss    supply                     1.8 V                           1.62 to 1.98 V

@@ -194,9 +194,10 @@ contributions by device.
    * - L8
      - The read is 1.9 to 2.3 % below the unit's own g at the three corners.
      - low
-     - Open. The pad gate and the tester's 100 Ohm alone take 0.94 % off g against an x output resistance near 20
-       kOhm, so the switches cannot bring the read within 0.5 % (design notes, section Hold and wake-up). The row
-       read_error is listed.
+     - Open at ss_cold. The pad gate and the tester's 100 Ohm took 1.5 % off g against an x output resistance near
+       20 kOhm, and the dump 0.8 %. test_level now holds the selected x+ and x- at 0.85 vdd through sense switches
+       that carry no signal current (design notes, Read error), which brings the read within 0.5 % at tt and
+       ff_hot. At ss_cold the force gate's drop still shortens the z step, and the row read_error is listed.
      - project row read_error (filter bench ``read_err_pct``).
    * - L9
      - The stopband above 8 MHz is not reported, while the response climbs back to about 50 dB between 9 and
