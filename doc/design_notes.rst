@@ -392,7 +392,8 @@ Output rest level
    VDD/2 at tt, 64 mV below it at ss_cold and 239 mV above it at ff_hot. The output stage's own offset is 3.9, -1.3
    and 4.9 mV (iv_out bench). The rest comes from the z-node current balance of the units: each series-arm state
    (S2, S4, S6) lifts the z levels after it by 3.1 mV at tt and 34 mV at ff_hot (code 7), and the output stage
-   multiplies the offset of z7 by 5.25. This stays open until the units' current balance is within 0.3 uA.
+   multiplies the offset of z7 by 5.25. The later trace (Rest level of vout) found the cause in the common-mode
+   current of the units' outputs rather than in their z-node current balance.
 
 Read against the x output resistance
    The read through the pad lies 1.9 to 2.3 % below the unit's own g (first CI run). With one unit at code 7 and z
