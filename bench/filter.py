@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
-from midlad_bench import (A_Z, EDGE_PROTOTYPE, FORCE_STEP, G0, VTPAD_RATIO, BenchError, echoed, environment,  # noqa: E402
+from midlad_bench import (A_Z, EDGE_PROTOTYPE, FORCE_STEP, G0, X_LEVEL_RATIO, BenchError, echoed, environment,  # noqa: E402
                           figure, fixture, mim_ratio, parse_read, read_lines, read_wrdata, run_ngspice, trim)
 
 # the passband and edge are swept linearly, since 40 points a decade read a sharp elliptic edge up to 1.4 % low;
@@ -31,8 +31,8 @@ def isolated_unit(env):
         "iref_iso vdd iref_iso 10u",
         "xisoc piso niso ziso xpiso xniso igi4 iii4 vdd vss cdta",
         "vziso ziso 0 %.6g" % (A_Z * vdd),
-        "vxpiso xpiso 0 %.6g" % (VTPAD_RATIO * vdd),
-        "vxniso xniso 0 %.6g" % (VTPAD_RATIO * vdd),
+        "vxpiso xpiso 0 %.6g" % (X_LEVEL_RATIO * vdd),
+        "vxniso xniso 0 %.6g" % (X_LEVEL_RATIO * vdd),
         "* other outputs of the isolated bias into diodes like the cdta's",
         loads,
         "xldo igoi igoi vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",

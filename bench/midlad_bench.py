@@ -26,7 +26,7 @@ A_Z = 0.70
 FORCE_STEP = 0.06
 # the p-input and x level of the cdta as a ratio of the supply: the input's source impedance returns there, since
 # the preceding stage's output rests at the p level
-VTPAD_RATIO = 0.85
+X_LEVEL_RATIO = 0.85
 # the tester holds tpad at the supply, above the pad bus that the chip regulates
 TESTER_RATIO = 1.0
 
@@ -108,7 +108,7 @@ def fixture(env, extra=""):
         "xdut iin iref pd trim0 trim1 trim2 trim3 test_en sclk sdata tpad vout vdd vss midlad",
         "* video current from the preceding stage, 200 kOhm and 0.3 pF source, its resistance returned to the p level",
         "iin vss iin dc 0 ac 1 sin(0 0 2meg)",
-        "vsrc src_rest 0 {%.4f*vdd}" % VTPAD_RATIO,
+        "vsrc src_rest 0 {%.4f*vdd}" % X_LEVEL_RATIO,
         "rsrc iin src_rest 200k",
         "csrc iin vss 0.3p",
         "* 10 uA reference from a bench pmos mirror on its own supply, so it has a compliance",

@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
 import model_params as mp  # noqa: E402
-from midlad_bench import (A_Z, ROOT, VTPAD_RATIO, BenchError, echoed, environment, figure, fixture,  # noqa: E402
+from midlad_bench import (A_Z, ROOT, X_LEVEL_RATIO, BenchError, echoed, environment, figure, fixture,  # noqa: E402
                           read_lines, read_wrdata, run_ngspice, trim)
 
 PASS_START = 50e3
@@ -56,9 +56,9 @@ iin_n vss na dc 0 ac 0
 xa pa na za xpa xna ig4 ii4 vdd vss cdta
 xma xpa xna xpla xnla za pa na force dump pre tpad vss vss vss vdd vss test_mux
 vforce_lvl force 0 {A_Z*vdd}
-vdump dump 0 {VTPAD_RATIO*vdd}
+vdump dump 0 {X_LEVEL_RATIO*vdd}
 vpre pre 0 {A_Z*vdd}
-vtpad tpad 0 {VTPAD_RATIO*vdd}
+vtpad tpad 0 {X_LEVEL_RATIO*vdd}
 vmz zc za 0
 xcz zc vss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 vforce zf 0 {A_Z*vdd} ac 0
@@ -74,8 +74,8 @@ xczl2 zl2 vss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 * unit with its outputs held at the p level, z following the loaded unit's
 xb pb nb zb xpb xnb ig2 ii2 vdd vss cdta
 ezb zb 0 za 0 1
-vxpb xpb 0 {VTPAD_RATIO*vdd}
-vxnb xnb 0 {VTPAD_RATIO*vdd}
+vxpb xpb 0 {X_LEVEL_RATIO*vdd}
+vxnb xnb 0 {X_LEVEL_RATIO*vdd}
 
 * output stage, its input at the z level, into the adc network with the switch on
 vino ino 0 {A_Z*vdd} ac 0
@@ -88,7 +88,7 @@ xadc out clk vdda vss adc_model
 
 def unit_body(env, code):
     body = UNIT_DECK.replace("{A_Z*vdd}", "%.6g" % (A_Z * env["vdd"]))
-    body = body.replace("{VTPAD_RATIO*vdd}", "%.6g" % (VTPAD_RATIO * env["vdd"]))
+    body = body.replace("{X_LEVEL_RATIO*vdd}", "%.6g" % (X_LEVEL_RATIO * env["vdd"]))
     for bit in range(4):
         body = body.replace("vt%d trim%d 0 0" % (bit, bit),
                             "vt%d trim%d 0 %.6g" % (bit, bit, env["vdd"] * ((code >> bit) & 1)))
@@ -118,7 +118,7 @@ def unit_runs(env, code):
     vz = dc[:, 1]
     v_zero = mp.zero_crossing(vz, dc[:, 3], "x+ of the loaded unit")
 
-    x_level = VTPAD_RATIO * vdd
+    x_level = X_LEVEL_RATIO * vdd
     control = "\n".join([
         "alter vforce dc = %.9g" % v_zero,
         "alter vino dc = %.9g" % v_zero,
