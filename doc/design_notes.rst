@@ -568,7 +568,7 @@ Trace of the errors
    opposite signs. The term is largest at ss_cold, where the tail comes within 46 mV of the edge of saturation over
    the 2 MHz swing, and it is the part of the error that moves most between corners. xlead leads x+ and lags x-.
 
-   The unattributed rest includes the lead of about 0.04 degree that r_z (2.7 to 2.9 MOhm) gives an integrator on
+   The unattributed rest includes the phase advance of about 0.04 degree that r_z (2.7 to 2.9 MOhm) gives an integrator on
    15 pF, the transcapacitances that two-terminal cancellation leaves, and the bench's output path. It was not
    split further. Without the 2.4 pF reference bypass both outputs move by -3.8 to -5.0 degree. The bypass is not a
    lag of its own and is left out of the table.
