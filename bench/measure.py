@@ -90,21 +90,33 @@ def joined_sweeps(*sweeps):
     return np.concatenate(freq), np.concatenate(values)
 
 
-def thd(time, signal, f0, periods, harmonics=9):
-    """THD in percent from the last whole periods of a transient, resampled onto a uniform grid."""
-    time, signal = _checked(time, signal, "thd")
+def harmonic_lines(time, signal, f0, periods, count=9):
+    """Complex peak amplitudes of f0 and its multiples up to count f0 (index 0 the fundamental), from the last whole
+    periods of a transient resampled onto a uniform grid."""
+    time, signal = _checked(time, signal, "harmonic lines")
+    if periods < 1 or count < 1:
+        raise MeasureError("harmonic lines: need at least one period and one harmonic")
     span = periods / f0
     if time[-1] - time[0] < span * 0.999:
-        raise MeasureError("thd: record of %g s is shorter than %d periods" % (time[-1] - time[0], periods))
+        raise MeasureError("harmonic lines: record of %g s is shorter than %d periods" % (time[-1] - time[0], periods))
     points = 64 * periods
+    if periods * count >= points // 2:
+        raise MeasureError("harmonic lines: harmonic %d lies above the grid's Nyquist frequency" % count)
     grid = time[-1] - span + np.arange(points) * span / points
     samples = np.interp(grid, time, signal)
-    spectrum = np.abs(np.fft.rfft(samples - np.mean(samples))) / points * 2
-    fundamental = spectrum[periods]
-    if fundamental <= 0:
+    spectrum = np.fft.rfft(samples - np.mean(samples)) / points * 2
+    return spectrum[periods * np.arange(1, count + 1)]
+
+
+def thd(time, signal, f0, periods, harmonics=9, parts=False):
+    """THD in percent of the fundamental, over harmonics 2 to harmonics. With parts, also a dict of each
+    harmonic's level in percent of the fundamental, keyed by its order."""
+    lines = np.abs(harmonic_lines(time, signal, f0, periods, harmonics))
+    if not lines[0] > 0:
         raise MeasureError("thd: no fundamental")
-    rest = [spectrum[periods * k] for k in range(2, harmonics + 1) if periods * k < len(spectrum)]
-    return 100.0 * math.sqrt(sum(a * a for a in rest)) / fundamental
+    levels = {order: 100.0 * lines[order - 1] / lines[0] for order in range(2, harmonics + 1)}
+    total = math.sqrt(sum(level * level for level in levels.values()))
+    return (total, levels) if parts else total
 
 
 def settle_time(time, signal, start, target, tolerance):

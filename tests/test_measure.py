@@ -86,6 +86,42 @@ def test_thd_refuses_a_short_record():
         measure.thd(time, signal, 2e6, 8)
 
 
+def test_thd_parts_keep_their_orders():
+    time, signal = sine_record(2e6, [0.4, 0.008, 0.002])
+    total, levels = measure.thd(time, signal, 2e6, 8, parts=True)
+    assert levels[2] == pytest.approx(2.0, rel=0.02)
+    assert levels[3] == pytest.approx(0.5, rel=0.02)
+    assert levels[4] < 0.01
+    assert total == pytest.approx(math.sqrt(4.25), rel=0.02)
+    _, swapped = measure.thd(*sine_record(2e6, [0.4, 0.002, 0.008]), 2e6, 8, parts=True)
+    assert swapped[2] == pytest.approx(0.5, rel=0.02)
+    assert swapped[3] == pytest.approx(2.0, rel=0.02)
+
+
+def test_harmonic_lines_give_amplitude_and_phase():
+    time, signal = sine_record(2e6, [0.4, 0.008])
+    lines = measure.harmonic_lines(time, signal, 2e6, 8, 3)
+    assert abs(lines[0]) == pytest.approx(0.4, rel=0.01)
+    assert abs(lines[1]) == pytest.approx(0.008, rel=0.01)
+    # sin(w t + 0.3) has the phase 0.3 - pi/2 against a cosine
+    assert np.angle(lines[1]) == pytest.approx(0.3 - math.pi / 2, abs=0.02)
+
+
+def test_thd_parts_refuse_short_or_garbled_records():
+    time, signal = sine_record(2e6, [0.4, 0.008], periods=2, settle=0)
+    with pytest.raises(MeasureError):
+        measure.thd(time, signal, 2e6, 8, parts=True)
+    time, signal = sine_record(2e6, [0.4, 0.008])
+    with pytest.raises(MeasureError):
+        measure.thd(time, np.where(time > 2e-6, np.nan, signal), 2e6, 8, parts=True)
+    with pytest.raises(MeasureError):
+        measure.thd(time[::-1], signal, 2e6, 8, parts=True)
+    with pytest.raises(MeasureError):
+        measure.thd(time, signal[:-1], 2e6, 8, parts=True)
+    with pytest.raises(MeasureError):
+        measure.thd(time, signal, 2e6, 8, harmonics=40, parts=True)
+
+
 def test_settle_time_of_an_exponential():
     time = np.linspace(0, 20e-6, 20001)
     start = 5e-6
