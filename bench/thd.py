@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""thd bench: trim at 27 C, then 100 uA peak at 2 MHz and full scale at 5.75 MHz at the corner's temperature."""
+"""thd bench: trim at 27 C, then 100 uA peak at 2 MHz and full scale at 5.75 MHz at the corner's temperature, and
+at tt the 2 MHz case once more with the trim code one above the kept one."""
 
 import os
 import sys
@@ -13,6 +14,16 @@ from midlad_bench import (BenchError, clock_lines, environment, figure, fixture,
 # the ladder's highest pole rings down for 6 us (about nine time constants), then whole periods are kept
 SETTLE = 6e-6
 CASES = (("thd_pct", 2e6, 8), ("thd_5m75_pct", 5.75e6, 23))
+CODE_UP_CASE = ("thd_code_up_pct", 2e6, 8)
+CODE_UP_CORNER = "tt"
+
+
+def case_lines(env, name, freq, periods):
+    stop = SETTLE + periods / freq
+    return clock_lines(env, True) + input_lines(100e-6, freq) + [
+        "tran 1n %.9g %.9g 2n" % (stop, SETTLE - 0.2e-6),
+        "wrdata %s.txt v(vout)" % name,
+        "destroy all"]
 
 
 def main():
@@ -20,16 +31,27 @@ def main():
     body = fixture(env)
     kept, _, _ = trim(env, "thd", body)
     control = kept_lines(env, kept) + ["option temp=%g" % env["temp"]]
-    for name, freq, periods in CASES:
-        stop = SETTLE + periods / freq
-        control += clock_lines(env, True) + input_lines(100e-6, freq)
-        control += ["tran 1n %.9g %.9g 2n" % (stop, SETTLE - 0.2e-6),
-                    "wrdata %s.txt v(vout)" % name,
-                    "destroy all"]
+    cases = list(CASES)
+    for case in CASES:
+        control += case_lines(env, *case)
+
+    # the trim may keep either of two neighbouring codes, so tt also runs the code above
+    code_up = None
+    if env["SIGNOFF_CORNER"] == CODE_UP_CORNER:
+        code_up = min(kept + 1, 15)
+        control += kept_lines(env, code_up) + case_lines(env, *CODE_UP_CASE)
+        cases.append(CODE_UP_CASE)
     run_ngspice(env, "thd", body, "\n".join(control))
-    for name, freq, periods in CASES:
+
+    for name, freq, periods in cases:
         data = read_wrdata(os.path.join(env["SIGNOFF_DIR"], name + ".txt"), 2)
-        figure(name, measure.thd(data[:, 0], data[:, 1], freq, periods))
+        total, levels = measure.thd(data[:, 0], data[:, 1], freq, periods, parts=True)
+        figure(name, total)
+        if name == "thd_pct":
+            figure("h2_pct", levels[2])
+            figure("h3_pct", levels[3])
+    if code_up is not None:
+        print("thd_code_up_code = %d" % code_up)
     return 0
 
 
