@@ -6,7 +6,7 @@
 RUN_FOLDER holds the bench's header.spice, cells.spice and thd_trim.txt. The transient is the bench's own, at the
 kept code unless --code is given, with the current, v_ds and v_dsat of every signal device saved. A second run
 takes the small-signal transfer from a current into each p input to vout at the harmonics, at the same code.
-The decks, logs and tables are written to RUN_FOLDER/trace."""
+The decks, logs and tables are written to RUN_FOLDER/trace_codeN."""
 
 import argparse
 import math
@@ -63,7 +63,7 @@ def folder_environment(folder):
     if not (corner and vdd and temp):
         raise BenchError("%s gives no corner, vdd or temperature" % header)
     return {"SIGNOFF_CORNER": corner.group(1), "SIGNOFF_HEADER": header,
-            "SIGNOFF_NETLIST": os.path.join(folder, "cells.spice"), "SIGNOFF_DIR": os.path.join(folder, "trace"),
+            "SIGNOFF_NETLIST": os.path.join(folder, "cells.spice"),
             "vdd": float(vdd.group(1)), "temp": float(temp.group(1))}
 
 
@@ -426,6 +426,7 @@ def main():
     code = kept_code(folder) if arguments.code is None else arguments.code
     if not 0 <= code <= 15:
         raise BenchError("code %d lies outside 0 to 15" % code)
+    env["SIGNOFF_DIR"] = os.path.join(folder, "trace_code%d" % code)
     paths = device_paths(open(env["SIGNOFF_NETLIST"]).read())
     if not arguments.tables_only:
         run_ngspice(env, "thd_trace", fixture(env), "\n".join(control(env, code, paths)))
