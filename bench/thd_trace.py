@@ -278,6 +278,8 @@ def block_table(time, waves, paths, transfers):
     drive_out = line["xdut.z7"] - line["xdut.xout.xcore.level"]
     rows = []
     total = np.zeros(HARMONICS - 1, dtype=complex)
+    outputs = np.zeros(HARMONICS - 1, dtype=complex)
+    inputs = np.zeros(HARMONICS - 1, dtype=complex)
     for unit in UNITS:
         z = line["xdut.z%d" % unit]
         drive = z - line["xdut.x%d.ref" % unit]
@@ -292,6 +294,8 @@ def block_table(time, waves, paths, transfers):
             mirror = current["s7.mirror_cascode_out"]
             at_in = at_in - own_part(mirror, into["n7"])[1:] * transfers["p7"][0]
         total += at_out + at_in
+        outputs += at_out
+        inputs += at_in
         # the outputs split into the pair's differential current and the common-mode current that the loads
         # leave over from half the tail
         pair_difference = own_part((current["s%d.pair_z" % unit] - current["s%d.pair_ref" % unit]) / 2, drive)
@@ -342,6 +346,8 @@ def block_table(time, waves, paths, transfers):
         out["z7_h%d" % order] = percent(drive_out, order)
         out["iv_out_h%d" % order] = 100 * abs(own_out[order - 2]) / abs(vout[0])
         out["sum_h%d" % order] = 100 * abs(total[order - 2]) / abs(vout[0])
+        out["outputs_h%d" % order] = 100 * abs(outputs[order - 2]) / abs(vout[0])
+        out["inputs_h%d" % order] = 100 * abs(inputs[order - 2]) / abs(vout[0])
         out["rest_h%d" % order] = 100 * abs(vout[order - 1] - total[order - 2]) / abs(vout[0])
     return rows, out
 
@@ -363,7 +369,8 @@ def report(env, code, devices, blocks, output):
     for entry in blocks:
         rows.append(["%s outputs" % entry["block"], "%.3f" % entry["out_at_vout_h2"], "%.3f" % entry["out_at_vout_h3"]])
         rows.append(["%s input" % entry["block"], "%.3f" % entry["in_at_vout_h2"], "%.3f" % entry["in_at_vout_h3"]])
-    for label, key in (("iv_out", "iv_out_h%d"), ("sum of the parts", "sum_h%d"), ("vout", "vout_h%d"),
+    for label, key in (("outputs of all units", "outputs_h%d"), ("inputs of all units", "inputs_h%d"),
+                       ("iv_out", "iv_out_h%d"), ("sum of the parts", "sum_h%d"), ("vout", "vout_h%d"),
                        ("vout less the sum", "rest_h%d"), ("z7 less iv_out's level", "z7_h%d")):
         rows.append([label, "%.3f" % output[key % 2], "%.3f" % output[key % 3]])
     text.append(format_table(["part", "H2", "H3"], rows))
