@@ -925,3 +925,78 @@ Attempt 2, regulated force bus
    the loop stayed there. The z regulation is not in the design, and the 0.53 % of z step at ss_cold stays open.
    It needs a start from the string's tap rather than from vdd, or a force gate whose resistance is the same at both
    levels.
+
+Sources of distortion
+---------------------
+
+Figures in this section come from the thd bench at tt and ss_cold on commit f643c0c, run outside CI without
+mismatch samples, and from the trace script of commit f8c5282 run by hand on each of its run folders::
+
+    signoff sim signoff/midlad.toml thd --corner ss_cold --samples 0 --out RUN
+    build/venv/bin/python3 bench/thd_trace.py RUN/spec/thd/ss_cold [--code N]
+
+The script repeats the bench's 2 MHz transient (100 uA peak) at the kept code, or at the code given, with the drain
+current, v_ds and v_dsat of every signal device of the seven units and of iv_out saved, and reads the harmonics
+from the same eight periods as the bench. A second run at the same code gives the small-signal transfer from a
+current into each p input, and into n7, to vout at 4, 6, 8 and 10 MHz. The own part of a block is the harmonic of
+its output that its linear response to its input, scaled at the fundamental, does not explain. For a
+transconductor this is the output current (the load's current less the pair device's) against z less ref, for a p
+input the common-gate current into z against the currents into p, and for iv_out vout against z7 less its level,
+with iv_out's gain at the harmonic from the second run. Each part is carried to vout by the transfer from the node
+where it enters the ladder, and the parts are added as phasors. S2 is simulated from its extraction, so its devices
+are found by their nets, and one finger of each is saved and scaled by the finger count. The series gates cannot
+give the x currents, because ngspice reports a drain current in the direction of the channel current, so a gate
+whose current reverses reads as the magnitude of its current.
+
+Parts of vout's harmonics
+   The thd bench gives 0.953 % at tt (code 6, H2 0.050 %, H3 0.895 %) and 1.484 % at ss_cold (code 11, H2
+   1.388 %, H3 0.381 %), the same figures as the CI run of fe89abe. The parts, in percent of vout's fundamental:
+
+   ========================  ==========  ==========  ==========  ==========  ==========
+   part                      tt H2       tt H3       code 7 H3   ss_cold H2  ss_cold H3
+   ========================  ==========  ==========  ==========  ==========  ==========
+   S1 outputs                0.041       0.105       0.145       0.117       0.007
+   S2 outputs                0.046       0.348       0.508       0.325       0.023
+   S3 outputs                0.037       0.296       0.428       0.247       0.024
+   S4 outputs                0.056       0.523       0.633       0.285       0.062
+   S5 outputs                0.043       0.864       0.752       0.237       0.400
+   S6 outputs                0.055       0.609       0.400       0.102       0.421
+   S7 outputs                0.171       0.777       0.593       0.226       0.472
+   outputs of all units      0.095       1.010       1.529       1.272       0.498
+   inputs of all units       0.022       0.146       0.205       0.012       0.022
+   iv_out                    0.108       0.087       0.081       0.264       0.156
+   sum of the parts          0.047       0.940       1.479       1.544       0.400
+   vout                      0.050       0.896       1.438       1.384       0.385
+   vout less the sum         0.070       0.056       0.047       0.201       0.014
+   ========================  ==========  ==========  ==========  ==========  ==========
+
+   Both harmonics come from the units' transconductors. At tt their own H3 is 0.22 to 0.44 % of each output
+   current (97 to 270 nA), about 1.5 times the v^2/(32 V_ov^2) of an ideal square-law pair with V_ov =
+   I_tail/(2g) = 0.31 V, which gives 0.15 to 0.30 % for the 67 to 96 mV that z swings. A p input adds at most 27 nA and iv_out 0.09 % at vout. S4 to S7 weigh most, because the transfer to
+   vout at 6 MHz peaks at p6, 23.5 kOhm against 2.7 kOhm at 4 MHz. The z nodes and output currents carry 0.8 to
+   3.0 % of H3 against their own fundamentals, almost all of it the ladder's response at 6 MHz to the units' own
+   parts, so the harmonic of a node does not tell where it is made. At ss_cold the units' outputs give 1.27 % of
+   H2 and iv_out 0.26 %, nearly in phase, and the inputs 0.01 %.
+
+   At code 7 (tt) the own H3 of the transconductors falls to 78 to 227 nA, since the tail current is larger, but
+   the higher edge raises the transfer at 6 MHz from p1 to p5 by 1.3 to 1.9 times (p1 from 3.8 to 7.4 kOhm, p2
+   from 7.4 to 13.1 kOhm), and H3 at vout rises from 0.90 to 1.44 %. The thd bench now runs this case at tt as row
+   thd_code_up, which is pending at 1.470 %.
+
+Tail conductance at ss_cold
+   H2 of the outputs lies in the pair's differential current, 93 to 239 nA at ss_cold against 25 to 91 nA at tt.
+   The common-mode current of the outputs (the loads' mean less half the tail) carries 14 to 29 nA, since the
+   replica-biased loads take out most of the tail's own H2 (233 to 457 nA). The tail's node follows z with 26 to
+   38 mV peak. At ss_cold the tail sits at a mean v_ds of 171 to 174 mV against 83 mV of v_dsat, 53 to 62 mV from
+   the edge at the low end of the swing, and its current follows its node with 145 to 151 uS, 4.0 to 5.7 uA peak
+   (1.1 to 1.6 % of 355 uA). At tt it sits at 309 to 316 mV with 58 to 59 uS and 1.6 to 2.3 uA. The pair's g follows
+   the root of its tail current, so the tail current's fundamental multiplies the differential current. A quarter
+   of the differential current times the tail current's fundamental over its mean gives 123 to 252 nA at ss_cold,
+   within 6 degrees of the measured H2 in every unit and between 10 % below and 70 % above it. At tt the same
+   estimate lies 0 to 154 degrees from the measured H2, which is small there and not set by the tail alone.
+
+   No signal device leaves saturation by v_dsat over the period at ss_cold. The least margins are on the p
+   common-gate inputs (22 to 57 mV, whose own parts are at most 7 nA), on iv_out's first-stage tail xa5 (29 mV,
+   41 mV on average) and on the units' tails and replica tails (52 to 62 mV). The device behind H2 at ss_cold is
+   therefore xtail of every unit, through its output conductance near the edge of saturation, and the even order
+   follows the corner's headroom rather than a clipping device. The circuit is not changed here.
