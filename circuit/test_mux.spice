@@ -41,7 +41,7 @@ xtie xp pdb xn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps
 xpad_p xp selb tpad vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 150 ohm, inside the x+ regulation
 xdump_p xn selb dump vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ dump sits at the x level
 xforce_n z force_on force vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ helps at ff_hot only, z is near 0.6 vdd
-xforce_p z force_onb force force sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=20 mult=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ own well on force for vth, wide for the stray z current, l 0.25 for leakage
+xforce_p z force_onb force force sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=30 mult=30 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ own well on force for vth, l 0.18 and 300 um for about 50 ohm at ss_cold, since the stray z current through it shortens the read step
 * precharge in power-down only, so that no z node is tied to another while the units settle on their own loops
 xpre_n z pd pre vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries leakage only
 xpre_p z pdb pre vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries leakage only, l 0.25 for leakage

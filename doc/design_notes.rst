@@ -925,3 +925,17 @@ Attempt 2, regulated force bus
    the loop stayed there. The z regulation is not in the design, and the 0.53 % of z step at ss_cold stays open.
    It needs a start from the string's tap rather than from vdd, or a force gate whose resistance is the same at both
    levels.
+
+Attempt 3, a force gate with more overdrive
+   The force gate's pfet was 200 um at L = 0.25 um. At ss_cold its source sits at the force level near 1.13 V, about
+   0.1 V above its threshold, so it measured 130 Ohm at the low level and 80 Ohm at the high level, and the stray z
+   current dropped 0.8 mV more at one level than at the other. At L = 0.15 um the gate is 58 Ohm at ss_cold and the
+   filter bench read -0.34 % there, but its off current at ff_hot is 336 nA a unit with the gate and source at vdd,
+   and pd_current rose from 9.38 to 11.54 uA (power bench, ff_hot). At L = 0.18 um the off current is 3.9 nA for
+   200 um, and the gate is 300 um wide (about 51 Ohm at ss_cold, from a dc run of the device alone). Its junction
+   adds 0.05 pF on each z node, 0.17 pF for test_mux in all, which cz_unit takes off the schematic units' integrating
+   capacitors. CL1 inside the drawn core keeps its value, so S2 carries 0.05 pF (0.3 %) more than its share until
+   the core is drawn again. The filter bench gives a read error of -0.14 %, -0.07 % and -0.12 % at tt, ss_cold and
+   ff_hot (kept codes 6, 11 and 2 as before), and edge prediction errors of 0.57, 0.06 and 0.05 %. The power bench
+   gives 9.41 uA in power-down at ff_hot. These runs were made outside CI on the commit that holds the change,
+   without mismatch samples.
