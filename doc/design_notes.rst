@@ -932,7 +932,7 @@ Attempt 3, a force gate with more overdrive
    current dropped 0.8 mV more at one level than at the other. At L = 0.15 um the gate is 58 Ohm at ss_cold and the
    filter bench read -0.34 % there, but its off current at ff_hot is 336 nA a unit with the gate and source at vdd,
    and pd_current rose from 9.38 to 11.54 uA (power bench, ff_hot). At L = 0.18 um the off current is 3.9 nA for
-   200 um, and the gate is 300 um wide (about 51 Ohm at ss_cold, from a dc run of the device alone). Its junction
+   200 um, and 76 Ohm at ss_cold in a dc run of the device alone, so the gate is 300 um wide (about 51 Ohm). Its junction
    adds 0.05 pF on each z node, 0.17 pF for test_mux in all, which cz_unit takes off the schematic units' integrating
    capacitors. CL1 inside the drawn core keeps its value, so S2 carries 0.05 pF (0.3 %) more than its share until
    the core is drawn again. The filter bench gives a read error of -0.14 %, -0.07 % and -0.12 % at tt, ss_cold and
