@@ -926,6 +926,47 @@ Attempt 2, regulated force bus
    It needs a start from the string's tap rather than from vdd, or a force gate whose resistance is the same at both
    levels.
 
+Attempt 3, a force gate with more overdrive
+   The force gate's pfet was 200 um at L = 0.25 um. At ss_cold its source sits at the force level near 1.13 V, about
+   0.1 V above its threshold, so it measured 130 Ohm at the low level and 80 Ohm at the high level, and the stray z
+   current dropped 0.8 mV more at one level than at the other. At L = 0.15 um the gate is 58 Ohm at ss_cold and the
+   filter bench read -0.34 % there, but its off current at ff_hot is 336 nA a unit with the gate and source at vdd,
+   and pd_current rose from 9.38 to 11.54 uA (power bench, ff_hot). At L = 0.18 um the off current is 3.9 nA for
+   200 um, and 76 Ohm at ss_cold in a dc run of the device alone, so the gate is 300 um wide (about 51 Ohm). Its junction
+   adds 0.05 pF on each z node, 0.17 pF for test_mux in all, which cz_unit takes off the schematic units' integrating
+   capacitors. CL1 inside the drawn core keeps its value, so S2 carries 0.05 pF (0.3 %) more than its share until
+   the core is drawn again. The filter bench gives a read error of -0.14 %, -0.07 % and -0.12 % at tt, ss_cold and
+   ff_hot (kept codes 6, 11 and 2 as before), and edge prediction errors of 0.57, 0.06 and 0.05 %. The power bench
+   gives 9.41 uA in power-down at ff_hot. These runs were made outside CI on the commit that holds the change,
+   without mismatch samples.
+
+Sources of distortion
+---------------------
+
+Figures in this section come from the thd bench at tt and ss_cold on commit f643c0c, run outside CI without
+mismatch samples, and from the trace script of commit f8c5282 run by hand on each of its run folders::
+
+    signoff sim signoff/midlad.toml thd --corner ss_cold --samples 0 --out RUN
+    build/venv/bin/python3 bench/thd_trace.py RUN/spec/thd/ss_cold [--code N]
+
+The script repeats the bench's 2 MHz transient (100 uA peak) at the kept code, or at the code given, with the drain
+current, v_ds and v_dsat of every signal device of the seven units and of iv_out saved, and reads the harmonics
+from the same eight periods as the bench. A second run at the same code gives the small-signal transfer from a
+current into each p input, and into n7, to vout at 4, 6, 8 and 10 MHz. The own part of a block is the harmonic of
+its output that its linear response to its input, scaled at the fundamental, does not explain. For a
+transconductor this is the output current (the load's current less the pair device's) against z less ref, for a p
+input the common-gate current into z against the currents into p, and for iv_out vout against z7 less its level,
+with iv_out's gain at the harmonic from the second run. Each part is carried to vout by the transfer from the node
+where it enters the ladder, and the parts are added as phasors. S2 is simulated from its extraction, so its devices
+are found by their nets, and one finger of each is saved and scaled by the finger count. The series gates cannot
+give the x currents, because ngspice reports a drain current in the direction of the channel current, so a gate
+whose current reverses reads as the magnitude of its current.
+
+Parts of vout's harmonics
+   The thd bench gives 0.953 % at tt (code 6, H2 0.050 %, H3 0.895 %) and 1.484 % at ss_cold (code 11, H2
+   1.388 %, H3 0.381 %), the same figures as the CI run of fe89abe. The parts, in percent of vout's fundamental:
+
+   ========================  ==========  ==========  ==========  ==========  ==========
    part                      tt H2       tt H3       code 7 H3   ss_cold H2  ss_cold H3
    ========================  ==========  ==========  ==========  ==========  ==========
    S1 outputs                0.041       0.105       0.145       0.117       0.007
@@ -973,45 +1014,3 @@ Tail conductance at ss_cold
    41 mV on average) and on the units' tails and replica tails (52 to 62 mV). The device behind H2 at ss_cold is
    therefore xtail of every unit, through its output conductance near the edge of saturation, and the even order
    follows the corner's headroom rather than a clipping device. The circuit is not changed here.
-=======
-Attempt 3, a force gate with more overdrive
-   The force gate's pfet was 200 um at L = 0.25 um. At ss_cold its source sits at the force level near 1.13 V, about
-   0.1 V above its threshold, so it measured 130 Ohm at the low level and 80 Ohm at the high level, and the stray z
-   current dropped 0.8 mV more at one level than at the other. At L = 0.15 um the gate is 58 Ohm at ss_cold and the
-   filter bench read -0.34 % there, but its off current at ff_hot is 336 nA a unit with the gate and source at vdd,
-   and pd_current rose from 9.38 to 11.54 uA (power bench, ff_hot). At L = 0.18 um the off current is 3.9 nA for
-   200 um, and 76 Ohm at ss_cold in a dc run of the device alone, so the gate is 300 um wide (about 51 Ohm). Its junction
-   adds 0.05 pF on each z node, 0.17 pF for test_mux in all, which cz_unit takes off the schematic units' integrating
-   capacitors. CL1 inside the drawn core keeps its value, so S2 carries 0.05 pF (0.3 %) more than its share until
-   the core is drawn again. The filter bench gives a read error of -0.14 %, -0.07 % and -0.12 % at tt, ss_cold and
-   ff_hot (kept codes 6, 11 and 2 as before), and edge prediction errors of 0.57, 0.06 and 0.05 %. The power bench
-   gives 9.41 uA in power-down at ff_hot. These runs were made outside CI on the commit that holds the change,
-   without mismatch samples.
-
-Sources of distortion
----------------------
-
-Figures in this section come from the thd bench at tt and ss_cold on commit f643c0c, run outside CI without
-mismatch samples, and from the trace script of commit f8c5282 run by hand on each of its run folders::
-
-    signoff sim signoff/midlad.toml thd --corner ss_cold --samples 0 --out RUN
-    build/venv/bin/python3 bench/thd_trace.py RUN/spec/thd/ss_cold [--code N]
-
-The script repeats the bench's 2 MHz transient (100 uA peak) at the kept code, or at the code given, with the drain
-current, v_ds and v_dsat of every signal device of the seven units and of iv_out saved, and reads the harmonics
-from the same eight periods as the bench. A second run at the same code gives the small-signal transfer from a
-current into each p input, and into n7, to vout at 4, 6, 8 and 10 MHz. The own part of a block is the harmonic of
-its output that its linear response to its input, scaled at the fundamental, does not explain. For a
-transconductor this is the output current (the load's current less the pair device's) against z less ref, for a p
-input the common-gate current into z against the currents into p, and for iv_out vout against z7 less its level,
-with iv_out's gain at the harmonic from the second run. Each part is carried to vout by the transfer from the node
-where it enters the ladder, and the parts are added as phasors. S2 is simulated from its extraction, so its devices
-are found by their nets, and one finger of each is saved and scaled by the finger count. The series gates cannot
-give the x currents, because ngspice reports a drain current in the direction of the channel current, so a gate
-whose current reverses reads as the magnitude of its current.
-
-Parts of vout's harmonics
-   The thd bench gives 0.953 % at tt (code 6, H2 0.050 %, H3 0.895 %) and 1.484 % at ss_cold (code 11, H2
-   1.388 %, H3 0.381 %), the same figures as the CI run of fe89abe. The parts, in percent of vout's fundamental:
-
-   ========================  ==========  ==========  ==========  ==========  ===
