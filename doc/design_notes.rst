@@ -1014,3 +1014,15 @@ Tail conductance at ss_cold
    41 mV on average) and on the units' tails and replica tails (52 to 62 mV). The device behind H2 at ss_cold is
    therefore xtail of every unit, through its output conductance near the edge of saturation, and the even order
    follows the corner's headroom rather than a clipping device. The circuit is not changed here.
+
+Tail sizes against H2
+   Since the tail's conductance sets H2 at ss_cold, three tail sizes were run on the cdta bench at ss_cold on
+   development copies of the unit, with the ig diode and the replica tail scaled alike so that the currents hold,
+   and H2 and H3 of x+ printed apart. The present tail (32 fingers of 13.6/1 um) gives H2 0.37 % and H3 0.50 %
+   (THD 0.62 %) with 45.6 mV of tail margin at z - 0.1 V. At L = 2 um and the same W/L the margin is 46.2 mV and
+   H2 rises to 0.46 %, because the tail sits near the edge of saturation, where its conductance comes from the
+   transition out of triode rather than from channel-length modulation. At L = 1.5 um THD is 0.63 %. With 48
+   fingers the tail's v_dsat falls and its margin rises to 56.3 mV, H2 falls to 0.34 % and THD to 0.59 %, while
+   the drain capacitance grows by half. None of these comes near the 0.15 % of each output that the filter needs,
+   and H3 (0.50 %) is larger than H2 in the unit alone. The tail size is therefore left as it is, and the fix lies
+   in a linearised transconductor with room under its tail.
