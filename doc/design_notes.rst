@@ -1016,7 +1016,7 @@ Tail conductance at ss_cold
    follows the corner's headroom rather than a clipping device. The circuit is not changed here.
 
 Tail sizes against H2
-   Since the tail's conductance sets H2 at ss_cold, three tail sizes were run on the cdta bench at ss_cold on
+   Since the tail's conductance sets H2 at ss_cold, three tail sizes were run on the cdta bench at ss_cold outside CI, on
    development copies of the unit, with the ig diode and the replica tail scaled alike so that the currents hold,
    and H2 and H3 of x+ printed apart. The present tail (32 fingers of 13.6/1 um) gives H2 0.37 % and H3 0.50 %
    (THD 0.62 %) with 45.6 mV of tail margin at z - 0.1 V. At L = 2 um and the same W/L the margin is 46.2 mV and
