@@ -16,6 +16,13 @@ xmirror_out out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 ad=1.1
 .ends test_amp
 
 .subckt test_level active level hold force dump pre pad tpad xp1 xp2 xp3 xp4 xp5 xp6 xp7 xn1 xn2 xn3 xn4 xn5 xn6 xn7 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd vss
+* the amplifiers stand apart from the rest, so that the stability bench can break each loop at its output
+xcore active level hold force dump pre pad tpad xp1 xp2 xp3 xp4 xp5 xp6 xp7 xn1 xn2 xn3 xn4 xn5 xn6 xn7 sel1 sel2 sel3 sel4 sel5 sel6 sel7 xp_mid xn_mid ref bias_n pad_gate dump_gate vdd vss test_level_core
+xamp_pad xp_mid ref pad_gate bias_n vdd vss test_amp
+xamp_dump xn_mid ref dump_gate bias_n vdd vss test_amp
+.ends test_level
+
+.subckt test_level_core active level hold force dump pre pad tpad xp1 xp2 xp3 xp4 xp5 xp6 xp7 xn1 xn2 xn3 xn4 xn5 xn6 xn7 sel1 sel2 sel3 sel4 sel5 sel6 sel7 xp_mid xn_mid ref bias_n pad_gate dump_gate vdd vss
 
 * ratios of vdd, z_ratio must equal the ratio of the cdta's own z divider
 .param z_ratio = 0.70
@@ -103,18 +110,18 @@ xref_switch ref_end dump_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 * sense dividers bring the x level into the input range of the nmos pair
 xxp_top xp_sense xp_mid vss sky130_fd_pr__res_high_po w=0.35 l={sense_top_length} $ 500 kohm, 3 uA through the sense switch
 xxp_bottom xp_mid vss vss sky130_fd_pr__res_high_po w=0.35 l={sense_bottom_length} $ 0.7 of the sense line, as the reference
+xxp_speed xp_mid xp_sense sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 0.35 pF, near 0.7/0.3 of the pair's gate, cancels the tap's pole
 xxn_top xn_sense xn_mid vss sky130_fd_pr__res_high_po w=0.35 l={sense_top_length} $ as the x+ divider
 xxn_bottom xn_mid vss vss sky130_fd_pr__res_high_po w=0.35 l={sense_bottom_length} $ as the x+ divider
+xxn_speed xn_mid xn_sense sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ as xxp_speed
 
 * pad side, the tester holds tpad at vdd
-xamp_pad xp_mid ref pad_gate bias_n vdd vss test_amp
 xpass pad pad_gate tpad vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=16 mult=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ carries the sink plus x+, up to 200 uA
 xpass_off pad_gate dump_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass off outside reads
 xpad_sink pad bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 uA at tt, above the largest x+ current
 xpad_comp pad_gate pad sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ miller compensation on the pass gate
 
 * dump side, dump rests at vdd outside reads
-xamp_dump xn_mid ref dump_gate bias_n vdd vss test_amp
 xdump_source dump dump_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=16 mult=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xpass
 xdump_rest dump_gate amp_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds dump at vdd outside reads
 xdump_sink dump bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xpad_sink
@@ -131,4 +138,4 @@ xpre_bottom2 pre_b1 pre_b2 vss sky130_fd_pr__res_high_po w=0.35 l={pre_bottom_le
 xpre_bottom3 pre_b2 pre_b3 vss sky130_fd_pr__res_high_po w=0.35 l={pre_bottom_length} $ equal segments
 xpre_bottom4 pre_b3 pre_b4 vss sky130_fd_pr__res_high_po w=0.35 l={pre_bottom_length} $ equal segments
 xpre_bottom5 pre_b4 vss vss sky130_fd_pr__res_high_po w=0.35 l={pre_bottom_length} $ equal segments
-.ends test_level
+.ends test_level_core
