@@ -476,6 +476,26 @@ Series gates at the x level
    VDD - 0.25 V the NMOS had no overdrive, the ladder's series resistance rose to kilohms and the filter edge fell to
    4.5 MHz. The series, pad and dump gates are PMOS alone, and the dump level is 0.85 VDD.
 
+Margin of the pad and dump loops
+   The stability bench breaks each of test_level's loops at its amplifier's output, with S4 selected, force low and
+   the tester holding tpad at VDD through 100 Ohm. Run outside CI on a development copy, the pad loop crossed unity
+   at 6.68 MHz with 32.0 degrees of phase margin at tt and at 8.57 MHz with 32.3 degrees at ff_hot, and the dump
+   loop had 31.5 and 31.8 degrees. At ss_cold both had 48.8 to 50.0 degrees (design review, R3). The second pole
+   was the sense divider's tap, 105 kOhm into the 40 um2 gate of the amplifier's pair, near 7 MHz. A lower divider
+   was tried first. 100 kOhm gave 55.2 degrees at tt and 50 kOhm gave 61.5 degrees, but the larger current through
+   the sense switch lifted x+ by 13 and 29 mV. A 0.35 pF capacitor across the top resistor of each divider, about
+   0.7/0.3 of the gate, cancels the tap's pole and leaves the divider's 3 uA and the x level as they were. The pad
+   loop then has 67.7, 76.6 and 66.1 degrees at tt, ss_cold and ff_hot, and the dump loop 66.3, 76.0 and 64.6
+   degrees. The filter bench at tt gives the same read as the CI run of commit fe89abe (-0.26 %, code 6, an edge
+   of 5.901 MHz).
+
+Operating point of the stability bench
+   With the test level in the deck, the operating point failed gmin and source stepping at tt, and ngspice fell
+   back on a 10 us transient, which left the unit's 1.9 us reference node short. In one variant of the sense
+   divider the tester current of the operating point was 135.1 uA against 138.1 uA at the end of the check
+   transient, and the check failed the run. The deck now sets the fallback transient to 40 us (optran), as the
+   command benches do, and the two agree within 0.1 % at every corner.
+
 Drawn core
 ----------
 
