@@ -40,7 +40,8 @@ xcs sample vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 
 * test level in a read of s4 at force low, with the unit, its mux, the six other muxes on the pad bus, dump and
-* force lines, the top level's wire loads, and the tester holding tpad at vdd through 100 ohm
+* force lines, the top level's wire loads, and the tester holding tpad at vdd through 100 ohm. hold comes from the
+* bias block, so the check transient restarts both loops as well.
 vx x_src 0 {x_level}
 vzl zl_src 0 {z_level}
 vactive active_src 0 {vdd}
