@@ -7,6 +7,16 @@
 * mim unit: 2 fF/um2 on (w + 0.15 um)(l + 0.15 um), square plates
 .param mim_ca = 2e-15
 .param mim_dw = 0.15
+* the kit's mim has no bottom plate, so metal3 to substrate is added as a wire load: 12.4 aF/um2 and 41 aF/um of
+* edge (magic's extraction rules) on the drawn plate
+.param m3_area_ca = 12.4e-18
+.param m3_edge_ca = 41e-18
+.param cb1_side = {sqrt(cb1_nom/mim_ca)-mim_dw}
+.param cb2_side = {sqrt(cb2_nom/mim_ca)-mim_dw}
+.param cb3_side = {sqrt(cb3_nom/mim_ca)-mim_dw}
+.param cb1_plate = {m3_area_ca*cb1_side*cb1_side + m3_edge_ca*4*cb1_side}
+.param cb2_plate = {m3_area_ca*cb2_side*cb2_side + m3_edge_ca*4*cb2_side}
+.param cb3_plate = {m3_area_ca*cb3_side*cb3_side + m3_edge_ca*4*cb3_side}
 
 .subckt midlad iin iref pd trim0 trim1 trim2 trim3 test_en sclk sdata tpad vout vdd vss
 
@@ -32,18 +42,20 @@ xm5 xp5 xn5 p6 p4 z5 p5 n5 force dump pre pad_bus sel5 hold pd vdd vss test_mux
 xm6 xp6 xn6 p7 p5 z6 p6 n6 force dump pre pad_bus sel6 hold pd vdd vss test_mux
 xm7 xp7 xn7 n7 p6 z7 p7 n7 force dump pre pad_bus sel7 hold pd vdd vss test_mux
 
-* integrating capacitors
+* integrating capacitors, lower plates on vss; z3 and z5 also carry the lower plates of the bridges
 xc1 z1 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((c1_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((c1_nom-cz_unit)/mim_ca)-mim_dw}
-xc3 z3 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((c3_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((c3_nom-cz_unit)/mim_ca)-mim_dw}
+xc3 z3 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((c3_nom-cz_unit-cb1_plate-cb2_plate)/mim_ca)-mim_dw} l={sqrt((c3_nom-cz_unit-cb1_plate-cb2_plate)/mim_ca)-mim_dw}
 xcl2 z4 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((cl2_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((cl2_nom-cz_unit)/mim_ca)-mim_dw}
-xc5 z5 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((c5_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((c5_nom-cz_unit)/mim_ca)-mim_dw}
+xc5 z5 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((c5_nom-cz_unit-cb3_plate)/mim_ca)-mim_dw} l={sqrt((c5_nom-cz_unit-cb3_plate)/mim_ca)-mim_dw}
 xcl3 z6 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((cl3_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((cl3_nom-cz_unit)/mim_ca)-mim_dw}
 xc7 z7 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((c7_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((c7_nom-cz_unit)/mim_ca)-mim_dw}
 
-* bridging capacitors between adjacent node-voltage states
-xcb1 z1 z3 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cb1_nom/mim_ca)-mim_dw} l={sqrt(cb1_nom/mim_ca)-mim_dw}
-xcb2 z3 z5 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cb2_nom/mim_ca)-mim_dw} l={sqrt(cb2_nom/mim_ca)-mim_dw}
-xcb3 z5 z7 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cb3_nom/mim_ca)-mim_dw} l={sqrt(cb3_nom/mim_ca)-mim_dw}
+* bridging capacitors between adjacent node-voltage states, top plate first
+* each lower plate (the second terminal, metal3) goes on the node with the larger integrating capacitor, where its
+* substrate capacitance, which does not follow the mim corners, is the smaller share; cb3 on z7 would be 1.5 % of c7
+xcb1 z1 z3 sky130_fd_pr__cap_mim_m3_1 w={cb1_side} l={cb1_side}
+xcb2 z5 z3 sky130_fd_pr__cap_mim_m3_1 w={cb2_side} l={cb2_side}
+xcb3 z7 z5 sky130_fd_pr__cap_mim_m3_1 w={cb3_side} l={cb3_side}
 
 * test mode
 xlevel active level hold force dump pre pad_bus tpad xp1 xp2 xp3 xp4 xp5 xp6 xp7 xn1 xn2 xn3 xn4 xn5 xn6 xn7 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd vss test_level
@@ -53,7 +65,7 @@ xctrl test_en sclk sdata sel1 sel2 sel3 sel4 sel5 sel6 sel7 level active vdd vss
 xout z7 vout igo iamp pd vdd vss iv_out
 
 * estimated wire loads: 40 fF on each p net, 20 fF on each x net and on each n net to its own mux, 60 fF on each
-* z net, 30 fF on bias lines. s2's own wiring comes from its extraction.
+* z net, 30 fF on bias lines, and the bridges' lower plates. s2's own wiring comes from its extraction.
 cw_p1 iin vss 40f
 cw_p3 p3 vss 40f
 cw_p4 p4 vss 40f
@@ -85,6 +97,9 @@ cw_z4 z4 vss 60f
 cw_z5 z5 vss 60f
 cw_z6 z6 vss 60f
 cw_z7 z7 vss 60f
+cw_cb1 z3 vss {cb1_plate}
+cw_cb2 z3 vss {cb2_plate}
+cw_cb3 z5 vss {cb3_plate}
 cw_tpad tpad vss 200f
 cw_pad_bus pad_bus vss 200f
 cw_force force vss 150f
