@@ -1,5 +1,5 @@
 """Figures taken from simulated waveforms: band edge, passband, attenuation, stopband, THD, wake time, g read, trim
-step, phase margin, noise by device group."""
+step, phase margin, noise by device group, supply current by device."""
 
 import math
 import re
@@ -277,3 +277,134 @@ def saturation_margins(log_text, devices):
     if missing:
         raise MeasureError("margin: no figure for %s" % ", ".join("%s at the %s end" % item for item in missing))
     return min(((d, e, found[(d, e)]) for d in devices for e in ("hi", "lo")), key=lambda item: (item[2], item[0], item[1]))
+
+
+KIT_DEVICE = "sky130_fd_pr__"
+
+
+def _logical_lines(text):
+    """Netlist lines with their continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def supply_split(text, supply="vdd"):
+    """The netlist with a 0 V source between the supply and each kit device that touches it, and
+    {subckt: [device]} of the devices so split.
+
+    The source vsupply_DEVICE carries the device's whole supply current (drain or source and body), positive
+    when drawn from the supply."""
+    out = []
+    devices = {}
+    current = None
+    for line in _logical_lines(text):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            if len(words) < 2 or current is not None:
+                raise MeasureError("supply: cannot read %r" % line)
+            current = words[1].lower()
+            devices.setdefault(current, [])
+        elif head == ".ends":
+            current = None
+        elif head.startswith("x") and current is not None:
+            model = [k for k, word in enumerate(words) if word.lower().startswith(KIT_DEVICE)]
+            if model:
+                terminals = [supply_node(words[0]) if word.lower() == supply else word for word in words[1:model[0]]]
+                if terminals != words[1:model[0]]:
+                    out.append("vsupply_%s %s %s 0" % (head, supply, supply_node(words[0])))
+                    devices[current].append(head)
+                    line = " ".join([words[0]] + terminals + words[model[0]:])
+        out.append(line)
+    if current is not None:
+        raise MeasureError("supply: subcircuit %s has no .ends" % current)
+    if not any(devices.values()):
+        raise MeasureError("supply: no device touches %s" % supply)
+    return "\n".join(out) + "\n", devices
+
+
+def supply_node(device):
+    return "supply_%s" % device.lower()
+
+
+def supply_sources(texts, top, prefix, devices):
+    """(path, source) of every split device below instance prefix of subckt top, with texts the netlists that
+    define the subcircuits. path is the instance path (x3.xinput_p.xsource), source the ngspice name of its
+    0 V source (v.xdut.x3.xinput_p.vsupply_xsource)."""
+    children = {}
+    for text in texts:
+        current = None
+        for line in _logical_lines(text):
+            words = [word for word in line.split("$")[0].split() if "=" not in word]
+            head = words[0].lower() if words else ""
+            if head == ".subckt":
+                current = words[1].lower()
+                children.setdefault(current, [])
+            elif head == ".ends":
+                current = None
+            elif head.startswith("x") and current is not None and len(words) > 2:
+                model = words[-1].lower()
+                if not model.startswith(KIT_DEVICE):
+                    children[current].append((head, model))
+    if top not in children:
+        raise MeasureError("supply: subcircuit %s is not defined" % top)
+    found = []
+
+    def walk(name, path, depth):
+        if depth > 20:
+            raise MeasureError("supply: subcircuit %s nests too deep" % name)
+        for device in devices.get(name, []):
+            found.append((".".join(path[1:] + [device]), "v.%s.vsupply_%s" % (".".join(path), device)))
+        for instance, child in children[name]:
+            if child not in children:
+                raise MeasureError("supply: %s in %s is not defined" % (child, name))
+            walk(child, path + [instance], depth + 1)
+
+    walk(top, [prefix], 0)
+    if not found:
+        raise MeasureError("supply: no split device below %s" % top)
+    return found
+
+
+SUPPLY_LINE = re.compile(r"^supply (\S+) (\S+)\s*$")
+
+
+def supply_currents(log_text, paths):
+    """{path: A} from the bench's "supply PATH VALUE" lines; every path must appear once with a finite value."""
+    found = {}
+    for line in log_text.splitlines():
+        if not line.startswith("supply "):
+            continue
+        match = SUPPLY_LINE.match(line)
+        if not match:
+            raise MeasureError("supply: cannot read %r" % line)
+        path, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError("supply: %s reads %r" % (path, text))
+        if not math.isfinite(value) or path in found:
+            raise MeasureError("supply: %s is %r or repeated" % (path, text))
+        found[path] = value
+    missing = [path for path in paths if path not in found]
+    if missing:
+        raise MeasureError("supply: no current for %s" % ", ".join(missing[:5]))
+    return {path: found[path] for path in paths}
+
+
+def largest_paths(currents, depth=None):
+    """(group, A) largest first, the groups being the paths cut to their first depth parts, or whole."""
+    if not currents:
+        raise MeasureError("supply: no currents")
+    groups = {}
+    for path, value in currents.items():
+        if not math.isfinite(value):
+            raise MeasureError("supply: %s is %r" % (path, value))
+        key = ".".join(path.split(".")[:depth]) if depth else path
+        groups[key] = groups.get(key, 0.0) + value
+    return sorted(groups.items(), key=lambda item: (-item[1], item[0]))

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""power bench: trim at 27 C, then supply current idle with the ADC clocked, and in power-down."""
+"""power bench: trim at 27 C, then supply current idle with the ADC clocked, and in power-down with its largest
+paths."""
 
 import os
 import sys
@@ -7,28 +8,67 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
-from midlad_bench import (BenchError, clock_lines, echoed, environment, figure, fixture, kept_lines,  # noqa: E402
-                          pd_lines, run_ngspice, trim)
+from midlad_bench import (ROOT, BenchError, clock_lines, echoed, environment, figure, fixture,  # noqa: E402
+                          kept_lines, pd_lines, run_ngspice, trim)
 
 PD_HIGH = 3e-6
 STOP = 8e-6
+LISTED = 10
+# the split devices must carry the chip's power-down current to within this share
+UNACCOUNTED = 0.01
+
+
+def split_netlist(env):
+    """A copy of the run's netlist with a 0 V source on the supply pin of every kit device, and the sources'
+    instance paths below the chip."""
+    text = open(env["SIGNOFF_NETLIST"]).read()
+    split, devices = measure.supply_split(text)
+    path = os.path.join(env["SIGNOFF_DIR"], "supply_split.spice")
+    with open(path, "w") as out:
+        out.write(split)
+    texts = [text] + [open(os.path.join(ROOT, "circuit", name)).read()
+                      for name in ("midlad.spice", "test_ctrl_cosim.inc")]
+    return path, measure.supply_sources(texts, "midlad", "xdut", devices)
 
 
 def main():
     env = environment()
+    os.makedirs(env["SIGNOFF_DIR"], exist_ok=True)
+    # every run of the bench, the reads too, simulates the split netlist, so that all share one netlist
+    netlist, sources = split_netlist(env)
+    env = dict(env, SIGNOFF_NETLIST=netlist)
     body = fixture(env)
     kept, _, _ = trim(env, "power", body)
+
+    window = "from=%.9g to=%.9g" % (STOP - 2e-6, STOP - 10e-9)
     control = (kept_lines(env, kept) + ["option temp=%g" % env["temp"]] + pd_lines(env, PD_HIGH, 1.0)
                + clock_lines(env, True) + [
                "tran 2n %.9g 0 5n" % STOP,
                "meas tran idd_on avg i(vdd) from=%.9g to=%.9g" % (PD_HIGH - 1e-6, PD_HIGH - 10e-9),
-               "meas tran idd_pd avg i(vdd) from=%.9g to=%.9g" % (STOP - 2e-6, STOP - 10e-9),
+               "meas tran idd_pd avg i(vdd) %s" % window,
                "echo \"idd_on = $&idd_on\"",
                "echo \"idd_pd = $&idd_pd\""])
+    for k, (path, source) in enumerate(sources):
+        control += ["meas tran supply%d avg i(%s) %s > /dev/null" % (k, source, window),
+                    "echo \"supply %s $&supply%d\"" % (path, k)]
     log = run_ngspice(env, "power", body, "\n".join(control))
+
     # i(vdd) is the current into the source's positive node, so the supply current is its negative
+    pd_current = -echoed(log, "idd_pd")
+    currents = measure.supply_currents(log, [path for path, _ in sources])
+    accounted = sum(currents.values())
+    if abs(accounted - pd_current) > UNACCOUNTED * abs(pd_current):
+        raise BenchError("the devices carry %.4g uA in power-down against %.4g uA from the supply"
+                         % (accounted * 1e6, pd_current * 1e6))
     figure("power_mw", -echoed(log, "idd_on") * env["vdd"] * 1e3)
-    figure("pd_current_ua", -echoed(log, "idd_pd") * 1e6)
+    figure("pd_current_ua", pd_current * 1e6)
+
+    print("power-down current by block")
+    for name, value in measure.largest_paths(currents, depth=1):
+        print("  %-40s %9.4f uA" % (name, value * 1e6))
+    print("largest power-down paths")
+    for name, value in measure.largest_paths(currents)[:LISTED]:
+        print("  %-40s %9.4f uA" % (name, value * 1e6))
     return 0
 
 

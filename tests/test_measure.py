@@ -302,3 +302,96 @@ def test_saturation_margins_refuse_missing_and_garbled_figures():
         measure.saturation_margins(MARGINS + "margin_load_p_hi_mv = \n", ("load_p",))
     with pytest.raises(MeasureError):
         measure.saturation_margins("", ("load_p",))
+
+
+SUPPLY_NETLIST = """.subckt leaf a b vdd vss
+xtop vdd a vss sky130_fd_pr__res_high_po w=0.35 l=200
+xload b a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vdd in a comment
+xsink b a vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap a b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends leaf
+.subckt block a vdd vss
+xone a one vdd vss leaf
+xtwo a two vdd vss leaf
+xbias one vdd
++ vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends block
+"""
+SUPPLY_TOP = """.subckt chip a vdd vss
+xa a vdd vss block
+xb a vdd vss leaf
+xc a vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends chip
+"""
+
+
+def test_supply_split_puts_a_source_on_each_supply_pin():
+    split, devices = measure.supply_split(SUPPLY_NETLIST)
+    assert devices == {"leaf": ["xtop", "xload"], "block": ["xbias"]}
+    lines = split.splitlines()
+    assert "vsupply_xtop vdd supply_xtop 0" in lines
+    assert "xtop supply_xtop a vss sky130_fd_pr__res_high_po w=0.35 l=200" in lines
+    assert any(line.startswith("xload b a supply_xload supply_xload sky130_fd_pr__pfet_01v8") for line in lines)
+    assert any(line.startswith("xsink b a vss vss sky130_fd_pr__nfet_01v8") for line in lines)
+    assert "xbias one supply_xbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1" in lines
+
+
+def test_supply_sources_follow_the_hierarchy():
+    _, devices = measure.supply_split(SUPPLY_NETLIST)
+    sources = measure.supply_sources([SUPPLY_NETLIST, SUPPLY_TOP], "chip", "xdut", devices)
+    assert sorted(sources) == sorted([
+        ("xa.xone.xtop", "v.xdut.xa.xone.vsupply_xtop"), ("xa.xone.xload", "v.xdut.xa.xone.vsupply_xload"),
+        ("xa.xtwo.xtop", "v.xdut.xa.xtwo.vsupply_xtop"), ("xa.xtwo.xload", "v.xdut.xa.xtwo.vsupply_xload"),
+        ("xa.xbias", "v.xdut.xa.vsupply_xbias"),
+        ("xb.xtop", "v.xdut.xb.vsupply_xtop"), ("xb.xload", "v.xdut.xb.vsupply_xload")])
+
+
+def test_supply_split_and_sources_refuse_broken_netlists():
+    with pytest.raises(MeasureError):
+        measure.supply_split(SUPPLY_NETLIST.replace(".ends block\n", ""))
+    with pytest.raises(MeasureError):
+        measure.supply_split(SUPPLY_NETLIST.replace("vdd", "vcc"))
+    _, devices = measure.supply_split(SUPPLY_NETLIST)
+    with pytest.raises(MeasureError):
+        measure.supply_sources([SUPPLY_NETLIST], "chip", "xdut", devices)
+    with pytest.raises(MeasureError):
+        measure.supply_sources([SUPPLY_NETLIST, SUPPLY_TOP.replace("block", "blok")], "chip", "xdut", devices)
+
+
+SUPPLY_LOG = """supply x1.xdivider1 6.1e-07
+supply x2.xdivider1 6.0e-07
+supply xlevel.xcore.xpre_top1 1.5e-06
+supply x1.xload_p 2.0e-08
+"""
+SUPPLY_PATHS = ["x1.xdivider1", "x2.xdivider1", "xlevel.xcore.xpre_top1", "x1.xload_p"]
+
+
+def test_supply_currents_largest_first_in_both_orders():
+    currents = measure.supply_currents(SUPPLY_LOG, SUPPLY_PATHS)
+    assert measure.largest_paths(currents)[0] == ("xlevel.xcore.xpre_top1", pytest.approx(1.5e-6))
+    assert [name for name, _ in measure.largest_paths(currents)] == [
+        "xlevel.xcore.xpre_top1", "x1.xdivider1", "x2.xdivider1", "x1.xload_p"]
+    reversed_log = "\n".join(reversed(SUPPLY_LOG.splitlines()))
+    assert measure.largest_paths(measure.supply_currents(reversed_log, SUPPLY_PATHS)) == \
+        measure.largest_paths(currents)
+
+
+def test_supply_currents_add_up_by_block():
+    blocks = measure.largest_paths(measure.supply_currents(SUPPLY_LOG, SUPPLY_PATHS), depth=1)
+    assert blocks == [("xlevel", pytest.approx(1.5e-6)), ("x1", pytest.approx(6.3e-7)), ("x2", pytest.approx(6.0e-7))]
+
+
+def test_supply_currents_refuse_missing_and_garbled_lines():
+    with pytest.raises(MeasureError):
+        measure.supply_currents(SUPPLY_LOG, SUPPLY_PATHS + ["x3.xdivider1"])
+    with pytest.raises(MeasureError):
+        measure.supply_currents(SUPPLY_LOG.replace("6.0e-07", "nan"), SUPPLY_PATHS)
+    with pytest.raises(MeasureError):
+        measure.supply_currents(SUPPLY_LOG.replace("6.0e-07", "6.0e-07 A"), SUPPLY_PATHS)
+    with pytest.raises(MeasureError):
+        measure.supply_currents(SUPPLY_LOG.replace("6.0e-07", ""), SUPPLY_PATHS)
+    with pytest.raises(MeasureError):
+        measure.supply_currents(SUPPLY_LOG + "supply x1.xdivider1 6.1e-07\n", SUPPLY_PATHS)
+    with pytest.raises(MeasureError):
+        measure.largest_paths({})
