@@ -123,6 +123,13 @@ Reference divider in power-down
    The z reference divider stays on in power-down, and at 3 uA a unit the seven units drew 21 uA against a
    10 uA limit for the chip. The divider is 3.7 MOhm, about 0.5 uA.
 
+Power-down current at ff_hot
+   The power bench lists the supply current of every kit device in power-down. At ff_hot (outside CI on a
+   development copy, code 2) the chip draws 9.38 uA, as in the CI run of commit fe89abe. test_level's precharge
+   string takes 1.84 uA, each unit's z reference divider 0.54 uA (3.80 uA for the seven), the x+ and x- loads of
+   each unit 0.16 to 0.17 uA each in leakage, each unit's two input current sources 0.095 to 0.10 uA, and the bias
+   block 0.22 uA. The two resistor strings that stay on carry 5.64 uA of the 9.38 uA.
+
 Output stage attempts
 ---------------------
 
@@ -490,11 +497,12 @@ Margin of the pad and dump loops
    of 5.901 MHz).
 
 Operating point of the stability bench
-   With the test level in the deck, the operating point failed gmin and source stepping at tt, and ngspice fell
-   back on a 10 us transient, which left the unit's 1.9 us reference node short. In one variant of the sense
-   divider the tester current of the operating point was 135.1 uA against 138.1 uA at the end of the check
-   transient, and the check failed the run. The deck now sets the fallback transient to 40 us (optran), as the
-   command benches do, and the two agree within 0.1 % at every corner.
+   With the test level in the deck, two variants of the sense divider (200 kOhm, and 0.5 pF across the top
+   resistor) failed gmin and source stepping at tt, and ngspice fell back on a 10 us transient, which left the
+   unit's 1.9 us reference node short. In the second the tester current of the operating point was 135.1 uA
+   against 138.1 uA at the end of the check transient, and the check failed the run. The deck now sets the
+   fallback transient to 40 us (optran), as the command benches do. The divider that was kept converges without
+   the fallback at tt, ss_cold and ff_hot, and the operating point and the transient agree within 0.1 %.
 
 Drawn core
 ----------
