@@ -44,6 +44,8 @@ xcs sample vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * bias block, so the check transient restarts both loops as well.
 vx x_src 0 {x_level}
 vzl zl_src 0 {z_level}
+
+* controller outputs and the tester
 vactive active_src 0 {vdd}
 ractive active_src active 1k
 vlevel level_src 0 0
@@ -59,7 +61,7 @@ xunit p4 n4 z4 xp4 xn4 ig4 ii4 vdd vss cdta
 xcl2 z4 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((cl2_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((cl2_nom-cz_unit)/mim_ca)-mim_dw}
 xm4 xp4 xn4 p5 p3 z4 p4 n4 force dump pre pad_bus sel4 hold pd vdd vss test_mux
 
-* x+ of s3 and x- of s5 into p4, the next inputs behind their own input resistance
+* x+ of s3 and x- of s5 into p4 at about 20 kohm each, and the next units' inputs behind the open series gates
 rp4 p4 x_src 10k
 rp5 p5 x_src 1k
 rp3 p3 x_src 1k
