@@ -494,7 +494,10 @@ Margin of the pad and dump loops
    0.7/0.3 of the gate, cancels the tap's pole and leaves the divider's 3 uA and the x level as they were. The pad
    loop then has 67.7, 76.6 and 66.1 degrees at tt, ss_cold and ff_hot, and the dump loop 66.3, 76.0 and 64.6
    degrees. The filter bench at tt gives the same read as the CI run of commit fe89abe (-0.26 %, code 6, an edge
-   of 5.901 MHz).
+   of 5.901 MHz). At ss_cold the read moved from -0.769 % to -0.791 % (code 11), because the read is not quite
+   settled 1 us after a frame and the capacitors change how it starts. With a 2 us wait in a development copy of
+   the filter bench the read is -0.735 % without the capacitors and -0.734 % with them, so about 0.04 % of the
+   read error at ss_cold is settling.
 
 Operating point of the stability bench
    With the test level in the deck, two variants of the sense divider (200 kOhm, and 0.5 pF across the top
