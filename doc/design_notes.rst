@@ -123,6 +123,13 @@ Reference divider in power-down
    The z reference divider stays on in power-down, and at 3 uA a unit the seven units drew 21 uA against a
    10 uA limit for the chip. The divider is 3.7 MOhm, about 0.5 uA.
 
+Power-down current at ff_hot
+   The power bench lists the supply current of every kit device in power-down. At ff_hot (outside CI on a
+   development copy, code 2) the chip draws 9.38 uA, as in the CI run of commit fe89abe. test_level's precharge
+   string takes 1.84 uA, each unit's z reference divider 0.54 uA (3.80 uA for the seven), the x+ and x- loads of
+   each unit 0.16 to 0.17 uA each in leakage, each unit's two input current sources 0.095 to 0.10 uA, and the bias
+   block 0.22 uA. The two resistor strings that stay on carry 5.64 uA of the 9.38 uA.
+
 Output stage attempts
 ---------------------
 
@@ -475,6 +482,30 @@ Series gates at the x level
    The series gates were first NMOS-heavy for an x level near 0.7 V. Once the CDTA's inputs moved to
    VDD - 0.25 V the NMOS had no overdrive, the ladder's series resistance rose to kilohms and the filter edge fell to
    4.5 MHz. The series, pad and dump gates are PMOS alone, and the dump level is 0.85 VDD.
+
+Margin of the pad and dump loops
+   The stability bench breaks each of test_level's loops at its amplifier's output, with S4 selected, force low and
+   the tester holding tpad at VDD through 100 Ohm. Run outside CI on a development copy, the pad loop crossed unity
+   at 6.68 MHz with 32.0 degrees of phase margin at tt and at 8.57 MHz with 32.3 degrees at ff_hot, and the dump
+   loop had 31.5 and 31.8 degrees. At ss_cold both had 48.8 to 50.0 degrees (design review, R3). The second pole
+   was the sense divider's tap, 105 kOhm into the 40 um2 gate of the amplifier's pair, near 7 MHz. A lower divider
+   was tried first. 100 kOhm gave 55.2 degrees at tt and 50 kOhm gave 61.5 degrees, but the larger current through
+   the sense switch lifted x+ by 13 and 29 mV. A 0.35 pF capacitor across the top resistor of each divider, about
+   0.7/0.3 of the gate, cancels the tap's pole and leaves the divider's 3 uA and the x level as they were. The pad
+   loop then has 67.7, 76.6 and 66.1 degrees at tt, ss_cold and ff_hot, and the dump loop 66.3, 76.0 and 64.6
+   degrees. The filter bench at tt gives the same read as the CI run of commit fe89abe (-0.26 %, code 6, an edge
+   of 5.901 MHz). At ss_cold the read moved from -0.769 % to -0.791 % (code 11), because the read is not quite
+   settled 1 us after a frame and the capacitors change how it starts. With a 2 us wait in a development copy of
+   the filter bench the read is -0.735 % without the capacitors and -0.734 % with them, so about 0.04 % of the
+   read error at ss_cold is settling.
+
+Operating point of the stability bench
+   With the test level in the deck, two variants of the sense divider (200 kOhm, and 0.5 pF across the top
+   resistor) failed gmin and source stepping at tt, and ngspice fell back on a 10 us transient, which left the
+   unit's 1.9 us reference node short. In the second the tester current of the operating point was 135.1 uA
+   against 138.1 uA at the end of the check transient, and the check failed the run. The deck now sets the
+   fallback transient to 40 us (optran), as the command benches do. The divider that was kept converges without
+   the fallback at tt, ss_cold and ff_hot, and the operating point and the transient agree within 0.1 %.
 
 Drawn core
 ----------
