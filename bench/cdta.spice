@@ -70,7 +70,7 @@ let vstart = vref - 0.2
 let vstop = vref + 0.2
 set vref_v = "$&vref"
 * the output devices' drain-source and saturation voltages along the sweep, for their margins
-save all @m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xtail.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+save all @m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpair_z_fold.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_z_fold.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpair_ref_fold.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_ref_fold.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xfold_load_z.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold_load_z.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xfold_load_ref.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold_load_ref.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xfold_cascode_z.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold_cascode_z.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xfold_cascode_ref.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold_cascode_ref.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmirror_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmirror_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmirror_cascode_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmirror_cascode_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmirror_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmirror_n.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmirror_cascode_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmirror_cascode_n.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail_z.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtail_z.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail_ref.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtail_ref.msky130_fd_pr__nfet_01v8[vdsat]
 dc vforce $&vstart $&vstop 1m
 let vz0 = 1e30
 meas dc vz0 when i(vmeas_xp)=0 > /dev/null
@@ -114,13 +114,24 @@ echo "iz_balance_uA = $&iz_balance_ua"
 * saturation margins, |vds| less |vdsat| in mV, at the ends of the 2 MHz full-scale swing (z +- 0.1 V);
 * bench/cdta_margins.py picks the smallest of the output devices
 let sat_pair_z = 1000*(abs(@m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_pair_z_fold = 1000*(abs(@m.xdut.xpair_z_fold.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpair_z_fold.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_pair_ref = 1000*(abs(@m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_pair_ref_fold = 1000*(abs(@m.xdut.xpair_ref_fold.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpair_ref_fold.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_load_p = 1000*(abs(@m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_load_n = 1000*(abs(@m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vdsat]))
-let sat_tail = 1000*(abs(@m.xdut.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_fold_load_z = 1000*(abs(@m.xdut.xfold_load_z.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfold_load_z.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_fold_load_ref = 1000*(abs(@m.xdut.xfold_load_ref.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfold_load_ref.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_fold_cascode_z = 1000*(abs(@m.xdut.xfold_cascode_z.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfold_cascode_z.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_fold_cascode_ref = 1000*(abs(@m.xdut.xfold_cascode_ref.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfold_cascode_ref.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_mirror_p = 1000*(abs(@m.xdut.xmirror_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmirror_p.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_mirror_cascode_p = 1000*(abs(@m.xdut.xmirror_cascode_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmirror_cascode_p.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_mirror_n = 1000*(abs(@m.xdut.xmirror_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmirror_n.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_mirror_cascode_n = 1000*(abs(@m.xdut.xmirror_cascode_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmirror_cascode_n.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_tail_z = 1000*(abs(@m.xdut.xtail_z.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtail_z.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_tail_ref = 1000*(abs(@m.xdut.xtail_ref.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtail_ref.msky130_fd_pr__nfet_01v8[vdsat]))
 let vswing_hi = vz0 + 0.1
 let vswing_lo = vz0 - 0.1
-foreach device pair_z pair_ref load_p load_n tail
+foreach device pair_z pair_z_fold pair_ref pair_ref_fold load_p load_n fold_load_z fold_load_ref fold_cascode_z fold_cascode_ref mirror_p mirror_cascode_p mirror_n mirror_cascode_n tail_z tail_ref
   let margin_hi = 1e30
   let margin_lo = 1e30
   meas dc margin_hi find sat_$device at=$&vswing_hi > /dev/null
@@ -232,26 +243,39 @@ end
 let idd_ua = -1e6*idd_avg
 echo "idd_ua = $&idd_ua"
 
-* harmonics by correlation over four periods
+* harmonics by correlation over four periods, x+ then x-
 let ixp = i(vmeas_xp)
-let harmonic = vector(8)
-let order = 1
-repeat 7
-  let wt = 2*pi*2e6*order*time
-  let cosine_part = ixp*cos(wt)
-  let sine_part = ixp*sin(wt)
-  let hc = 1e30
-  let hs = 1e30
-  meas tran hc integ cosine_part from=2.5u to=4.5u > /dev/null
-  meas tran hs integ sine_part from=2.5u to=4.5u > /dev/null
-  if failed(hc) | failed(hs)
-    echo "error: harmonic correlation"
+let ixn = i(vmeas_xn)
+foreach output xp xn
+  let harmonic = vector(8)
+  let order = 1
+  repeat 7
+    let wt = 2*pi*2e6*order*time
+    let cosine_part = i$output*cos(wt)
+    let sine_part = i$output*sin(wt)
+    let hc = 1e30
+    let hs = 1e30
+    meas tran hc integ cosine_part from=2.5u to=4.5u > /dev/null
+    meas tran hs integ sine_part from=2.5u to=4.5u > /dev/null
+    if failed(hc) | failed(hs)
+      echo "error: harmonic correlation of $output"
+    end
+    let harmonic[order] = 1e6*sqrt(hc^2 + hs^2)
+    let order = order + 1
   end
-  let harmonic[order] = 1e6*sqrt(hc^2 + hs^2)
-  let order = order + 1
+  let distortion = sqrt(harmonic[2]^2 + harmonic[3]^2 + harmonic[4]^2 + harmonic[5]^2 + harmonic[6]^2 + harmonic[7]^2)
+  let thd_pct = 100*distortion/harmonic[1]
+  let h2_pct = 100*harmonic[2]/harmonic[1]
+  let h3_pct = 100*harmonic[3]/harmonic[1]
+  set thd_{$output} = "$&thd_pct"
+  set h2_{$output} = "$&h2_pct"
+  set h3_{$output} = "$&h3_pct"
 end
-let distortion = sqrt(harmonic[2]^2 + harmonic[3]^2 + harmonic[4]^2 + harmonic[5]^2 + harmonic[6]^2 + harmonic[7]^2)
-let thd_x_pct = 100*distortion/harmonic[1]
-echo "thd_x_pct = $&thd_x_pct"
+echo "thd_x_pct = $thd_xp"
+echo "thd_xn_pct = $thd_xn"
+echo "h2_x_pct = $h2_xp"
+echo "h3_x_pct = $h3_xp"
+echo "h2_xn_pct = $h2_xn"
+echo "h3_xn_pct = $h3_xn"
 .endc
 .end

@@ -28,36 +28,43 @@ xmirror_cascode_out z cascode_n output_source vss sky130_fd_pr__nfet_01v8 w=14 l
 xmirror_out output_source mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 mult=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * transconductor, z against ref
-* w/l for g = 650 uA/V at 200 uA a side, 1.06 um against the 0.5 % that the replica pair took off x+ at ss_cold
-xpair_z xn z tail vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.35 m=8 mult=8 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-xpair_ref xp ref tail vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.35 m=8 mult=8 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-* 8 units of the ig diode give 400 uA, wide for a v_dsat near 85 mV under the pair at ss_cold;
-* l = 1 um so that the diode, an eighth of the tail at the same density, has 54 um2 (sigma(g) between units)
-xtail tail ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=32 mult=32 ad=3.944 as=3.944 pd=27.78 ps=27.78
-* four times the replica load each
-xload_p xp bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=16 mult=16 ad=2.813 as=2.813 pd=19.98 ps=19.98
-xload_n xn bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=16 mult=16 ad=2.813 as=2.813 pd=19.98 ps=19.98
-
-* lead capacitors
-* z to tail leads x+ and lags x- by about 0.04 deg each, leaving their sum to xfeed
-xlead z tail sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* z to x+ makes up the input and x node lag on x+; 10.04 um rather than 9.9 um takes up the 0.006 to 0.017 deg that the tail's drain adds
-xfeed z xp sky130_fd_pr__cap_mim_m3_1 w=10.04 l=10.04
-
-* load bias from an eighth-scale replica
-* the replica sees z too, so the loads follow the tail current as z moves and g_xp = g_xn at every frequency.
-* it drives the load gates directly, since filtering it left the tail's common-mode current on the outputs
-* above the filter pole, 6 % apart at tt and 12 % at ss_cold.
-* 50 uA from the bias: its vt mismatch sets most of sigma(g), so it has four tail fingers rather than two
+* each side is split in two halves, one drain on an output and one on a fold node, so that every output
+* takes a pair current less the mirrored pair current of the other side and the load currents cancel
+xpair_z xn z source_z vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=3 mult=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpair_z_fold fold_z z source_z vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=3 mult=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpair_ref xp ref source_ref vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=3 mult=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpair_ref_fold fold_ref ref source_ref vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=3 mult=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* split tails of 10 ig fingers each, 125 uA a side
+xtail_z source_z ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=10 mult=10 ad=3.944 as=3.944 pd=27.78 ps=27.78
+xtail_ref source_ref ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=10 mult=10 ad=3.944 as=3.944 pd=27.78 ps=27.78
+* degeneration, about 1.4 kOhm
+xdegeneration source_z source_ref vss sky130_fd_pr__res_high_po w=2 l=8
+* 50 uA from the bias
 xig ig ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=4 mult=4 ad=3.944 as=3.944 pd=27.78 ps=27.78
-xreplica_tail replica_tail ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=4 mult=4 ad=3.944 as=3.944 pd=27.78 ps=27.78
-* 1.19 um rather than 1.05 um: the replica drains sit at the load gate, far below x, and the wider pair
-* puts replica_tail back on tail, which kept g of x- 2 % under g of x+ at ss_cold
-xreplica_pair_ref bias_replica ref replica_tail vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.35 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
-xreplica_pair_z bias_replica z replica_tail vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.35 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
-* holds the replica load drain near the x level
-xreplica_cascode bias_replica level replica_drain replica_drain sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=10 mult=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xreplica_load replica_drain bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=4 mult=4 ad=2.813 as=2.813 pd=19.98 ps=19.98
+
+* loads, 112.5 uA each from a plain ig copy
+xload_p xp load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=9 mult=9 ad=2.813 as=2.813 pd=19.98 ps=19.98
+xload_n xn load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=9 mult=9 ad=2.813 as=2.813 pd=19.98 ps=19.98
+xfold_load_z fold_z load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=9 mult=9 ad=2.813 as=2.813 pd=19.98 ps=19.98
+xfold_load_ref fold_ref load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=9 mult=9 ad=2.813 as=2.813 pd=19.98 ps=19.98
+xload_diode load_gate load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=2 mult=2 ad=2.813 as=2.813 pd=19.98 ps=19.98
+xload_sink load_gate ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=2 mult=2 ad=3.944 as=3.944 pd=27.78 ps=27.78
+
+* fold cascodes, gate one replica drop below top so that the fold nodes sit at the x level
+xfold_cascode_z mirror_z fold_gate fold_z vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfold_cascode_ref mirror_ref fold_gate fold_ref vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfold_replica fold_gate fold_gate top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfold_sink fold_gate ig vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=1 ad=0.7888 as=0.7888 pd=6.26 ps=6.26
+
+* output mirrors, fold_z into x+ and fold_ref into x-, cascoded from cascode_n
+xmirror_cascode_in_z mirror_z cascode_n mirror_source_z vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmirror_in_z mirror_source_z mirror_z vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmirror_cascode_p xp cascode_n output_source_p vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmirror_p output_source_p mirror_z vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmirror_cascode_in_ref mirror_ref cascode_n mirror_source_ref vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmirror_in_ref mirror_source_ref mirror_ref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmirror_cascode_n xn cascode_n output_source_n vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmirror_n output_source_n mirror_ref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * input bias
 xii ii ii vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
