@@ -28,43 +28,44 @@ xmirror_cascode_out z cascode_n output_source vss sky130_fd_pr__nfet_01v8 w=14 l
 xmirror_out output_source mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 mult=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * transconductor, z against ref
-* each side is split in two halves, one drain on an output and one on a fold node, so that every output
-* takes a pair current less the mirrored pair current of the other side and the load currents cancel
-xpair_z xn z source_z vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=3 mult=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpair_z_fold fold_z z source_z vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=3 mult=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpair_ref xp ref source_ref vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=3 mult=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpair_ref_fold fold_ref ref source_ref vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=3 mult=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* split tails of 10 ig fingers each, 125 uA a side
-xtail_z source_z ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=10 mult=10 ad=3.944 as=3.944 pd=27.78 ps=27.78
-xtail_ref source_ref ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=10 mult=10 ad=3.944 as=3.944 pd=27.78 ps=27.78
-* degeneration, about 1.4 kOhm
-xdegeneration source_z source_ref vss sky130_fd_pr__res_high_po w=2 l=8
+* three quarters of each side drain on an output and a quarter on a fold node, whose current is mirrored
+* three times into the other output, so that the tail's common-mode current and the loads cancel in each
+* output; body on source (isolated p-well) keeps the source swing out of the threshold
+xpair_z xn z source_z source_z sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=6 mult=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpair_z_fold fold_z z source_z source_z sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpair_ref xp ref source_ref source_ref sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=6 mult=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpair_ref_fold fold_ref ref source_ref source_ref sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* split tails of 13 ig fingers, 162.5 uA a side
+xtail_z source_z ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=13 mult=13 ad=3.944 as=3.944 pd=27.78 ps=27.78
+xtail_ref source_ref ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=13 mult=13 ad=3.944 as=3.944 pd=27.78 ps=27.78
+* degeneration, about 1 kOhm
+xdegeneration source_z source_ref vss sky130_fd_pr__res_high_po w=2 l=6
 * 50 uA from the bias
 xig ig ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=4 mult=4 ad=3.944 as=3.944 pd=27.78 ps=27.78
 
-* loads, 112.5 uA each from a plain ig copy
-xload_p xp load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=9 mult=9 ad=2.813 as=2.813 pd=19.98 ps=19.98
-xload_n xn load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=9 mult=9 ad=2.813 as=2.813 pd=19.98 ps=19.98
-xfold_load_z fold_z load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=9 mult=9 ad=2.813 as=2.813 pd=19.98 ps=19.98
-xfold_load_ref fold_ref load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=9 mult=9 ad=2.813 as=2.813 pd=19.98 ps=19.98
+* loads, 174 uA on each output and 58 uA on each fold node from a plain ig copy
+xload_p xp load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=15 mult=15 ad=2.813 as=2.813 pd=19.98 ps=19.98
+xload_n xn load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=15 mult=15 ad=2.813 as=2.813 pd=19.98 ps=19.98
+xfold_load_z fold_z load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=5 mult=5 ad=2.813 as=2.813 pd=19.98 ps=19.98
+xfold_load_ref fold_ref load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=5 mult=5 ad=2.813 as=2.813 pd=19.98 ps=19.98
 xload_diode load_gate load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=2 mult=2 ad=2.813 as=2.813 pd=19.98 ps=19.98
-xload_sink load_gate ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=2 mult=2 ad=3.944 as=3.944 pd=27.78 ps=27.78
+xload_sink load_gate ig vss vss sky130_fd_pr__nfet_01v8 w=12.65 l=1 m=2 mult=2 ad=3.6685 as=3.6685 pd=25.88 ps=25.88
 
 * fold cascodes, gate one replica drop below top so that the fold nodes sit at the x level
-xfold_cascode_z mirror_z fold_gate fold_z vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfold_cascode_ref mirror_ref fold_gate fold_ref vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfold_cascode_z mirror_z fold_gate fold_z vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 m=4 mult=4 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xfold_cascode_ref mirror_ref fold_gate fold_ref vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 m=4 mult=4 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xfold_replica fold_gate fold_gate top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfold_sink fold_gate ig vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=1 ad=0.7888 as=0.7888 pd=6.26 ps=6.26
+xfold_sink fold_gate ig vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.986 as=0.986 pd=7.58 ps=7.58
 
-* output mirrors, fold_z into x+ and fold_ref into x-, cascoded from cascode_n
-xmirror_cascode_in_z mirror_z cascode_n mirror_source_z vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xmirror_in_z mirror_source_z mirror_z vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xmirror_cascode_p xp cascode_n output_source_p vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xmirror_p output_source_p mirror_z vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xmirror_cascode_in_ref mirror_ref cascode_n mirror_source_ref vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xmirror_in_ref mirror_source_ref mirror_ref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xmirror_cascode_n xn cascode_n output_source_n vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xmirror_n output_source_n mirror_ref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* output mirrors 1:3, fold_z into x+ and fold_ref into x-, cascoded from cascode_n
+xmirror_cascode_in_z mirror_z cascode_n mirror_source_z vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmirror_in_z mirror_source_z mirror_z vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmirror_cascode_p xp cascode_n output_source_p vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=3 mult=3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmirror_p output_source_p mirror_z vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=3 mult=3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmirror_cascode_in_ref mirror_ref cascode_n mirror_source_ref vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmirror_in_ref mirror_source_ref mirror_ref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmirror_cascode_n xn cascode_n output_source_n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=3 mult=3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmirror_n output_source_n mirror_ref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=3 mult=3 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * input bias
 xii ii ii vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
