@@ -29,8 +29,8 @@ xmirror_out output_source mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 mu
 
 * transconductor, z against ref
 * three quarters of each side drain on an output and a quarter on a fold node, whose current is mirrored
-* three times into the other output, so that the tail's common-mode current and the loads cancel in each
-* output; body on source (isolated p-well) keeps the source swing out of the threshold
+* 1:3 into the other output, so that the tails' common-mode current and the loads cancel in each output.
+* body on source needs an isolated p-well, and keeps the source swing out of the threshold (h2)
 xpair_z xn z source_z source_z sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=6 mult=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpair_z_fold fold_z z source_z source_z sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpair_ref xp ref source_ref source_ref sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=6 mult=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -38,8 +38,12 @@ xpair_ref_fold fold_ref ref source_ref source_ref sky130_fd_pr__nfet_01v8 w=3 l=
 * split tails of 13 ig fingers, 162.5 uA a side
 xtail_z source_z ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=13 mult=13 ad=3.944 as=3.944 pd=27.78 ps=27.78
 xtail_ref source_ref ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=13 mult=13 ad=3.944 as=3.944 pd=27.78 ps=27.78
-* degeneration, about 1 kOhm
-xdegeneration source_z source_ref vss sky130_fd_pr__res_high_po w=2 l=6
+* about 0.9 kOhm, g near 650 uA/V at tt for a square-law h3 of 0.15 % on 162.5 uA a side
+xdegeneration source_z source_ref vss sky130_fd_pr__res_high_po w=2 l=5.4
+* leads for the fold path's lag (half on each output) and the input's, centred on the three corners
+* z to x+ directly, and z to the fold node that the 1:3 mirror turns into x-
+xfeed z xp sky130_fd_pr__cap_mim_m3_1 w=12.48 l=12.48
+xfeed_fold z fold_ref sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53
 * 50 uA from the bias
 xig ig ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=4 mult=4 ad=3.944 as=3.944 pd=27.78 ps=27.78
 
@@ -58,14 +62,14 @@ xfold_replica fold_gate fold_gate top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=
 xfold_sink fold_gate ig vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.986 as=0.986 pd=7.58 ps=7.58
 
 * output mirrors 1:3, fold_z into x+ and fold_ref into x-, cascoded from cascode_n
-xmirror_cascode_in_z mirror_z cascode_n mirror_source_z vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmirror_in_z mirror_source_z mirror_z vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmirror_cascode_p xp cascode_n output_source_p vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=3 mult=3 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmirror_p output_source_p mirror_z vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=3 mult=3 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmirror_cascode_in_ref mirror_ref cascode_n mirror_source_ref vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmirror_in_ref mirror_source_ref mirror_ref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmirror_cascode_n xn cascode_n output_source_n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=3 mult=3 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmirror_n output_source_n mirror_ref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=3 mult=3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmirror_cascode_in_z mirror_z cascode_n mirror_source_z vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmirror_in_z mirror_source_z mirror_z vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmirror_cascode_p xp cascode_n output_source_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmirror_p output_source_p mirror_z vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmirror_cascode_in_ref mirror_ref cascode_n mirror_source_ref vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmirror_in_ref mirror_source_ref mirror_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmirror_cascode_n xn cascode_n output_source_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmirror_n output_source_n mirror_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input bias
 xii ii ii vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
