@@ -31,28 +31,30 @@ xmirror_out output_source mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 mu
 * three quarters of each side drain on an output and a quarter on a fold node, whose current is mirrored
 * 1:3 into the other output, so that the tails' common-mode current and the loads cancel in each output.
 * body on source needs an isolated p-well, and keeps the source swing out of the threshold (h2)
-xpair_z xn z source_z source_z sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=6 mult=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpair_z_fold fold_z z source_z source_z sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpair_ref xp ref source_ref source_ref sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=6 mult=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpair_ref_fold fold_ref ref source_ref source_ref sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* l = 1 um for the drain conductance under the fold node swing
+xpair_z xn z source_z source_z sky130_fd_pr__nfet_01v8 w=6 l=1 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_z_fold fold_z z source_z source_z sky130_fd_pr__nfet_01v8 w=6 l=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_ref xp ref source_ref source_ref sky130_fd_pr__nfet_01v8 w=6 l=1 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_ref_fold fold_ref ref source_ref source_ref sky130_fd_pr__nfet_01v8 w=6 l=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * split tails of 13 ig fingers, 162.5 uA a side
 xtail_z source_z ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=13 mult=13 ad=3.944 as=3.944 pd=27.78 ps=27.78
 xtail_ref source_ref ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=13 mult=13 ad=3.944 as=3.944 pd=27.78 ps=27.78
-* about 0.9 kOhm, g near 650 uA/V at tt for a square-law h3 of 0.15 % on 162.5 uA a side
-xdegeneration source_z source_ref vss sky130_fd_pr__res_high_po w=2 l=5.4
-* leads for the fold path's lag (half on each output) and the input's, centred on the three corners
+* about 0.9 kOhm for g near 650 uA/V at tt on 162.5 uA a side
+xdegeneration source_z source_ref vss sky130_fd_pr__res_high_po w=2 l=6
+* leads for the fold path's lag (half on each output) and the input's, centred between ss_cold and ff_hot
 * z to x+ directly, and z to the fold node that the 1:3 mirror turns into x-
-xfeed z xp sky130_fd_pr__cap_mim_m3_1 w=12.48 l=12.48
-xfeed_fold z fold_ref sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53
+xfeed z xp sky130_fd_pr__cap_mim_m3_1 w=16.76 l=16.76
+xfeed_fold z fold_ref sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 * 50 uA from the bias
 xig ig ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=4 mult=4 ad=3.944 as=3.944 pd=27.78 ps=27.78
 
-* loads, 174 uA on each output and 58 uA on each fold node from a plain ig copy
-xload_p xp load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=15 mult=15 ad=2.813 as=2.813 pd=19.98 ps=19.98
-xload_n xn load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=15 mult=15 ad=2.813 as=2.813 pd=19.98 ps=19.98
-xfold_load_z fold_z load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=5 mult=5 ad=2.813 as=2.813 pd=19.98 ps=19.98
-xfold_load_ref fold_ref load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=5 mult=5 ad=2.813 as=2.813 pd=19.98 ps=19.98
-xload_diode load_gate load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=2 mult=2 ad=2.813 as=2.813 pd=19.98 ps=19.98
+* loads, 174 uA on each output and 58 uA on each fold node from a plain ig copy.
+* l = 2 um, since the fold node moves with the log of the fold current and a short load turns that into h2
+xload_p xp load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=38.8 l=2 m=15 mult=15 ad=11.252 as=11.252 pd=78.18 ps=78.18
+xload_n xn load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=38.8 l=2 m=15 mult=15 ad=11.252 as=11.252 pd=78.18 ps=78.18
+xfold_load_z fold_z load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=38.8 l=2 m=5 mult=5 ad=11.252 as=11.252 pd=78.18 ps=78.18
+xfold_load_ref fold_ref load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=38.8 l=2 m=5 mult=5 ad=11.252 as=11.252 pd=78.18 ps=78.18
+xload_diode load_gate load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=38.8 l=2 m=2 mult=2 ad=11.252 as=11.252 pd=78.18 ps=78.18
 xload_sink load_gate ig vss vss sky130_fd_pr__nfet_01v8 w=12.65 l=1 m=2 mult=2 ad=3.6685 as=3.6685 pd=25.88 ps=25.88
 
 * fold cascodes, gate one replica drop below top so that the fold nodes sit at the x level

@@ -925,3 +925,96 @@ Attempt 2, regulated force bus
    the loop stayed there. The z regulation is not in the design, and the 0.53 % of z step at ss_cold stays open.
    It needs a start from the string's tap rather than from vdd, or a force gate whose resistance is the same at both
    levels.
+
+Linearised transconductor
+-------------------------
+
+The unit of the main line is a square-law NMOS pair at I_tail/(2g) = 0.31 V whose drains are the outputs, on
+replica-biased loads. Three development units replace it by an NMOS pair on z whose outputs are differences of
+pair currents and mirrored pair currents, with plain current-source loads and no replica. They were built in
+circuit/cdta.spice on a development branch, one commit an attempt, and measured with the cdta bench (ig = 50 uA),
+which now lists the new devices in its margins and prints THD, H2 and H3 of both outputs. None of them meets
+every budget of the unit, and the unit of the main line is unchanged.
+
+Stack at ss_cold and trim code 15
+   The bias block alone at ss_cold (a deck of its own, run outside CI on the bias block of commit bbc7f80, code 7
+   and code 15, the ig output into a copy of the unit's diode) gives ig = 35.7 uA at code 7 and 62.8 uA at code 15, 1.26 times the bench's 50 uA.
+   z rests at 0.70 VDD = 1.134 V and swings to 1.034 V. With the body on its source, the pair's threshold is
+   about 0.68 V at L = 0.5 um (kit notes, ss and 0 C), and with an overdrive near 0.15 V on the falling side the
+   z-side source sits near 1.034 - 0.83 = 0.20 V. The tail runs at the density of the ig diode, whose
+   v_dsat of about 85 mV at 50 uA becomes about 95 mV at 62.8 uA, which leaves about 0.1 V of margin. The outputs
+   and the fold nodes sit at the p level (0.85 VDD = 1.377 V), so every pair drain has more than 1 V across it, and
+   each PMOS load keeps 1.62 - 1.377 = 0.243 V for a v_dsat near 0.12 V. The fold cascode's gate sits one replica
+   drop (about 0.95 V) below the input stage's top node, and its drain, the NMOS mirror's input, sits near 0.85 V.
+   No diode drop sits on a pair drain, so the folded arrangement closes where PMOS diode mirrors on the pair do not.
+   The cdta bench at ss_cold with ig = 62.8 uA on attempt 3 gives a smallest output margin of 104.0 mV (load_p)
+   and 138.8 mV on the tail (tail_z), both at the lower end of the swing.
+
+Attempt 1, folded halves mirrored 1:1
+   Each side of the pair (L = 0.5 um, 3 fingers of 3 um a half) is split in two halves with a common source, one
+   drain on an output and one on a fold node. Each side has its own tail (10 fingers of the ig diode, 125 uA) and
+   a res_high_po of 8 squares over 2 runs between the sources. A PMOS cascode takes each fold node's current to a
+   cascoded NMOS mirror, and the mirror sinks it from the other output, so that x+ is the z half's fold current
+   less the ref half's drain current. The tails' common-mode current and the loads (9 fingers of 9.7/0.5 um on each
+   output and each fold node, from a PMOS diode fed by an ig copy) cancel in each output. Each output takes only
+   half of each side's current change, so g came out at 285 uS against 650 uS, and at this current the pair cannot
+   reach 650 uS with useful degeneration. H2 of x- is 0.25 %, from the pair's body effect with the ref gate still.
+
+Attempt 2, three quarters on the outputs and a 1:3 mirror
+   Three quarters of each side (6 fingers) drain on the output and a quarter (2 fingers) on the fold node, whose
+   current the mirror multiplies by 3, so each output takes 1.5 times a side's current change and the common mode
+   still cancels (the mirror ratio equals the ratio of the halves). The tails are 13 fingers (162.5 uA), the
+   degeneration 6 squares, the output loads 15 fingers and the fold loads 5. The pair's body is on its source,
+   which took H2 of the pair alone from 0.12 % to 0.02 to 0.04 % at tt and ff_hot in a dc sweep of the pair. At the
+   density of the z mirror the 1:3 output mirror (2.5/0.5 um) left saturation at the peak of the swing (margin
+   -0.5 mV at ff_hot), and the fold path lags by about 1.2 degree at 5 MHz, half of it on each output.
+
+Attempt 3, widened mirrors and leads from z
+   Attempt 2 with the mirror devices at 5/0.5 um, the degeneration at 5.4 squares, and two MIM leads: 12.48 um
+   square from z to x+, and 8.53 um square from z to the fold node that the mirror turns into x-. A lead across the
+   degeneration resistor was tried first. It has to make up about 0.6 degree, and since it goes as R C it moved
+   from 0.53 degree at ss_cold to 0.25 degree at ff_hot while the lag stayed within 0.62 to 0.64 degree. The leads
+   from z go as C/g and spread less, but still by about +-13 % over the MIM corners. THD is 0.80 % at tt, and a dc
+   sweep of the same deck gives 0.80 % with H2 at 0.69 %, so the distortion is static. The fold current swings
+   from 6.7 to 28 uA at full scale, and in weak inversion the fold cascode's source follows it by about
+   n U_T ln(28/6.7), some 45 mV. The fold load, 0.243 V from vdd at ss_cold, changes its current with that swing,
+   and the mirror multiplies the error by 3. This is the likely cause, but it was not isolated by a run of its own.
+
+Figures of the attempts
+   cdta bench, ig = 50 uA. Attempt 3 was run with ``signoff sim`` on its commit. Attempts 1 and 2 were run on
+   their commits with the same deck and corner header outside signoff, and attempt 1 at ss_cold only.
+
+   =====================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ===========
+   attempt, corner        1 ss_cold   2 tt        2 ss_cold   2 ff_hot    3 tt        3 ss_cold   3 ff_hot    target
+   =====================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ===========
+   commit                 5a2a1bf     8c97af6     8c97af6     8c97af6     a826fff     a826fff     a826fff
+   g_uS                   285.3       626.6       598.9       641.2       653.2       626.4       664.2       near 650
+   ratio_xn_xp            1.0010      1.0017      1.0025      1.0006      1.0017      1.0026      1.0005      1 +- 0.002
+   vz_offset_mv           -1.29       +0.45       +1.19       -0.76       +0.58       +1.43       -1.28       +-5
+   iz_balance_uA          -0.13       -0.18       -0.13       -0.27       -0.18       -0.13       -0.28       +-0.3
+   phase_err_5m_deg (x+)  -0.382      -0.625      -0.622      -0.645      -0.003      +0.100      -0.094      +-0.03
+   phase_xn_5m_deg        -0.352      -0.582      -0.563      -0.616      -0.004      +0.176      -0.177      +-0.03
+   loop_phase_5m_deg      -0.735      -1.207      -1.185      -1.261      -0.008      +0.276      -0.271      +-0.05
+   thd_x_pct              0.128       0.783       0.780       0.770       0.805       0.849       0.716       0.15
+   h2_x_pct               0.045       0.712       0.707       0.712       0.700       0.747       0.616
+   h3_x_pct               0.120       0.321       0.321       0.291       0.389       0.394       0.361
+   thd_xn_pct             0.278       0.721       0.642       0.751       0.799       0.771       0.782       0.15
+   output margin, mV      62.6        22.5        31.7        -0.5        124.6       118.2       122.1       50
+   tail margin, mV        118.6       316.1       166.3       468.6       317.4       168.9       468.6       50
+   idd_ua                 898         936         911         966         936         911         966         1000
+   =====================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ===========
+
+   In attempt 3 g follows ig less steeply than the square law: at tt, ig of 45, 50 and 55 uA gives 632.9, 653.2 and
+   670.9 uS, an exponent of 0.29 against 0.5, so the trim mirror would need about 1.7 times its present span in ig
+   to keep +-30 % of g. The matching bench was not run, since no attempt met THD and phase.
+
+Where the attempts stand
+   Attempt 3 meets the ratio at tt and ff_hot (1.0026 at ss_cold), the z offset, the z-node balance, the margins at
+   every corner and at code 15, and idd, and misses THD (0.72 to 0.85 % against 0.15 %) and the phase of each output
+   at ss_cold and ff_hot (+0.100 and -0.177 degree against 0.03). The pair alone, with its body on its source,
+   gives 0.15 to 0.19 % THD in a dc sweep at the same current and g (tails of 13 fingers, 6 squares, ss_cold to
+   ff_hot, drains on fixed levels), so most of the distortion is the fold path's, and the pair itself is also
+   short of 0.15 %. The fold load needs an output resistance that the 0.243 V at ss_cold does not leave room to cascode, or
+   a fold current well above the signal's quarter share. The lag of the fold path (about 1.2 degree) is flat over
+   the corners, and a lead that is flat as well (neither R C nor a MIM against g) is still wanting. Body on source
+   puts the pair in an isolated p-well, which the drawn core does not have yet.
