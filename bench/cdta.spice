@@ -70,7 +70,7 @@ let vstart = vref - 0.2
 let vstop = vref + 0.2
 set vref_v = "$&vref"
 * the output devices' drain-source and saturation voltages along the sweep, for their margins
-save all @m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpair_z_fold.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_z_fold.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpair_ref_fold.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_ref_fold.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xfold_load_z.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold_load_z.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xfold_load_ref.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold_load_ref.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xfold_cascode_z.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold_cascode_z.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xfold_cascode_ref.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold_cascode_ref.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmirror_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmirror_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmirror_cascode_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmirror_cascode_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmirror_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmirror_n.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmirror_cascode_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmirror_cascode_n.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail_z.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtail_z.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail_ref.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtail_ref.msky130_fd_pr__nfet_01v8[vdsat]
+save all @m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpair_z_fold.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_z_fold.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpair_ref_fold.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_ref_fold.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xfold_load_z.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold_load_z.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xfold_load_ref.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold_load_ref.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xload_cascode_z.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xload_cascode_z.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xload_cascode_ref.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xload_cascode_ref.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xfold_cascode_z.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold_cascode_z.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xfold_cascode_ref.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold_cascode_ref.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmirror_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmirror_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmirror_cascode_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmirror_cascode_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmirror_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmirror_n.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmirror_cascode_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmirror_cascode_n.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail_z.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtail_z.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail_ref.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtail_ref.msky130_fd_pr__nfet_01v8[vdsat]
 dc vforce $&vstart $&vstop 1m
 let vz0 = 1e30
 meas dc vz0 when i(vmeas_xp)=0 > /dev/null
@@ -121,6 +121,8 @@ let sat_load_p = 1000*(abs(@m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vds]) - abs(
 let sat_load_n = 1000*(abs(@m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_fold_load_z = 1000*(abs(@m.xdut.xfold_load_z.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfold_load_z.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_fold_load_ref = 1000*(abs(@m.xdut.xfold_load_ref.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfold_load_ref.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_load_cascode_z = 1000*(abs(@m.xdut.xload_cascode_z.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xload_cascode_z.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_load_cascode_ref = 1000*(abs(@m.xdut.xload_cascode_ref.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xload_cascode_ref.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_fold_cascode_z = 1000*(abs(@m.xdut.xfold_cascode_z.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfold_cascode_z.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_fold_cascode_ref = 1000*(abs(@m.xdut.xfold_cascode_ref.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfold_cascode_ref.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_mirror_p = 1000*(abs(@m.xdut.xmirror_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmirror_p.msky130_fd_pr__nfet_01v8[vdsat]))
@@ -131,7 +133,7 @@ let sat_tail_z = 1000*(abs(@m.xdut.xtail_z.msky130_fd_pr__nfet_01v8[vds]) - abs(
 let sat_tail_ref = 1000*(abs(@m.xdut.xtail_ref.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtail_ref.msky130_fd_pr__nfet_01v8[vdsat]))
 let vswing_hi = vz0 + 0.1
 let vswing_lo = vz0 - 0.1
-foreach device pair_z pair_z_fold pair_ref pair_ref_fold load_p load_n fold_load_z fold_load_ref fold_cascode_z fold_cascode_ref mirror_p mirror_cascode_p mirror_n mirror_cascode_n tail_z tail_ref
+foreach device pair_z pair_z_fold pair_ref pair_ref_fold load_p load_n fold_load_z fold_load_ref load_cascode_z load_cascode_ref fold_cascode_z fold_cascode_ref mirror_p mirror_cascode_p mirror_n mirror_cascode_n tail_z tail_ref
   let margin_hi = 1e30
   let margin_lo = 1e30
   meas dc margin_hi find sat_$device at=$&vswing_hi > /dev/null

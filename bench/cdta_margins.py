@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""After the cdta deck: the smallest saturation margin of the output devices (the pair halves, the loads, the fold
-cascodes and the output mirrors) and of the two tails, over the ends of the 2 MHz full-scale swing, from the margin
+"""After the cdta deck: the smallest saturation margin of the output devices (the pair halves, the loads, the load
+and fold cascodes and the output mirrors) and of the two tails, over the ends of the 2 MHz full-scale swing, from the margin
 lines of the deck's log."""
 
 import os
@@ -11,8 +11,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 OUTPUT_DEVICES = ("pair_z", "pair_z_fold", "pair_ref", "pair_ref_fold", "load_p", "load_n", "fold_load_z",
-                  "fold_load_ref", "fold_cascode_z", "fold_cascode_ref", "mirror_p", "mirror_cascode_p", "mirror_n",
-                  "mirror_cascode_n")
+                  "fold_load_ref", "load_cascode_z", "load_cascode_ref", "fold_cascode_z", "fold_cascode_ref", "mirror_p",
+                  "mirror_cascode_p", "mirror_n", "mirror_cascode_n")
 TAILS = ("tail_z", "tail_ref")
 
 
