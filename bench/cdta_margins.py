@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """After the cdta deck: the smallest saturation margin of the output devices (the pair halves, the loads, the load
-and fold cascodes and the output mirrors) and of the two tails, over the ends of the 2 MHz full-scale swing, from the margin
-lines of the deck's log."""
+and fold cascodes and the output mirrors) and of the two tails, over the ends of the 2 MHz full-scale swing, from
+the margin lines of the deck's log."""
 
 import os
 import sys
