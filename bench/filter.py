@@ -64,6 +64,8 @@ def main():
         "wrdata ac_stop.txt rt",
         "destroy all",
         "option temp=27",
+        # g_iso is the difference of two dc solutions, which the default tolerance left 0.3 % apart between runs
+        "option reltol=1e-6 abstol=1e-15",
         "dc vziso %.6g %.6g %.6g" % ((A_Z - FORCE_STEP / 2) * vdd, (A_Z + FORCE_STEP / 2) * vdd + dv / 10, dv),
         "let tmp = (i(vxpiso)[1] - i(vxpiso)[0])/%.9g" % dv,
         "echo \"g_iso = $&tmp\""]

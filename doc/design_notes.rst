@@ -971,6 +971,17 @@ Attempt 3, a force gate with more overdrive
    gives 9.41 uA in power-down at ff_hot. These runs were made outside CI on the commit that holds the change,
    without mismatch samples.
 
+Reference of the read at the solver's tolerance
+   The filter bench sets the read against g_iso, the g of an isolated unit at the same code, taken from a dc sweep
+   of the whole deck at two forced levels. Every dc point of that deck falls back on a transient operating point,
+   and at the default tolerance g_iso came out 655.45 uS and 657.22 uS at ss_cold in two runs whose isolated unit
+   was the same (filter bench outside CI, with the force gate above, before and after the test level's speed-up
+   capacitors), so the read error moved from -0.07 % to -0.37 % while the read itself moved by 0.002 %. A copy of
+   the deck with the dc sweep alone gave 656.59 uS at the default tolerance and 655.70 uS at reltol 1e-6, the same
+   to six digits with a 40 us and a 200 us fallback transient. The bench now sets reltol to 1e-6 for that sweep,
+   and at ss_cold gives 656.34 uS and a read error of -0.23 % (code 11). The 0.1 % between the whole run and the
+   dc-only copy was not traced.
+
 Sources of distortion
 ---------------------
 

@@ -305,3 +305,85 @@ corners (doc/model_sweeps.rst) and from the cdta bench.
      - Open with L1. The outputs' square-law shape accounts for the distortion, so the input stages are not its
        cause.
      - row thd, doc/model_sweeps.rst.
+
+Corners and the drawn core
+--------------------------
+
+The landed filter was read once more at the corners, with the THD transients as spectra, the test level's loops
+broken at each amplifier's output, the model and the controller's bench around it, and the datasheet. The
+transconductor section of the plan was then rewritten, and reviewed again (E4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - THD at tt passes only at the code that the trim keeps. H3 of 2 MHz falls at 6 MHz on the skirt, so with the
+       edge at 5.90 MHz (code 6) THD is 0.95 %, and at code 7 (edge near 6.12 MHz) the same circuit gives 1.47 %.
+     - high
+     - The thd bench runs the 2 MHz case at tt once more with the kept code plus one and prints thd_code_up_pct,
+       held by a project row at 1 %. It misses at 1.47 % and is listed until the transconductor is linearised.
+     - project row thd_code_up.
+   * - R2
+     - H3 at tt and H2 at ss_cold have different causes, and the ss_cold one was not known.
+     - high
+     - Traced by the script of the design notes (Sources of distortion). Both come from the units'
+       transconductors. H3 is the square-law pair's own. H2 at ss_cold is the tail's conductance near the edge of
+       saturation, which modulates the pair's g. No device leaves saturation. Three tail sizes and six linearised
+       development units were tried and recorded. None meets the unit's budget, so the unit is unchanged.
+     - rows thd and thd_code_up (pending), design notes.
+   * - R3
+     - The test level's pad and dump loops had about 31 degrees of phase margin at tt and ff_hot, and no bench
+       measured them.
+     - high
+     - Both loops are broken in the stability bench and enter pm_min_deg. A 0.35 pF capacitor across the top
+       resistor of each sense divider cancels the pole of the divider's tap, and both loops have at least 64
+       degrees at the three corners.
+     - locked row stability.
+   * - R4
+     - No planted circuit fault is caught on a figure of the model, since the model follows what it is given.
+     - medium
+     - Open. It is listed in signoff/pending under model_fault.
+     - none yet.
+   * - R5
+     - The controller's bench around the model cannot tell the seven states apart, because every model unit
+       carries g0.
+     - medium
+     - Open, with the model's next change.
+     - none yet.
+   * - R6
+     - The datasheet's capacitor-spread figures come from model sweeps of a superseded design.
+     - low
+     - Open. The long sweeps are run again once the transconductor changes.
+     - doc/model_sweeps.rst.
+   * - R7
+     - The MIM has no bottom-plate capacitance in the kit's model. The 20 pF bridge alone puts about 0.14 pF on
+       a z node.
+     - low
+     - The lower plates of the bridging capacitors sit on z3 and z5 (the larger integrating capacitors), each
+       carried as a wire load computed from the drawn plate, and taken off C3 and C5. The integrating capacitors
+       have their lower plates on vss.
+     - filter rows.
+   * - R8
+     - The crossings of doc/crossings.rst predate the regulated pad bus.
+     - medium
+     - Open until the unit is frozen. The crossings stay listed in signoff/pending.
+     - signoff/pending, crossings.
+   * - R9
+     - pd_current at ff_hot (9.38 uA) and edge_typical (5.901 MHz) are met with little room.
+     - low
+     - The power bench lists the power-down current of every block and of the largest paths. The precharge
+       string of the test level and the seven z-reference dividers take 1.84 and 3.8 uA. The edge keeps its room,
+       which is a trim step's.
+     - row pd_current.
+   * - E4
+     - An NMOS pair on z whose drains feed PMOS diode mirrors does not fit 1.62 V at 0 C.
+     - high
+     - The development units keep the NMOS pair and fold its drains into current-source loads, with no diode on
+       a pair drain. Their stack was shown on the cdta bench at ss_cold with the ig of code 15 (62.8 uA).
+     - design notes (Linearised transconductor).
