@@ -62,7 +62,7 @@ ff_hot    ff       1.98 V  85 C      low
 Figures
 -------
 
-Every figure below comes from the CI run of commit fe89abe (.ci/run on a clean clone, 2358 s on 8 cores). Source says what was simulated. Schematic means
+Every figure below comes from the CI run of commit 3bd7cdb (.ci/run on a clean clone, 2460 s on 8 cores). Source says what was simulated. Schematic means
 transistor-level schematics of every block with S2 simulated from the extraction of its drawn core (capacitance
 only) and the other units with estimated wire loads, which is how every filter bench runs. Extraction means the
 drawn core alone, and model means the real-number model with parameters taken from block runs at the same corner.
@@ -70,40 +70,43 @@ drawn core alone, and model means the real-number model with parameters taken fr
 ================================  ==================  ==========  =========  ==========  ==================
 figure                            limit               tt          ss_cold    ff_hot      source, bench
 ================================  ==================  ==========  =========  ==========  ==================
-band edge after trim              5.82 to 6.18 MHz    5.901       5.357      6.702       schematic, filter
+band edge after trim              5.82 to 6.18 MHz    5.898       5.355      6.697       schematic, filter
                                   (tt)
 transresistance at 100 kHz        3.6 to 4.4 kOhm     4.088       3.863      4.265       schematic, filter
-passband deviation to 5.0 MHz     at most 0.3 dB      0.147       0.171      0.103       schematic, filter
-passband, 10 mismatch samples     at most 0.3 dB      0.104 to                           schematic, filter
-                                                      0.173
-edge, 10 mismatch samples         5.82 to 6.18 MHz    5.883 to                           schematic, filter
-                                                      6.108
-attenuation at 8 MHz              at least 38 dB      63.3        50.7       51.1        schematic, filter
-stopband minimum, 8 to 100 MHz                        50.1        50.1       49.6        schematic, filter
-edge predicted from the DC read   within 3 %          0.41        0.40       0.17        schematic, filter
+passband deviation to 5.0 MHz     at most 0.3 dB      0.145       0.180      0.102       schematic, filter
+passband, 10 mismatch samples     at most 0.3 dB      0.107 to                           schematic, filter
+                                                      0.159
+edge, 10 mismatch samples         5.82 to 6.18 MHz    5.886 to                           schematic, filter
+                                                      6.105
+attenuation at 8 MHz              at least 38 dB      62.7        50.7       51.2        schematic, filter
+stopband minimum, 8 to 100 MHz                        50.1        50.0       49.7        schematic, filter
+edge predicted from the DC read   within 3 %          0.57        0.02       0.04        schematic, filter
 trim code kept                                        6           11         2           schematic, filter
-g read at 27 C                                        648.4 uS    652.2 uS   650.4 uS    schematic, filter
-read against an isolated unit     within 0.5 %        -0.26       -0.77      -0.19       schematic, filter
-vout at rest less vdd/2           within 50 mV        +72.8       +34.2      +225.2      schematic, filter
+g read at 27 C                                        649.1 uS    654.8 uS   650.8 uS    schematic, filter
+read against an isolated unit     within 0.5 %        -0.14       -0.23      -0.12       schematic, filter
+vout at rest less vdd/2           within 50 mV        +72.8       +34.2      +225.4      schematic, filter
 THD, 2 MHz, 100 uA peak           at most 1 %         0.95        1.48                   schematic, thd
+H2 and H3 of that case                                0.05, 0.89  1.39, 0.38             schematic, thd
+THD, 2 MHz, kept code plus one    at most 1 %         1.46                               schematic, thd
 THD, 5.75 MHz, 100 uA peak                            1.36        0.53                   schematic, thd
 wake-up to 1 %                    at most 2 us        0.86        0.75       0.96        schematic, wakeup
 power                             at most 16 mW       13.33                  16.73       schematic, power
-power-down current                at most 10 uA       7.37                   9.38        schematic, power
+power-down current                at most 10 uA       7.37                   9.41        schematic, power
 output noise to 5.75 MHz          estimate            2.19 mV     2.02 mV    2.54 mV     schematic, noise
                                                                                          (.noise)
 SNR to 0.28 V rms (stretch)       at least 60 dB      42.2        42.8       40.8        schematic, noise
                                                                                          (.noise)
-phase margin, worst amplifier     at least 50 deg     68.0        73.6       58.4        schematic, stability
+phase margin, worst of iv_out     at least 50 deg     66.3        73.6       58.4        schematic, stability
+and the two test-level loops
 bias start-up, settled ratio      0.98 to 1.02        1.000       1.000      1.000       schematic, startup
 sigma(g)/g between units          at most 0.7 %       0.443                              schematic, matching
                                                       (mean)
 cdta loop phase at 5 MHz          within 0.05 deg     +0.019      +0.041     +0.005      schematic, cdta
 cdta x- to x+ ratio               0.998 to 1.002      0.9995      0.9997     0.9989      schematic, cdta
 drawn core loop phase at 5 MHz    within 0.05 deg     -0.027      -0.005     -0.045      extraction, core
-model band edge against the       within 2 %          0.25        0.24       0.42        model and schematic,
+model band edge against the       within 2 %          0.21        0.20       0.37        model and schematic,
 transistors                                                                              model
-model band edge                                       5.916       5.369      6.730       model, model
+model band edge                                       5.911       5.366      6.722       model, model
 controller testbench failures     0                   0                                  RTL and model, logic
 unknown outputs after reset       0                   0                                  RTL, logic
 controller setup slack, slow and  at least 0 ns       77.811                             routed layout, flow
@@ -115,8 +118,10 @@ detailed-route violations         0                   0                         
 Power at ff_hot is printed for information; its limit applies at tt. The controller's rows have no process
 corner: its testbench runs the RTL with the model at its nominal parameters, and the flow times its own slow and
 fast Liberty corners. Where a figure misses its limit, it is listed
-as open in the project's pending list with its reason: THD at 2 MHz misses at ss_cold, the read error at ss_cold,
-vout at rest at tt and ff_hot, and the noise is a stretch figure that is printed only.
+as open in the project's pending list with its reason: THD at 2 MHz misses at ss_cold and, at tt, with the code
+one above the kept one, vout at rest misses at tt and ff_hot, and the noise is a stretch figure that is printed
+only. The test level's pad loop has 67.7, 76.6 and 66.1 deg of phase margin and its dump loop 66.3, 76.0 and
+64.6 deg at tt, ss_cold and ff_hot, and iv_out's loop 68.0, 73.6 and 58.4 deg.
 
 Trim
 ----
@@ -171,15 +176,17 @@ Capacitor spread
 The DC read sees g and not the capacitors, so the MIM spread moves the trimmed edge directly. cap_mim_m3_1 is
 2 fF/um2 at nominal and moves by about +11.5 % and -11 % at the kit's cap corners. The model's edge at each corner's
 kept code, with every ladder capacitor scaled, is listed in doc/model_sweeps.rst (``make model-sweeps``). On the
-transistors, the edge is 5.357 MHz at ss_cold with the MIM high and 6.702 MHz at ff_hot with the MIM low, within the
+transistors, the edge is 5.355 MHz at ss_cold with the MIM high and 6.697 MHz at ff_hot with the MIM low, within the
 5.13 to 7.09 MHz in which the passband and 8 MHz limits still hold on a lossless ladder.
 
 Power-down and wake-up
 ----------------------
 
 pd high turns every current off and disconnects iref, and the z nodes are held near their level from a precharge
-divider. On pd falling, the bias restarts, hold keeps each state on its own loop for 0.2 us more, and the ladder then
-closes near equilibrium. vout is back within 1 % of its value before power-down in 0.75 to 0.96 us.
+divider. At ff_hot the power-down current is 9.41 uA. The precharge string takes 1.84 uA, each unit's
+z-reference divider 0.54 uA, the x loads of each unit about 0.17 uA each, and the bias block 0.22 uA (power bench,
+CI run of 3bd7cdb). On pd falling, the bias restarts, hold keeps each state on its own loop for 0.2 us more, and the
+ladder then closes near equilibrium. vout is back within 1 % of its value before power-down in 0.75 to 0.96 us.
 
 .. image:: plots/wakeup.png
 
@@ -199,7 +206,9 @@ Plots
 
 .. image:: plots/thd_spectrum.png
 
-The third harmonic dominates at 2 MHz (-41 dB at tt), from the square-law pair of each unit's transconductor.
+The third harmonic dominates at 2 MHz (-41 dB at tt), from the square-law pair of each unit's transconductor. At
+ss_cold the second harmonic dominates (1.39 %), from the modulation of each unit's tail current through its
+conductance near the edge of saturation.
 
 Estimates and later work
 ------------------------

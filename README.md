@@ -20,7 +20,7 @@ test_en, sclk, sdata --> test_ctrl --> sel[7:1], level, active --> test_mux (one
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone of commit fe89abe (2026-12-23, 2358 s on 8 cores), whose
+Figures from the CI run of `.ci/run` on a clean clone of commit 3bd7cdb (2026-12-23, 2460 s on 8 cores), whose
 verdict was SIGNOFF PASS for cdta_l1 and SIGNOFF OPEN for midlad: every row that fails is in signoff/pending.
 The analog figures come from transistor-level schematics of the blocks, with S2 simulated from the extraction of
 the drawn core (capacitance only), trimmed through the test mode at 27 C with the controller acting in ngspice, and
@@ -30,45 +30,52 @@ controller routed by the stock OpenROAD flow. Every planted fault was caught (th
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| edge_typical | 5.82 to 6.18 MHz | 5.901 | | | filter | met |
+| edge_typical | 5.82 to 6.18 MHz | 5.898 | | | filter | met |
 | transresistance | 3.6 to 4.4 kOhm | 4.088 | 3.863 | 4.265 | filter | met |
-| passband | at most 0.3 dB | 0.147 | 0.171 | 0.103 | filter | met |
-| passband_mismatch | at most 0.3 dB, 10 samples | 0.104 to 0.173 | | | filter | met |
-| atten_8m | at least 38 dB | 63.3 | 50.7 | 51.1 | filter | met |
-| atten_8m_stretch | at least 45 dB | 63.3 | 50.7 | 51.1 | filter | met (stretch) |
-| edge_prediction | at most 3 % | 0.41 | 0.40 | 0.17 | filter | met |
+| passband | at most 0.3 dB | 0.145 | 0.180 | 0.102 | filter | met |
+| passband_mismatch | at most 0.3 dB, 10 samples | 0.107 to 0.159 | | | filter | met |
+| atten_8m | at least 38 dB | 62.7 | 50.7 | 51.2 | filter | met |
+| atten_8m_stretch | at least 45 dB | 62.7 | 50.7 | 51.2 | filter | met (stretch) |
+| edge_prediction | at most 3 % | 0.57 | 0.02 | 0.04 | filter | met |
 | thd | at most 1 % | 0.95 | 1.48 | | thd | pending (ss_cold) |
+| thd_code_up | at most 1 %, kept code plus one | 1.46 | | | thd | pending |
 | wakeup | at most 2 us | 0.86 | 0.75 | 0.96 | wakeup | met |
 | power | at most 16 mW | 13.33 | | | power | met |
-| pd_current | at most 10 uA | | | 9.38 | power | met |
+| pd_current | at most 10 uA | | | 9.41 | power | met |
 | noise (stretch) | SNR at least 60 dB | 42.2 | 42.8 | 40.8 | noise (estimate from .noise) | missed (stretch) |
-| stability | at least 50 deg | 68.0 | 73.6 | 58.4 | stability | met |
+| stability | at least 50 deg | 66.3 | 73.6 | 58.4 | stability | met |
 | startup | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | met |
-| edge_mismatch | 5.82 to 6.18 MHz, 10 samples | 5.883 to 6.108 | | | filter | met |
+| edge_mismatch | 5.82 to 6.18 MHz, 10 samples | 5.886 to 6.105 | | | filter | met |
 | g_matching | sigma(g)/g at most 0.7 %, mean of 10 samples | 0.443 | | | matching | met |
-| vout_mid | -50 to +50 mV | +72.8 | +34.2 | +225.2 | filter | pending (tt, ff_hot) |
-| read_error | -0.5 to +0.5 % | -0.26 | -0.77 | -0.19 | filter | pending (ss_cold) |
+| vout_mid | -50 to +50 mV | +72.8 | +34.2 | +225.4 | filter | pending (tt, ff_hot) |
+| read_error | -0.5 to +0.5 % | -0.14 | -0.23 | -0.12 | filter | met |
 | cdta_loop_phase | -0.05 to +0.05 deg | +0.019 | +0.041 | +0.005 | cdta | met |
 | cdta_ratio | 0.998 to 1.002 | 0.9995 | 0.9997 | 0.9989 | cdta | met |
 | cdta_phase_5m | within 0.03 deg | | +0.192 | | cdta | pending |
 | cdta_loop_margin | at least 50 deg | 61.9 | 61.4 | 64.6 | cdta | met |
 | core_loop_phase (cdta_l1) | -0.05 to +0.05 deg | -0.027 | -0.005 | -0.045 | core, extracted | met |
-| model_agreement | at most 2 % | 0.25 | 0.24 | 0.42 | model | met |
+| model_agreement | at most 2 % | 0.21 | 0.20 | 0.37 | model | met |
 | logic_bench | 0 failures | 0 | | | logic (Icarus, RTL and model) | met |
 | flow_setup | at least 0 ns | 77.811 | | | flow (slow and fast Liberty, 5 % derate) | met |
 | flow_hold | at least 0 ns | 0.229 | | | flow | met |
 | flow_routing | 0 violations | 0 | | | flow | met |
 
-Two rows are met with little room: pd_current at ff_hot (9.38 uA against 10 uA) and edge_typical (5.901 MHz
-against 5.82 MHz). Since test_level holds the selected outputs during a read, the read at tt lies 0.26 % below
-the unit's g rather than 1.87 %, and the trim keeps code 6 where it kept 7, which puts the edge 0.08 MHz above
-its lower limit. THD at tt is 0.95 % at code 6, against 1.47 % at code 7 in the CI run of commit 6d12e00. This
-run took 2358 s against 1378 s for 6d12e00, and the cause of the longer run was not traced. The drawn core cdta_l1 measures 221.0 by 199.4 um (44063 um2) and is
-clean in KLayout's and Magic's DRC and in netgen's LVS. Its row core_loop_phase comes from the run of
-signoff/cdta_l1.toml in the same CI, on the extraction. The cdta rows come from one unit's schematic at ig =
-50 uA. The crossings are recorded in doc/crossings.rst, from commit 2f2a3da. They were not run again after the
-test mode changed, so their read error, trim codes and rest levels predate the regulated pad bus.
+The stability row is now the worst of three loops: iv_out's, and the test level's pad and dump loops, which have
+67.7 and 66.3 deg at tt, 76.6 and 76.0 deg at ss_cold and 66.1 and 64.6 deg at ff_hot. The read error is met at
+every corner since the force gate of each test_mux is a 300 um pfet at L = 0.18 um, and since the filter bench takes
+the isolated unit's g at a tight solver tolerance. THD at 2 MHz is 0.95 % at tt (H3 0.89 %) and 1.48 % at ss_cold
+(H2 1.39 %). A trace of the transients (doc/design_notes.rst, Sources of distortion) puts both in the units'
+transconductors: H3 in the square-law pair, and H2 at ss_cold in the tail's conductance near the edge of
+saturation. At tt with the code one above the kept one, THD is 1.46 %. Three tail sizes and six linearised
+development units were tried, and none met the unit's budget (design notes, Tail sizes against H2 and Linearised
+transconductor), so the unit is unchanged. pd_current at ff_hot (9.41 uA) has little room. The power bench lists
+its paths, led by the test level's precharge string (1.84 uA) and the seven z-reference dividers (0.54 uA each).
+The drawn core cdta_l1 measures 221.0 by 199.4 um (44063 um2) and is clean in KLayout's and Magic's DRC and in
+netgen's LVS. Its row core_loop_phase comes from the run of signoff/cdta_l1.toml in the same CI, on the
+extraction. The cdta rows come from one unit's schematic at ig = 50 uA. This CI run took 2460 s, against 2358 s
+for fe89abe. It is bound by the simulations' CPU time (257 min in all), and the thd bench at tt, which now runs a
+second 2 MHz case, is the longest single run (1211 s). The crossings are recorded in doc/crossings.rst.
 
 ![Transresistance after trim at the three corners](doc/plots/response.png)
 
