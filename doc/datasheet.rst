@@ -174,10 +174,21 @@ Capacitor spread
 ----------------
 
 The DC read sees g and not the capacitors, so the MIM spread moves the trimmed edge directly. cap_mim_m3_1 is
-2 fF/um2 at nominal and moves by about +11.5 % and -11 % at the kit's cap corners. The model's edge at each corner's
-kept code, with every ladder capacitor scaled, is listed in doc/model_sweeps.rst (``make model-sweeps``). On the
-transistors, the edge is 5.355 MHz at ss_cold with the MIM high and 6.697 MHz at ff_hot with the MIM low, within the
-5.13 to 7.09 MHz in which the passband and 8 MHz limits still hold on a lossless ladder.
+2 fF/um2 at nominal and moves by about +11.5 % and -11 % at the kit's cap corners. The table gives the model's edge
+at each corner's kept code with every ladder capacitor scaled and g unchanged (model, ``make model-sweeps`` on
+commit 1968695, whose circuit is that of the CI run above; doc/model_sweeps.rst).
+
+========  ==========  ==========  ==========
+corner    C x 0.885   C x 1.000   C x 1.115
+========  ==========  ==========  ==========
+tt        6.675 MHz   5.911 MHz   5.303 MHz
+ss_cold   6.060 MHz   5.366 MHz   4.815 MHz
+ff_hot    7.592 MHz   6.722 MHz   6.031 MHz
+========  ==========  ==========  ==========
+
+On the transistors, the edge is 5.355 MHz at ss_cold with the MIM high and 6.697 MHz at ff_hot with the MIM low,
+within the 5.13 to 7.09 MHz in which the passband and 8 MHz limits still hold on a lossless ladder. At tt the
+MIM's spread alone moves the edge from 5.303 to 6.675 MHz in the model.
 
 Power-down and wake-up
 ----------------------
