@@ -359,8 +359,9 @@ transconductor section of the plan was then rewritten, and reviewed again (E4).
    * - R6
      - The datasheet's capacitor-spread figures come from model sweeps of a superseded design.
      - low
-     - Open. The long sweeps are run again once the transconductor changes.
-     - doc/model_sweeps.rst.
+     - The long sweeps were run again on the circuit of the CI run that the datasheet names, and the
+       datasheet's capacitor spread takes their MIM-scale table with its run.
+     - doc/model_sweeps.rst, datasheet.
    * - R7
      - The MIM has no bottom-plate capacitance in the kit's model. The 20 pF bridge alone puts about 0.14 pF on
        a z node.
