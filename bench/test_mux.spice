@@ -1,6 +1,6 @@
 test_mux and test_level at one corner
-.include circuit/test_mux.spice
-.include circuit/test_level.spice
+* both blocks and the subcircuits inside test_level come from signoff's cell netlist; a second copy of
+* test_level_core from an include here would be ignored and leave its parameters undefined
 
 .param z_level = {0.70 * vdd}
 .param x_level = {0.85 * vdd}
