@@ -3,8 +3,10 @@ Crossings
 
 The locked corners put slow devices with high resistors and capacitors, and fast devices with low ones. The
 specification's ranges also allow the four crossings below. The filter bench and the shortest bench of each block
-were run once at each of them, outside CI, by ``make crossings`` on commit 2f2a3da (bench/crossings.toml, no
-mismatch samples). Every figure is from the schematic, with S2 as the extracted cdta_l1 in the filter bench.
+were run once at each of them, outside CI, by ``make crossings`` on commit 1968695, whose circuit is that of the CI
+run of 3bd7cdb (bench/crossings.toml, no mismatch samples). The test_mux bench was run again on commit 34957b1,
+after its deck stopped including test_level a second time. Every figure is from the schematic, with S2 as the
+extracted cdta_l1 in the filter bench.
 
 .. list-table::
    :header-rows: 1
@@ -49,71 +51,83 @@ Trimmed through the test mode at 27 C, then measured at the crossing's temperatu
      - ff_hot_low_vdd
      - ff_cold_low
    * - band edge (MHz)
-     - 6.994
-     - 5.249
+     - 6.728
+     - 5.134
      - 5.291
-     - 6.658
+     - 6.654
    * - passband deviation to 5.0 MHz (dB)
      - 0.095
-     - 0.614
-     - 0.226
-     - 0.148
+     - 0.649
+     - 0.222
+     - 0.146
    * - attenuation at 8 MHz (dB)
-     - 45.0
+     - 53.4
      - 49.0
      - 50.4
-     - 50.9
+     - 51.1
    * - least attenuation, 8 to 100 MHz (dB)
-     - 45.0
-     - 48.9
+     - 50.2
+     - 49.0
      - 50.0
-     - 50.0
+     - 50.1
    * - transresistance (kOhm)
-     - 3.84
-     - 3.82
+     - 3.98
+     - 3.94
      - 4.05
      - 4.09
    * - edge prediction error (%)
-     - 2.94
-     - 2.03
-     - 0.11
-     - 0.70
+     - 0.12
+     - 4.34
+     - 2.04
+     - 0.62
+   * - edge prediction error from the read at temperature (%)
+     - 0.21
+     - 0.54
+     - 1.43
+     - 0.26
    * - trim code
-     - 5
-     - 12
+     - 4
+     - 11
      - 11
      - 2
    * - g read at 27 C (uS)
-     - 659.8
      - 654.7
-     - 647.5
-     - 642.7
+     - 654.8
+     - 659.9
+     - 650.8
+   * - g read at temperature (uS)
+     - 655.4
+     - 631.0
+     - 656.0
+     - 645.1
    * - read error (%)
-     - -2.88
-     - -3.08
-     - -2.33
-     - -1.37
+     - -0.32
+     - -0.23
+     - -0.25
+     - -0.12
    * - vout less VDD/2 (mV)
-     - 44.7
-     - 289.7
-     - 246.1
+     - 27.7
+     - 241.3
+     - 246.2
      - 58.4
 
-The filter misses one row of the specification at one crossing, which stays listed in signoff/pending (key
-crossings) with its figure: at ss_hot_high the passband deviation to 5.0 MHz is 0.614 dB. There the cdta's loop
-phase is +0.068 degree and g of x- lies 0.7 % above g of x+ (table below), and the trim code is 12, so the edge
-factor is near the bottom of its window, where the ladder's group delay multiplies that lead. At ff_hot_low_vdd
-the passband is 0.226 dB with a loop phase of -0.064 degree. At the other crossings every row of the
-specification that the filter bench measures is met. At ss_hot_high the transresistance (3.82 kOhm) and the edge
-prediction (2.03 %) are met too, against 5.86 kOhm and 4.35 % on the unit of commit 6d4b0cd. The band edge follows the MIM corner, which the
-DC test cannot see, so edge_typical, a row that the specification sets at the typical corner only, does not
-apply here (the crossing run prints it as missed at all four). The rest level of vout and
-the read error, rows of the project's own, miss at every crossing, as they do at the locked corners.
+The filter misses two rows of the specification at ss_hot_high, which stay listed in signoff/pending (key
+crossings) with their figures. The passband deviation to 5.0 MHz is 0.649 dB there. The cdta's loop phase is
++0.068 degree and g of x- lies 0.7 % above g of x+ (table below), and the edge factor sits near the bottom of its
+window, where the ladder's group delay multiplies that lead. The edge prediction from the 27 C read misses by
+4.34 %, because g falls 3.6 % from 27 C to 85 C at the high resistor corner (654.8 against 631.0 uS), as the
+res_high_po of the constant-gm core warms. The prediction from the read at temperature is 0.54 % off. On commit
+2f2a3da the read lay 3.08 % low, the trim kept g higher, and the same prediction was met at 2.03 %. At
+ff_hot_low_vdd the passband is 0.222 dB with a loop phase of -0.064 degree. The read error is met at every
+crossing now (-0.12 to -0.32 %). vout at rest misses at three crossings, as at the locked corners. The band edge
+follows the MIM corner, which the DC test cannot see, so edge_typical, a row that the specification sets at the
+typical corner only, does not apply here (the crossing run prints it as missed at all four).
 
 CDTA
 ----
 
-One cdta at ig = 50 uA with 15 pF on z, its outputs into other cdta units through 300 Ohm (cdta bench).
+One cdta at ig = 50 uA with 15 pF on z, its outputs into other cdta units through 300 Ohm (cdta bench). The unit
+is the one of the locked corners, so these figures are those of commit 2f2a3da to the digits printed there.
 
 .. list-table::
    :header-rows: 1
@@ -158,6 +172,21 @@ One cdta at ig = 50 uA with 15 pF on z, its outputs into other cdta units throug
      - 66.9
      - 69.6
      - 59.9
+   * - z offset (mV)
+     - -0.88
+     - -3.32
+     - -5.89
+     - -3.85
+   * - z-node balance (uA)
+     - -0.130
+     - -0.140
+     - -0.229
+     - -0.274
+   * - tail margin at z - 0.1 V (mV)
+     - 45.7
+     - 31.9
+     - 85.4
+     - 304.2
    * - supply current (uA)
      - 893
      - 912
@@ -171,10 +200,11 @@ One cdta at ig = 50 uA with 15 pF on z, its outputs into other cdta units throug
 
 The loop phase misses at ss_hot_high (+0.068 degree) and ff_hot_low_vdd (-0.064 degree), and the ratio at the
 same two crossings (1.0072 and 0.9973). Both are project rows (cdta_loop_phase and cdta_ratio), met at the locked
-corners, and these two crossings are listed under the key crossings.
+corners, and these two crossings are listed under the key crossings. The tail keeps 31.9 mV at the low end of the
+2 MHz swing at ss_hot_high, under the 50 mV that the linearised transconductor must keep.
 
-Bias, output stage and test mux
--------------------------------
+Bias, output stage and test level
+---------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +217,7 @@ Bias, output stage and test mux
    * - start-up, settled ratio
      - 1.00000
      - 1.00000
-     - 0.99999
+     - 1.00000
      - 1.00000
    * - core current after a forced start (uA)
      - 31.60
@@ -208,11 +238,31 @@ Bias, output stage and test mux
      - 72.7
      - 71.1
      - 59.9
-   * - unity-gain frequency (MHz)
+   * - output stage unity-gain frequency (MHz)
      - 33.8
      - 23.4
      - 23.1
      - 35.3
+   * - pad loop phase margin (deg)
+     - 83.1
+     - 72.1
+     - 72.1
+     - 65.0
+   * - pad loop unity-gain frequency (MHz)
+     - 1.60
+     - 4.75
+     - 4.82
+     - 12.71
+   * - dump loop phase margin (deg)
+     - 83.6
+     - 71.3
+     - 70.5
+     - 63.7
+   * - dump loop unity-gain frequency (MHz)
+     - 1.40
+     - 4.40
+     - 4.54
+     - 12.31
 
 .. list-table::
    :header-rows: 1
@@ -232,26 +282,38 @@ Bias, output stage and test mux
      - 293
      - 225
      - 167
+   * - force gate (Ohm)
+     - 66
+     - 41
+     - 31
+     - 21
    * - force step over VDD
      - 0.0601
      - 0.0601
      - 0.0600
      - 0.0600
    * - read error from stray z current (%)
-     - -0.256
      - -0.078
-     - -0.054
-     - -0.027
+     - -0.031
+     - -0.020
+     - -0.010
+   * - z capacitance of the mux (fF)
+     - 180
+     - 185
+     - 165
+     - 156
    * - precharge level over VDD
      - 0.6999
      - 0.7000
      - 0.7001
      - 0.7000
    * - z leakage (nA)
-     - 0.015
-     - 0.070
-     - 0.101
-     - 0.016
+     - 0.023
+     - 0.354
+     - 6.935
+     - 0.031
 
-The bias starts on a slow supply ramp and on pd release at every crossing, the output stage keeps at least
-59.9 degrees of phase margin, and the test mux stays within the figures of the locked corners.
+The bias starts on a slow supply ramp and on pd release at every crossing. The output stage keeps at least 59.9
+degrees of phase margin, and the test level's pad and dump loops at least 63.7 degrees. The force gate measures
+21 to 66 Ohm, and the stray z current shortens the forced step by at most 0.078 %. The z leakage through the off
+force gate is 6.9 nA at ff_hot_low_vdd, against 0.10 nA with the gate at L = 0.25 um on commit 2f2a3da.

@@ -373,8 +373,11 @@ transconductor section of the plan was then rewritten, and reviewed again (E4).
    * - R8
      - The crossings of doc/crossings.rst predate the regulated pad bus.
      - medium
-     - Open until the unit is frozen. The crossings stay listed in signoff/pending.
-     - signoff/pending, crossings.
+     - The crossings were run again on the circuit of the CI run that the README names. The read error is met
+       at all four. The passband and the edge prediction miss at ss_hot_high, the cdta's loop phase and ratio
+       there and at ff_hot_low_vdd, and vout's rest level at three crossings. They stay listed until the unit
+       is linearised and frozen.
+     - doc/crossings.rst, signoff/pending (crossings).
    * - R9
      - pd_current at ff_hot (9.38 uA) and edge_typical (5.901 MHz) are met with little room.
      - low
