@@ -507,6 +507,22 @@ Operating point of the stability bench
    fallback transient to 40 us (optran), as the command benches do. The divider that was kept converges without
    the fallback at tt, ss_cold and ff_hot, and the operating point and the transient agree within 0.1 %.
 
+Second copy of test_level in the test_mux bench
+   Once the two amplifiers stood apart from the rest of test_level, the test_mux bench stopped at every corner with
+   undefined parameters (``make crossings`` on commit 1968695). signoff supplies test_mux and test_level with every
+   subcircuit of their files, and drops its own cells from the deck's includes, but the deck's include of
+   circuit/test_level.spice still defined test_sense, test_amp and test_level_core. ngspice ignored the second
+   definitions and lost the parameters of test_level_core. The deck now takes both blocks from signoff alone. CI
+   runs this bench for no row, so it did not show there.
+
+Edge prediction at ss_hot_high
+   With the read accurate to 0.3 %, the crossing ss_hot_high (ss, 1.62 V, 85 C, resistors and MIM high) keeps code
+   11, and g falls from 654.8 uS at 27 C to 631.0 uS at 85 C, so the edge predicted from the 27 C read misses by
+   4.34 % against 3 % (``make crossings`` on commit 1968695). On commit 2f2a3da the read lay 3.08 % low there, the
+   trim set g higher, and the prediction came to 2.03 %. The drift is the constant-gm core's res_high_po, -3.6 %
+   from 27 to 85 C at the high resistor corner, beyond the plan's +-0.75 % allowance, and the crossing stays
+   listed.
+
 Drawn core
 ----------
 
