@@ -519,9 +519,9 @@ Edge prediction at ss_hot_high
    With the read accurate to 0.3 %, the crossing ss_hot_high (ss, 1.62 V, 85 C, resistors and MIM high) keeps code
    11, and g falls from 654.8 uS at 27 C to 631.0 uS at 85 C, so the edge predicted from the 27 C read misses by
    4.34 % against 3 % (``make crossings`` on commit 1968695). On commit 2f2a3da the read lay 3.08 % low there, the
-   trim set g higher, and the prediction came to 2.03 %. The drift is the constant-gm core's res_high_po, -3.6 %
-   from 27 to 85 C at the high resistor corner, beyond the plan's +-0.75 % allowance, and the crossing stays
-   listed.
+   trim set g higher, and the prediction came to 2.03 %. The drift of -3.6 % from 27 to 85 C is near the -3.3 %
+   that res_high_po alone gives a constant-gm core at 85 C, and beyond the plan's +-0.75 % allowance. It was not
+   traced further, and the crossing stays listed.
 
 Drawn core
 ----------
