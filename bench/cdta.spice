@@ -70,7 +70,7 @@ let vstart = vref - 0.2
 let vstop = vref + 0.2
 set vref_v = "$&vref"
 * the output devices' drain-source and saturation voltages along the sweep, for their margins
-save all @m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xtail.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+save all @m.xdut.xpair_z.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xpair_z.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xtail.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtail.msky130_fd_pr__nfet_01v8[vdsat]
 dc vforce $&vstart $&vstop 1m
 let vz0 = 1e30
 meas dc vz0 when i(vmeas_xp)=0 > /dev/null
@@ -113,8 +113,8 @@ echo "iz_balance_uA = $&iz_balance_ua"
 
 * saturation margins, |vds| less |vdsat| in mV, at the ends of the 2 MHz full-scale swing (z +- 0.1 V);
 * bench/cdta_margins.py picks the smallest of the output devices
-let sat_pair_z = 1000*(abs(@m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpair_z.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_pair_ref = 1000*(abs(@m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_pair_z = 1000*(abs(@m.xdut.xpair_z.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xpair_z.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let sat_pair_ref = 1000*(abs(@m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xpair_ref.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let sat_load_p = 1000*(abs(@m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xload_p.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_load_n = 1000*(abs(@m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xload_n.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_tail = 1000*(abs(@m.xdut.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
@@ -232,26 +232,40 @@ end
 let idd_ua = -1e6*idd_avg
 echo "idd_ua = $&idd_ua"
 
-* harmonics by correlation over four periods
+* harmonics of each output by correlation over four periods; x+ prints as thd_x, x- as thd_xn
 let ixp = i(vmeas_xp)
-let harmonic = vector(8)
-let order = 1
-repeat 7
-  let wt = 2*pi*2e6*order*time
-  let cosine_part = ixp*cos(wt)
-  let sine_part = ixp*sin(wt)
-  let hc = 1e30
-  let hs = 1e30
-  meas tran hc integ cosine_part from=2.5u to=4.5u > /dev/null
-  meas tran hs integ sine_part from=2.5u to=4.5u > /dev/null
-  if failed(hc) | failed(hs)
-    echo "error: harmonic correlation"
+let ixn = i(vmeas_xn)
+let first_output = 1
+foreach output xp xn
+  let harmonic = vector(8)
+  let order = 1
+  repeat 7
+    let wt = 2*pi*2e6*order*time
+    let cosine_part = i$output*cos(wt)
+    let sine_part = i$output*sin(wt)
+    let hc = 1e30
+    let hs = 1e30
+    meas tran hc integ cosine_part from=2.5u to=4.5u > /dev/null
+    meas tran hs integ sine_part from=2.5u to=4.5u > /dev/null
+    if failed(hc) | failed(hs)
+      echo "error: harmonic correlation of $output"
+    end
+    let harmonic[order] = 1e6*sqrt(hc^2 + hs^2)
+    let order = order + 1
   end
-  let harmonic[order] = 1e6*sqrt(hc^2 + hs^2)
-  let order = order + 1
+  let distortion = sqrt(harmonic[2]^2 + harmonic[3]^2 + harmonic[4]^2 + harmonic[5]^2 + harmonic[6]^2 + harmonic[7]^2)
+  let thd_pct = 100*distortion/harmonic[1]
+  let h2_pct = 100*harmonic[2]/harmonic[1]
+  let h3_pct = 100*harmonic[3]/harmonic[1]
+  if first_output
+    set suffix = x
+  else
+    set suffix = xn
+  end
+  let first_output = 0
+  echo thd_{$suffix}_pct = $&thd_pct
+  echo h2_{$suffix}_pct = $&h2_pct
+  echo h3_{$suffix}_pct = $&h3_pct
 end
-let distortion = sqrt(harmonic[2]^2 + harmonic[3]^2 + harmonic[4]^2 + harmonic[5]^2 + harmonic[6]^2 + harmonic[7]^2)
-let thd_x_pct = 100*distortion/harmonic[1]
-echo "thd_x_pct = $&thd_x_pct"
 .endc
 .end

@@ -47,7 +47,7 @@ XN_TO = {1: "p1", 2: "p1", 3: "p2", 4: "p3", 5: "p4", 6: "p5", 7: "p6"}
 SOURCE_R = 200e3
 SOURCE_C = 0.34e-12
 
-KIT = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
+KIT = {"n": "sky130_fd_pr__nfet_01v8", "nl": "sky130_fd_pr__nfet_01v8_lvt", "p": "sky130_fd_pr__pfet_01v8"}
 # injection points of the transfer run, where the outputs land; an input stage's own part lands on its z, whose
 # transfer to vout is that of its p within 1 % at tt, so the p transfer stands in for it
 INJECTIONS = {"p1": "iin", "n7": "xdut.n7"}
@@ -86,7 +86,7 @@ def subcircuit_devices(text, name):
         if len(fields) < 6 or not fields[0].lower().startswith("x") or fields[5] not in KIT.values():
             continue
         m = re.search(r"\bm=(\d+)", line)
-        kind = "n" if fields[5] == KIT["n"] else "p"
+        kind = {model: key for key, model in KIT.items()}[fields[5]]
         devices.append((fields[0].lower(), fields[1], fields[2], fields[3], kind, int(m.group(1)) if m else 1))
     return devices
 

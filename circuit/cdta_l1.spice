@@ -1,5 +1,6 @@
 * one cdta unit with its integrating capacitor cl1, drawn as one leaf cell
-* the devices equal those of the cdta subcircuit, with the shared input stage written out twice
+* the devices equal those of the cdta subcircuit, with the shared input stage written out twice and xfeed
+* larger for the drawn wiring
 .subckt cdta_l1 p n z xp xn ig ii vdd vss
 
 * p input
@@ -33,29 +34,36 @@ xmirror_cascode_out z cascode_n output_source vss sky130_fd_pr__nfet_01v8 w=14 l
 xmirror_out output_source mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 mult=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * transconductor, z against ref
-* w/l for g = 650 uA/V at 200 uA a side, 1.06 um against the 0.5 % that the replica pair took off x+ at ss_cold
-xpair_z xn z tail vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.35 m=8 mult=8 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-xpair_ref xp ref tail vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.35 m=8 mult=8 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-* 8 units of the ig diode give 400 uA, wide for a v_dsat near 85 mV under the pair at ss_cold;
-* l = 1 um so that the diode, an eighth of the tail at the same density, has 54 um2 (sigma(g) between units)
-xtail tail ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=32 mult=32 ad=3.944 as=3.944 pd=27.78 ps=27.78
-* four times the replica load each
-xload_p xp bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=16 mult=16 ad=2.813 as=2.813 pd=19.98 ps=19.98
-xload_n xn bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=16 mult=16 ad=2.813 as=2.813 pd=19.98 ps=19.98
+* low-threshold pair: at ss and 0 C it needs 0.15 V less gate drive than nfet_01v8 of the same size and
+* current, which leaves the tail 81 mV over its v_dsat at the low end of the 2 MHz swing rather than 46 mV,
+* where the tail's conductance made H2 (design notes, Low-threshold pair); w/l for g = 650 uA/V at 250 uA a
+* side, an overdrive 1.25 times the former 0.31 V, for H3 near a quarter of a percent
+xpair_z xn z tail vss sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.35 m=8 mult=8 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+xpair_ref xp ref tail vss sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.35 m=8 mult=8 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+* 10 units of the ig diode give 500 uA, wide for a v_dsat near 85 mV under the pair at ss_cold;
+* l = 1 um so that the diode, a tenth of the tail at the same density, has 54 um2 (sigma(g) between units)
+xtail tail ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=40 mult=40 ad=3.944 as=3.944 pd=27.78 ps=27.78
+* five times the replica load each
+xload_p xp bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=20 mult=20 ad=2.813 as=2.813 pd=19.98 ps=19.98
+xload_n xn bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=20 mult=20 ad=2.813 as=2.813 pd=19.98 ps=19.98
 
-* lead capacitors
-* z to tail leads x+ and lags x- by about 0.04 deg each, leaving their sum to xfeed
-xlead z tail sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* z to x+ makes up the input and x node lag on x+; 10.04 um rather than 9.9 um takes up the 0.006 to 0.017 deg that the tail's drain adds
-xfeed z xp sky130_fd_pr__cap_mim_m3_1 w=10.04 l=10.04
+* lead and balance capacitors
+* the tail's capacitance to ground lags x+ and leads x- alike, so it shares xfeed's lead between the two
+* outputs; a pfet gate (inverted at every corner) rather than a MIM, so that against xfeed it grows at ff_hot
+* and shrinks at ss_cold, as the load gate node's lag does; 21 um2 sets x+ and x- within 0.01 deg at ss_cold
+xtail_cap vdd tail vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98
+* z to x+ makes up the lag of both outputs, the input drive node's 0.13 deg on each and the x nodes'; 10.7 um
+* against the schematic unit's 10.04 um takes up the 0.04 to 0.07 deg that the drawn wiring on x- and the drive
+* nodes adds (design notes, Drawn core)
+xfeed z xp sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
 
-* load bias from an eighth-scale replica that sees z too
+* load bias from a tenth-scale replica that sees z too
 * 50 uA from the bias: its vt mismatch sets most of sigma(g), so it has four tail fingers rather than two
 xig ig ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=4 mult=4 ad=3.944 as=3.944 pd=27.78 ps=27.78
 xreplica_tail replica_tail ig vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 m=4 mult=4 ad=3.944 as=3.944 pd=27.78 ps=27.78
-* wider than an eighth of the pair, so that replica_tail sits on tail
-xreplica_pair_ref bias_replica ref replica_tail vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.35 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
-xreplica_pair_z bias_replica z replica_tail vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.35 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
+* wider than a tenth of the pair, so that replica_tail sits on tail
+xreplica_pair_ref bias_replica ref replica_tail vss sky130_fd_pr__nfet_01v8_lvt w=0.76 l=0.35 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xreplica_pair_z bias_replica z replica_tail vss sky130_fd_pr__nfet_01v8_lvt w=0.76 l=0.35 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
 * holds the replica load drain near the x level
 xreplica_cascode bias_replica level replica_drain replica_drain sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=10 mult=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xreplica_load replica_drain bias_replica vdd vdd sky130_fd_pr__pfet_01v8 w=9.7 l=0.5 m=4 mult=4 ad=2.813 as=2.813 pd=19.98 ps=19.98
@@ -104,7 +112,7 @@ xdivider20 d19 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xref_cap ref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * cl1, the s2 integrating capacitor less the z node's own share, in 16 equal units
-* 15.03 pF = 16 x 2 fF/um2 x (21.52 + 0.15 um)^2
-xcl1 z vss sky130_fd_pr__cap_mim_m3_1 w=21.52 l=21.52 m=16 mult=16
+* 15.07 pF = 16 x 2 fF/um2 x (21.55 + 0.15 um)^2
+xcl1 z vss sky130_fd_pr__cap_mim_m3_1 w=21.55 l=21.55 m=16 mult=16
 
 .ends cdta_l1

@@ -1,9 +1,9 @@
 * midlad top level: seven cdta states of the elliptic ladder, bias, test mode and output stage
 .include ladder_values.spice
 
-* z node capacitance taken off each integrating capacitor: the cdta's own 0.27 pF at tt (its bench, cz_pf),
+* z node capacitance taken off each integrating capacitor: the cdta's own 0.23 pF at tt (its bench, cz_pf),
 * 0.17 pF of test_mux and the 60 fF wire estimate below
-.param cz_unit = 0.49p
+.param cz_unit = 0.455p
 * mim unit: 2 fF/um2 on (w + 0.15 um)(l + 0.15 um), square plates
 .param mim_ca = 2e-15
 .param mim_dw = 0.15

@@ -10,7 +10,7 @@ import pya
 GDS = "build/gds/cdta_l1.gds"
 PNG = "doc/plots/cdta_l1.png"
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (86, 20)}
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (86, 20), (125, 44)}
 
 view = pya.LayoutView()
 view.load_layout(GDS, True)

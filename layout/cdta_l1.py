@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-# devices of the cdta unit: name, type, w, l, fingers, drain, gate, source, body
+# devices of the cdta unit: name, type (n, p, or nl for the low-threshold nfet), w, l, fingers, drain, gate, source, body
 DEVICES = [
     ("input_p_source", "p", 17, 0.5, 5, "p", "bias_p", "vdd", "vdd"),
     ("input_p_common_gate", "p", 10, 0.18, 7, "z", "drive_p", "p", "p"),
@@ -22,17 +22,18 @@ DEVICES = [
     ("mirror_in", "n", 14, 1, 4, "mirror_source", "mirror", "vss", "vss"),
     ("mirror_cascode_out", "n", 14, 1, 4, "z", "cascode_n", "output_source", "vss"),
     ("mirror_out", "n", 14, 1, 4, "output_source", "mirror", "vss", "vss"),
-    ("pair_z", "n", 1.06, 0.35, 8, "xn", "z", "tail", "vss"),
-    ("pair_ref", "n", 1.06, 0.35, 8, "xp", "ref", "tail", "vss"),
-    ("tail", "n", 13.6, 1, 32, "tail", "ig", "vss", "vss"),
-    ("load_p", "p", 9.7, 0.5, 16, "xp", "bias_replica", "vdd", "vdd"),
-    ("load_n", "p", 9.7, 0.5, 16, "xn", "bias_replica", "vdd", "vdd"),
+    ("pair_z", "nl", 0.85, 0.35, 8, "xn", "z", "tail", "vss"),
+    ("pair_ref", "nl", 0.85, 0.35, 8, "xp", "ref", "tail", "vss"),
+    ("tail", "n", 13.6, 1, 40, "tail", "ig", "vss", "vss"),
+    ("load_p", "p", 9.7, 0.5, 20, "xp", "bias_replica", "vdd", "vdd"),
+    ("load_n", "p", 9.7, 0.5, 20, "xn", "bias_replica", "vdd", "vdd"),
     ("ig", "n", 13.6, 1, 4, "ig", "ig", "vss", "vss"),
     ("replica_tail", "n", 13.6, 1, 4, "replica_tail", "ig", "vss", "vss"),
-    ("replica_pair_ref", "n", 1.19, 0.35, 1, "bias_replica", "ref", "replica_tail", "vss"),
-    ("replica_pair_z", "n", 1.19, 0.35, 1, "bias_replica", "z", "replica_tail", "vss"),
+    ("replica_pair_ref", "nl", 0.76, 0.35, 1, "bias_replica", "ref", "replica_tail", "vss"),
+    ("replica_pair_z", "nl", 0.76, 0.35, 1, "bias_replica", "z", "replica_tail", "vss"),
     ("replica_cascode", "p", 10, 0.18, 10, "bias_replica", "level", "replica_drain", "replica_drain"),
     ("replica_load", "p", 9.7, 0.5, 4, "replica_drain", "bias_replica", "vdd", "vdd"),
+    ("tail_cap", "p", 5.2, 4, 1, "vdd", "tail", "vdd", "vdd"),
     ("ii", "n", 5, 1, 1, "ii", "ii", "vss", "vss"),
     ("ii_copy", "n", 5, 1, 1, "bias_p", "ii", "vss", "vss"),
     ("bias_p", "p", 10, 0.5, 1, "bias_p", "bias_p", "vdd", "vdd"),
@@ -50,16 +51,15 @@ DEVICES = [
 
 # mim capacitors: name, top plate, bottom plate, w, l, units
 CAPACITORS = [
-    ("feed", "z", "xp", 10.04, 10.04, 1),
-    ("lead", "z", "tail", 5, 5, 1),
-    ("cl1", "z", "vss", 21.52, 21.52, 16),
+    ("feed", "z", "xp", 10.7, 10.7, 1),
+    ("cl1", "z", "vss", 21.55, 21.55, 16),
     ("input_p_compensation", "drive_p", "vss", 8, 8, 1),
     ("input_n_compensation", "drive_n", "vss", 8, 8, 1),
     ("ref_cap", "ref", "vss", 35, 35, 1),
 ]
 
 # lower left corners of the capacitors left of the rows, at the heights of their nets
-BESIDE = {"feed": 0.0, "lead": 13.0, "input_p_compensation": 112.0, "input_n_compensation": 124.0}
+BESIDE = {"feed": 0.0, "input_p_compensation": 112.0, "input_n_compensation": 124.0}
 
 # z level divider: units of 200 um, taken from the top at ref
 DIVIDER = {"units": 20, "ref_after": 6, "w": 0.35, "l": 200, "segments": 2}
@@ -69,11 +69,12 @@ DIVIDER = {"units": 20, "ref_after": 6, "w": 0.35, "l": 200, "segments": 2}
 ROWS = [
     [("pair", ["pair_z", "pair_z", "pair_ref", "pair_ref", "pair_ref", "pair_ref", "pair_z", "pair_z"] * 2),
      ("replica_pair", ["replica_pair_z", "replica_pair_ref"]),
-     ("tail", ["tail"] * 16 + ["replica_tail"] * 2 + ["ig"] * 4 + ["replica_tail"] * 2 + ["tail"] * 16)],
+     ("tail", ["tail"] * 20 + ["replica_tail"] * 2 + ["ig"] * 4 + ["replica_tail"] * 2 + ["tail"] * 20)],
     [("loads", ["load_p", "load_p", "load_n", "load_n", "load_n", "load_n", "load_p", "load_p"] * 2
-      + ["replica_load"] * 4
+      + ["load_p", "load_n", "load_n", "load_p"] + ["replica_load"] * 4 + ["load_p", "load_n", "load_n", "load_p"]
       + ["load_p", "load_p", "load_n", "load_n", "load_n", "load_n", "load_p", "load_p"] * 2),
      ("replica_cascode", ["replica_cascode"] * 10),
+     ("tail_cap", ["tail_cap"]),
      ("replica", ["replica"] * 2),
      ("drop_follower", ["drop_follower"] * 4)],
     [("input_mirrors", ["input_p_gain"] * 2 + ["input_p_diode"] + ["input_p_gain"] * 2
@@ -105,7 +106,7 @@ LAYERS = {
     "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44), "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "met3_label": (70, 5),
+    "met3_label": (70, 5), "lvtn": (125, 44),
 }
 
 # wide drains reached by local interconnect alone, with met1 only at their upper ends, to keep the
@@ -190,7 +191,7 @@ class Strip:
         self.islands = fingers(pattern)
         # a dummy at each end, with gate, drain and source on one net: it shares the end diffusion
         # where that is a supply or the body, and stands apart on the body otherwise
-        quiet = {self.body, "vss" if self.kind == "n" else "vdd"}
+        quiet = {self.body, "vdd" if self.kind == "p" else "vss"}
         first, last = self.islands[0], self.islands[-1]
         if first[0][0] in quiet:
             first[0].insert(0, first[0][0])
@@ -212,7 +213,7 @@ class Strip:
         up, down = [], []
         x0, y0 = x + RING + RING_SIDE, y + RING + RING_BOTTOM
         w, l = self.w, self.l
-        implant, other = ("nsdm", "psdm") if self.kind == "n" else ("psdm", "nsdm")
+        implant, other = ("psdm", "nsdm") if self.kind == "p" else ("nsdm", "psdm")
         cursor = x0
         for diffusion, gates in self.islands:
             width = len(gates) * (l + DIFF_CONTACT) + DIFF_CONTACT
@@ -242,6 +243,9 @@ class Strip:
             cursor += width + STRIP_GAP / 2
         right = cursor - STRIP_GAP / 2
         drawing.box(implant, x0 - 0.125, y0 - 0.125, right + 0.125, y0 + w + 0.125)
+        if self.kind == "nl":
+            # low-threshold implant over the whole strip, dummies included, 0.18 um round its gates
+            drawing.box("lvtn", x0 - 0.18, y0 - 0.18, right + 0.18, y0 + w + 0.18)
         drawing.box("npc", x0 + DIFF_CONTACT - 0.1 - max(0, 0.165 - l / 2), y0 - HEAD_LOW - 0.01,
                     right - DIFF_CONTACT + 0.1 + max(0, 0.165 - l / 2), y0 - HEAD_HIGH + 0.01)
 

@@ -31,7 +31,7 @@ def extracted_copy(drop=None):
     index = 0
     for line in schematic.splitlines():
         fields = line.split()
-        if len(fields) < 6 or not fields[0].startswith("x") or not fields[5].endswith("fet_01v8"):
+        if len(fields) < 6 or not fields[0].startswith("x") or not fields[5].endswith(("fet_01v8", "fet_01v8_lvt")):
             continue
         if fields[0] == drop:
             continue
@@ -46,10 +46,11 @@ def extracted_copy(drop=None):
 def test_drawn_fingers_are_counted():
     fingers = thd_trace.drawn_fingers(extracted_copy())
     assert set(fingers) == set(thd_trace.UNIT_DEVICES)
-    assert fingers["tail"][1] == 32
+    assert fingers["tail"][1] == 40
     assert fingers["pair_z"][1] == 8
     assert fingers["input_p_common_gate"][1:] == (7, "p")
     assert fingers["mirror_out"][2] == "n"
+    assert fingers["pair_z"][2] == "nl"
 
 
 def test_drawn_fingers_missing_a_device_fail():
