@@ -1287,3 +1287,125 @@ Where the attempts stand
    1.01 pF at tt in attempts 4 to 6 against 0.27 pF in the present unit, which the integrating capacitors
    would take up. The bias block's trim span, the drawn core and the test mode's read were not changed for any
    attempt.
+
+Low-threshold pair
+------------------
+
+The unit of circuit/cdta.spice now has a low-threshold pair (nfet_01v8_lvt) at 1.25 times the tail current, and a
+pfet gate on the tail in place of the z-to-tail MIM lead. The replica-biased loads stay. Figures in this section come
+from ``signoff sim`` on the circuits of commit 0ed37b5 and on development copies of it (cdta bench at ig = 50 uA,
+thd and filter benches with S2 extracted, outside CI and without mismatch samples), and from the trace script of
+Sources of distortion run on the thd bench's folder at ss_cold::
+
+    signoff sim signoff/midlad.toml cdta --corner ss_cold --samples 0 --out RUN
+    signoff sim signoff/midlad.toml thd --corner ss_cold --samples 0 --out RUN
+    build/venv/bin/python3 bench/thd_trace.py RUN/spec/thd/ss_cold
+
+Why a low-threshold pair
+   A dc run of one pair device (8 fingers of 1.06/0.35 um, 200 uA, source 0.3 V over vss, ss and 0 C) needs
+   1.340 V on its gate as nfet_01v8 and 1.194 V as nfet_01v8_lvt, so the low-threshold pair leaves the tail 146 mV
+   more at the same z level. The first development copy changed the pair and the replica pair to nfet_01v8_lvt and
+   nothing else: at ss_cold the tail's margin at the low end of the swing rose from 45.6 to 139.5 mV and H2 of x+
+   fell from 0.369 to 0.028 %, while H3 stayed at 0.49 %. The second spent part of that room on a larger overdrive:
+   the tail has 40 fingers (500 uA at ig = 50 uA) rather than 32, the loads 20 fingers rather than 16, the pair
+   0.85 um fingers rather than 1.06 um, so that g holds at an overdrive 1.25 times the former, and the replica pair
+   0.76 um, a tenth of the pair's current at the former excess width. H3 of x+ fell to about half.
+
+Balance of the two outputs
+   xlead (z to tail) led x+ and lagged x-, so it is gone. A capacitance from the tail to vss lags x+ and leads x- by
+   the same amount, as in the attempts of Phase of one output, and it is made as a pfet gate (5.2/4 um, source,
+   drain and well on vdd), whose capacitance against xfeed grows at ff_hot and shrinks at ss_cold. Two fingers of
+   6.5/4 um moved x+ by -0.19 to -0.22 degree at the three corners and overshot (x+ -0.136, x- +0.125 degree at
+   ss_cold, with xfeed at 9.8 um); one of 5.2/4 um with xfeed at 10.04 um sets both outputs within 0.01 degree at
+   ss_cold, where the row cdta_phase_5m judges x+.
+
+   ==========================  ============  ============  ============  ============  =========
+   cdta bench                  unit, tt      unit, ss_cold new, tt       new, ss_cold  new, ff_hot
+   ==========================  ============  ============  ============  ============  =========
+   g_uS                        661.5         655.7         667.1         657.4         638.9
+   ratio_xn_xp                 0.9995        0.9997        1.0008        1.0010        0.9992
+   vz_offset_mv                -2.94         -0.88         -3.51         -0.17         -8.55
+   phase_err_5m_deg (x+)       +0.236        +0.192        +0.066        +0.004        +0.083
+   phase_xn_5m_deg             -0.217        -0.152        -0.081        +0.008        -0.113
+   loop_phase_5m_deg           +0.018        +0.040        -0.015        +0.012        -0.030
+   thd_x_pct (x+)              0.464         0.619         0.231         0.260         0.203
+   h2_x_pct                    0.201         0.369         0.049         0.064         0.085
+   h3_x_pct                    0.419         0.497         0.226         0.252         0.183
+   thd_xn_pct                                              0.300         0.493
+   h2_xn_pct                                               0.208         0.427
+   margin_tail_lo_mv           168.9         45.6          219.4         81.4          353.1
+   least load margin, mV       102.6         90.0          101.6         89.7          133.4
+   idd_ua                      920.3         892.6         1021.2        990.9         1050.6
+   cz_pf                       0.270         0.297         0.234         0.256         0.218
+   ==========================  ============  ============  ============  ============  =========
+
+   At ss_cold and trim code 15 (ig = 62.8 uA, from Stack at ss_cold and trim code 15, in a development copy of the
+   bench) the least output margin is 74.7 mV and the tail's 41.4 mV at the low end of the swing (120.5 mV at the
+   high end), g is 711.6 uS and the loop sum -0.058 degree; the kept code at ss_cold is 11.
+
+   The unit column is the unit of commit fdc2f9a, run with the same bench before it printed x-. The mean
+   sigma(g)/g of the matching bench's ten samples at tt is 0.381 % (the second development copy, whose dc circuit
+   is the new unit's). z carries 36 fF less at tt, so cz_unit falls from 0.49 to 0.455 pF.
+
+Drawn core
+   cdta_l1 was drawn again from the new unit by layout/cdta_l1.py: the pair and replica pair carry the lvtn layer over
+   their whole strip, dummies included, the tail row has 20 fingers each side of the replica and the ig diode, the
+   loads take four more fingers each in the middle of their common-centroid row around the replica load, and the
+   pfet gate stands in the load row. The first extraction gave a loop sum of -0.076, -0.049 and -0.096 degree at
+   tt, ss_cold and ff_hot, against -0.015, +0.012 and -0.030 on the schematic; the drawn wiring still lags x- most,
+   as in the first drawing. xfeed of the drawn core is 10.7 um against the schematic unit's 10.04 um, and
+   signoff/cdta_l1.toml is then at SIGNOFF PASS. CL1 is 16 units of 21.55 um (15.07 pF), its share of cl1_nom
+   with the new z capacitance.
+
+THD of the filter
+   thd bench, S2 extracted, no mismatch samples:
+
+   =============================  ==================  ==================
+   figure                         unit of fdc2f9a     new unit
+   =============================  ==================  ==================
+   thd_pct, tt (code 6)           0.953               0.833
+   h2_pct, h3_pct, tt             0.050, 0.896        0.223, 0.739
+   thd_code_up_pct, tt (code 7)   1.46                0.956
+   thd_pct, ss_cold (code 11)     1.484               1.369
+   h2_pct, h3_pct, ss_cold        1.388, 0.381        1.311, 0.160
+   =============================  ==================  ==================
+
+   The unit's own H3 halved, but H3 at vout at tt fell by a sixth only: the edge at code 6 is now 5.99 MHz against
+   5.90 MHz (schematic S2, 6.00 MHz), and 6 MHz lies nearer the edge, where the ladder carries it to vout with more
+   gain. thd and thd_code_up are met at tt with 0.17 and 0.04 % of room. At ss_cold THD still misses, on H2.
+
+H2 at ss_cold with the new unit
+   The trace at ss_cold (code 11) gives 1.33 % of H2 at vout from the units' outputs, 0.27 % from iv_out and 0.02 %
+   from the inputs (vout itself 1.30 %). Each tail now sits at a mean v_ds of 211 to 213 mV, against 171 to 174 mV
+   before, its current follows its node with 124 to 127 uS (145 to 151 uS before), and a quarter of the pair's
+   differential current times the tail current's fundamental over its mean gives 84 to 174 nA of H2, within 5 to 9
+   degrees of the measured 62 to 126 nA. The tail's modulation of g is still the cause. In the cdta bench it shows
+   on x- (0.43 % H2 at ss_cold, 0.21 % at tt), while on x+ the loads' copy of the tail's common-mode current
+   cancels it (0.06 %).
+
+   Four development copies were run on the cdta bench against it:
+
+   ====================================================  ===============  ===============  ==================
+   copy                                                  h2_xn ss_cold    h2_xn tt         loop sum ss_cold
+   ====================================================  ===============  ===============  ==================
+   new unit                                              0.427            0.208            +0.012
+   tail, ig diode and replica tail at 20.4/1.5 um        0.445                             +0.013
+   tail, ig diode and replica tail at 27.2/2 um          0.493            0.231            +0.014
+   pair and replica pair at L = 0.5 um, same W/L         0.419                             -0.032
+   pair and replica pair at L = 0.7 um, same W/L         0.454            0.300            -0.069
+   ====================================================  ===============  ===============  ==================
+
+   A dc run of one tail finger at 11.25 uA (ss, 0 C) shows why length does not help: g_ds is 2.86 uS at v_ds =
+   0.21 V at L = 1 um and 2.23 uS at L = 2 um, but 1.81 uS at 0.3 V and 1.43 uS at 0.4 V at L = 1 um. The tail's
+   conductance falls with its v_ds, not with its length, at this distance from saturation, and the stack at 1.62 V
+   gives the tail about 0.21 V once the pair runs at the larger overdrive that H3 at tt needs. The first
+   development copy (low-threshold pair at the former current) gives the tail the room but not H3 at code 7. The
+   remaining ways are those of Linearised transconductor, or a tail whose current does not follow its node.
+
+The new unit against its budgets
+   Met at tt, ss_cold and ff_hot: the loop sum (within 0.03 degree), the ratio (within 0.001), the z-node balance
+   (0.13 to 0.28 uA), every output and tail margin over 50 mV at both ends of the swing, and x+ and x- within 0.01
+   degree at ss_cold. Missed: THD of each output (0.20 to 0.49 % against 0.15 %), the z offset at ff_hot (-8.55 mV
+   against 5 mV, -6.8 mV before), each output within 0.1 degree at ff_hot (x- -0.113), and the current at tt and
+   ff_hot (1021 and 1051 uA against 1000 uA). The trim mirror is unchanged, since g follows ig by the square law as
+   before.

@@ -327,16 +327,19 @@ transconductor section of the plan was then rewritten, and reviewed again (E4).
        edge at 5.90 MHz (code 6) THD is 0.95 %, and at code 7 (edge near 6.12 MHz) the same circuit gives 1.47 %.
      - high
      - The thd bench runs the 2 MHz case at tt once more with the kept code plus one and prints thd_code_up_pct,
-       held by a project row at 1 %. It misses at 1.47 % and is listed until the transconductor is linearised.
+       held by a project row at 1 %. With the low-threshold pair at 1.25 times the tail current (design notes,
+       Low-threshold pair) the unit's own H3 halves, and thd_code_up is 0.956 % at tt.
      - project row thd_code_up.
    * - R2
      - H3 at tt and H2 at ss_cold have different causes, and the ss_cold one was not known.
      - high
      - Traced by the script of the design notes (Sources of distortion). Both come from the units'
-       transconductors. H3 is the square-law pair's own. H2 at ss_cold is the tail's conductance near the edge of
-       saturation, which modulates the pair's g. No device leaves saturation. Three tail sizes and six linearised
-       development units were tried and recorded. None meets the unit's budget, so the unit is unchanged.
-     - rows thd and thd_code_up (pending), design notes.
+       transconductors. H3 is the square-law pair's own. H2 at ss_cold is the tail's conductance, which modulates
+       the pair's g. No device leaves saturation. The low-threshold pair gives the tail 40 mV more at the larger
+       overdrive, H3 at vout falls to 0.16 % and H2 to 1.31 % at ss_cold; the trace of the new unit puts H2 on the
+       tail still. Tail and pair lengths were tried on the new unit and recorded, with three tail sizes and six
+       linearised development units before them. THD at ss_cold stays missed at 1.37 %.
+     - rows thd (pending at ss_cold) and thd_code_up, cdta bench h2_xn_pct, design notes.
    * - R3
      - The test level's pad and dump loops had about 31 degrees of phase margin at tt and ff_hot, and no bench
        measured them.
@@ -375,8 +378,8 @@ transconductor section of the plan was then rewritten, and reviewed again (E4).
      - medium
      - The crossings were run again on the circuit of the CI run that the README names. The read error is met
        at all four. The passband and the edge prediction miss at ss_hot_high, the cdta's loop phase and ratio
-       there and at ff_hot_low_vdd, and vout's rest level at three crossings. They stay listed until the unit
-       is linearised and frozen.
+       there and at ff_hot_low_vdd, and vout's rest level at three crossings. The unit has changed since (design
+       notes, Low-threshold pair), and the crossings were not run again on it; signoff/pending says so.
      - doc/crossings.rst, signoff/pending (crossings).
    * - R9
      - pd_current at ff_hot (9.38 uA) and edge_typical (5.901 MHz) are met with little room.
