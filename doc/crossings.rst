@@ -2,11 +2,13 @@ Crossings
 =========
 
 The locked corners put slow devices with high resistors and capacitors, and fast devices with low ones. The
-specification's ranges also allow the four crossings below. The filter bench and the shortest bench of each block
-were run once at each of them, outside CI, by ``make crossings`` on commit 1968695, whose circuit is that of the CI
-run of 3bd7cdb (bench/crossings.toml, no mismatch samples). The test_mux bench was run again on commit 34957b1,
-after its deck stopped including test_level a second time. Every figure is from the schematic, with S2 as the
-extracted cdta_l1 in the filter bench.
+specification's ranges also allow the four crossings below. The filter bench and the cdta bench were run once at
+each of them, outside CI, by ``make crossings CROSSING_BENCHES="filter cdta"`` on commit b646443, whose circuit is
+that of commit 0ed37b5, the unit with the low-threshold pair (bench/crossings.toml, no mismatch samples). The
+start-up, stability and test_mux benches were last run at the crossings by ``make crossings`` on commit 1968695,
+and the test_mux bench again on commit 34957b1; they were not run again on the new unit, nor with the bias block's
+power-down clamps on the ig and ii lines, which came after b646443 and are off in operation. Every figure is from
+the schematic, with S2 as the extracted cdta_l1 in the filter bench.
 
 .. list-table::
    :header-rows: 1
@@ -51,83 +53,81 @@ Trimmed through the test mode at 27 C, then measured at the crossing's temperatu
      - ff_hot_low_vdd
      - ff_cold_low
    * - band edge (MHz)
-     - 6.728
-     - 5.134
-     - 5.291
-     - 6.654
+     - 6.770
+     - 5.019
+     - 5.202
+     - 6.659
    * - passband deviation to 5.0 MHz (dB)
-     - 0.095
-     - 0.649
-     - 0.222
-     - 0.146
+     - 0.096
+     - 2.269
+     - 0.231
+     - 0.116
    * - attenuation at 8 MHz (dB)
-     - 53.4
-     - 49.0
-     - 50.4
-     - 51.1
-   * - least attenuation, 8 to 100 MHz (dB)
+     - 55.9
      - 50.2
-     - 49.0
+     - 49.8
+     - 52.0
+   * - least attenuation, 8 to 100 MHz (dB)
      - 50.0
+     - 50.2
+     - 49.7
      - 50.1
    * - transresistance (kOhm)
-     - 3.98
-     - 3.94
+     - 3.93
+     - 4.44
      - 4.05
-     - 4.09
+     - 4.08
    * - edge prediction error (%)
-     - 0.12
-     - 4.34
-     - 2.04
-     - 0.62
+     - 0.50
+     - 6.79
+     - 4.40
+     - 0.11
    * - edge prediction error from the read at temperature (%)
-     - 0.21
-     - 0.54
-     - 1.43
-     - 0.26
+     - 0.41
+     - 1.80
+     - 1.54
+     - 0.06
    * - trim code
      - 4
      - 11
-     - 11
-     - 2
+     - 10
+     - 1
    * - g read at 27 C (uS)
-     - 654.7
      - 654.8
-     - 659.9
-     - 650.8
+     - 655.2
+     - 663.9
+     - 646.6
    * - g read at temperature (uS)
-     - 655.4
-     - 631.0
-     - 656.0
-     - 645.1
+     - 660.8
+     - 624.6
+     - 645.7
+     - 647.7
    * - read error (%)
-     - -0.32
-     - -0.23
+     - -0.37
      - -0.25
-     - -0.12
+     - -0.21
+     - -0.06
    * - vout less VDD/2 (mV)
-     - 27.7
-     - 241.3
-     - 246.2
-     - 58.4
+     - 11.9
+     - 193.0
+     - 246.5
+     - 54.6
 
-The filter misses two rows of the specification at ss_hot_high, which stay listed in signoff/pending (key
-crossings) with their figures. The passband deviation to 5.0 MHz is 0.649 dB there. The cdta's loop phase is
-+0.068 degree and g of x- lies 0.7 % above g of x+ (table below), and the edge factor sits near the bottom of its
-window, where the ladder's group delay multiplies that lead. The edge prediction from the 27 C read misses by
-4.34 %, because g falls 3.6 % from 27 C to 85 C at the high resistor corner (654.8 against 631.0 uS), as the
-res_high_po of the constant-gm core warms. The prediction from the read at temperature is 0.54 % off. On commit
-2f2a3da the read lay 3.08 % low, the trim kept g higher, and the same prediction was met at 2.03 %. At
-ff_hot_low_vdd the passband is 0.222 dB with a loop phase of -0.064 degree. The read error is met at every
-crossing now (-0.12 to -0.32 %). vout at rest misses at three crossings, as at the locked corners. The band edge
-follows the MIM corner, which the DC test cannot see, so edge_typical, a row that the specification sets at the
-typical corner only, does not apply here (the crossing run prints it as missed at all four).
+At ss_hot_high the band edge is 5.019 MHz against 5.134 MHz with the former unit, so the passband to 5.0 MHz
+now ends on the skirt (2.269 dB) and the transresistance is 4.44 kOhm. g falls 4.7 % from 27 C to 85 C there
+(655.2 against 624.6 uS, 3.6 % before) as the res_high_po of the constant-gm core warms, and the high MIM corner,
+which the DC test cannot see, lowers the edge further. The edge prediction from the 27 C read misses by 6.79 %,
+1.80 % from the read at temperature. At ff_hot_low_vdd the edge prediction misses by 4.40 % (1.54 % from the
+read at temperature) with g 2.7 % lower at 85 C. The read error is met at every crossing (-0.06 to -0.37 %), and
+so is the attenuation at 8 MHz (at least 49.8 dB). vout at rest misses at three crossings, as at the locked
+corners (row vout_mid, pending). The band edge follows the MIM corner, so edge_typical, a row that the
+specification sets at the typical corner only, does not apply here (the crossing run prints it as missed at all
+four). signoff/pending lists these misses under the key crossings.
 
 CDTA
 ----
 
-One cdta at ig = 50 uA with 15 pF on z, its outputs into other cdta units through 300 Ohm (cdta bench). The unit
-is the one of the locked corners, so these figures are those of commit 2f2a3da to the digits printed there.
+One cdta at ig = 50 uA with 15 pF on z, its outputs into other cdta units through 300 Ohm (cdta bench).
 
 .. list-table::
    :header-rows: 1
@@ -138,32 +138,32 @@ is the one of the locked corners, so these figures are those of commit 2f2a3da t
      - ff_hot_low_vdd
      - ff_cold_low
    * - g of x+ (uS)
-     - 659.4
-     - 555.7
-     - 612.2
-     - 742.6
+     - 661.8
+     - 550.4
+     - 618.6
+     - 760.1
    * - g of x- over g of x+
-     - 0.9997
-     - 1.0072
-     - 0.9973
-     - 0.9992
+     - 1.0010
+     - 1.0004
+     - 0.9996
+     - 1.0000
    * - x+ phase error at 5 MHz (deg)
-     - 0.131
-     - 0.252
-     - 0.251
-     - 0.195
+     - -0.040
+     - 0.035
+     - 0.064
+     - 0.051
    * - x- phase error at 5 MHz (deg)
-     - -0.099
-     - -0.184
-     - -0.315
-     - -0.181
+     - 0.051
+     - 0.010
+     - -0.182
+     - -0.071
    * - loop phase at 5 MHz (deg)
-     - 0.031
-     - 0.068
-     - -0.064
-     - 0.013
+     - 0.012
+     - 0.045
+     - -0.118
+     - -0.020
    * - r_z (MOhm)
-     - 2.69
+     - 2.68
      - 1.99
      - 1.87
      - 2.51
@@ -173,35 +173,52 @@ is the one of the locked corners, so these figures are those of commit 2f2a3da t
      - 69.6
      - 59.9
    * - z offset (mV)
-     - -0.88
-     - -3.32
-     - -5.89
-     - -3.85
+     - -0.17
+     - -3.10
+     - -7.32
+     - -4.78
    * - z-node balance (uA)
      - -0.130
      - -0.140
-     - -0.229
+     - -0.228
      - -0.274
    * - tail margin at z - 0.1 V (mV)
-     - 45.7
-     - 31.9
-     - 85.4
-     - 304.2
+     - 81.5
+     - 57.3
+     - 136.1
+     - 374.9
+   * - least output margin over the swing (mV)
+     - 94.7
+     - 125.5
+     - 73.1
+     - 99.4
    * - supply current (uA)
-     - 893
-     - 912
-     - 911
-     - 929
+     - 991
+     - 1011
+     - 1014
+     - 1033
    * - THD of x+ for 0.1 V on z at 2 MHz (%)
-     - 0.64
-     - 0.63
-     - 0.46
-     - 0.58
+     - 0.26
+     - 0.21
+     - 0.21
+     - 0.31
+   * - THD of x- (%)
+     - 0.47
+     - 0.33
+     - 0.37
+     - 0.37
+   * - H2 of x- (%)
+     - 0.40
+     - 0.29
+     - 0.31
+     - 0.23
 
-The loop phase misses at ss_hot_high (+0.068 degree) and ff_hot_low_vdd (-0.064 degree), and the ratio at the
-same two crossings (1.0072 and 0.9973). Both are project rows (cdta_loop_phase and cdta_ratio), met at the locked
-corners, and these two crossings are listed under the key crossings. The tail keeps 31.9 mV at the low end of the
-2 MHz swing at ss_hot_high, under the 50 mV that the linearised transconductor must keep.
+The ratio is met at all four crossings now (within 0.1 %, against 1.0072 and 0.9973 at ss_hot_high and
+ff_hot_low_vdd before), and the loop phase at three. At ff_hot_low_vdd the loop phase is -0.118 degree (-0.064
+before), with x- at -0.182 degree; the loads keep 73 mV from saturation at one end of the swing there, the least
+of the four. The cause of the lag was not traced at this crossing. It is listed under the key crossings with
+cdta_loop_phase. The tail keeps 57.3 mV at the low end of the swing at ss_hot_high (31.9 mV before),
+over the 50 mV that the plan's unit budget asks.
 
 Bias, output stage and test level
 ---------------------------------

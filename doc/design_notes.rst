@@ -1409,3 +1409,67 @@ The new unit against its budgets
    against 5 mV, -6.8 mV before), each output within 0.1 degree at ff_hot (x- -0.113), and the current at tt and
    ff_hot (1021 and 1051 uA against 1000 uA). The trim mirror is unchanged, since g follows ig by the square law as
    before.
+
+Noise of the new unit and the ladder's floor
+--------------------------------------------
+
+The noise bench on the circuits of commit b646443 (``signoff sim signoff/midlad.toml noise --corner tt --samples 0``,
+S2 extracted, outside CI) gives 2423 uV rms at vout from 1 kHz to 5.75 MHz, an SNR of 41.3 dB against the 60 dB of
+the stretch row, 0.9 dB below the unit of fdc2f9a (2191 uV). The per-device listing of that run's noise.log, added in
+power by source and by device across the seven units:
+
+==============================  ==========  ===========  ==========================================
+source                          uV rms      white, uV    note
+==============================  ==========  ===========  ==========================================
+whole output                    2423        1703         flicker 1724 uV, channel 1677 uV, resistors 297 uV
+replica tails                   1656        1162         1357 uV before, same current, see below
+replica loads                   731         659          592 uV before
+main tails                      510         358          40 fingers, 465 uV before at 32
+p input's sense diode           423         120
+z mirror, each side             403         228
+bias block's xm1                361         119
+without every replica device    1598        1052
+==============================  ==========  ===========  ==========================================
+
+The replica tail has four of the ig diode's fingers against the main tail's 40, and the replica load four against
+each main load's 20, so each output takes the replica's noise current five times (four times before, with 16-finger
+loads), and half of the main tail's. 1357 uV times 5/4 is 1696 uV, near the 1656 uV of the run. The larger tail
+current and loads that linearised the pair therefore raised the unit's noise.
+The z mirror and the pair no longer lead after the replica.
+
+The floor that the ladder's capacitors allow is worked out by bench/noise_floor.py: each of the fourteen unit
+outputs is a white noise current of F times 4kT g0 into the node that it feeds, the states are ideal integrators on
+the capacitors of circuit/ladder_values.spice with the bridges, and the density at z7 is integrated from 1 kHz to
+5.75 MHz and carried to vout by iv_out's r_f g_o of 5.25. ``build/venv/bin/python3 bench/noise_floor.py`` prints
+146.9 uV at F = 1, an SNR of 65.6 dB, with the states z2, z4 and z6 of the simulated inductors giving 65, 60 and 72
+uV and the shunt states 44 to 48 uV. 60 dB allows F up to 3.6 (5.6 dB) for every output together with the rest of
+the chain. The present unit's white noise alone (1703 uV) is F = 134 on that scale, 1052 uV without the replicas F
+= 51, and the whole output F = 272. The earlier estimate of Reach of the class-A unit (73 uV from the last node's
+kT/C) counted one state; with all seven the floor is twice that.
+
+A unit near the floor would need each output's noise, with all that reaches it from the rest of the chain, within
+3.6 times that of a resistor of 1/g0. In the present unit every device that carries a bias current into an output,
+the loads, the main tail and through the loads the replica, adds the noise of that current to the output, and the
+white part alone is F = 134. The row gates nothing, and no attempt on it was made with the new unit; the three
+attempts of Output noise stand.
+
+Power-down current with the new unit
+------------------------------------
+
+The power bench at ff_hot on the circuits of commit b646443 (``signoff sim signoff/midlad.toml power --corner
+ff_hot --samples 0``, outside CI) gave 11.00 uA in power-down against the 10 uA of pd_current (9.41 uA in the CI
+run of 3bd7cdb). Each unit drew 1.23 uA, of which 0.54 uA is its z-reference divider and 0.27 uA each load. The
+loads of the former unit drew 0.16 to 0.17 uA each.
+
+A copy of the bench's deck that printed node levels in power-down showed the cause: each ig line sat at 0.23 V.
+In power-down the bias block takes ig_p to vdd, and its seven trim copies (64 um pfets each) still leak tens of
+nA into the lines, which only the units' ig diodes hold. At 0.23 V the tail, ten times the diode, and the replica
+tail conduct, and the loads copy the replica's current five times into each output (four times with the former
+16-finger loads). ii lines floated alike, and the input current sources drew 47 nA each.
+
+Each ig and ii line now has a clamp to vss in the bias block, an nfet of 0.42/1 um on pd. In power-down the lines
+sit at 2 uV, and the chip draws 7.41 uA at ff_hot (power bench), each unit 0.71 uA, led by the divider. The test
+level's precharge string (1.89 uA) is again the largest path. The clamps are off in operation: in the copy of the
+deck, clamps of 0.42/0.15 um, shorter and so leakier than those kept, left the supply current before power-down
+the same to six digits. The wakeup bench at
+ff_hot gives 1.118 us, and the startup bench settles at ratio 1.000 there (both outside CI).

@@ -384,9 +384,11 @@ transconductor section of the plan was then rewritten, and reviewed again (E4).
    * - R9
      - pd_current at ff_hot (9.38 uA) and edge_typical (5.901 MHz) are met with little room.
      - low
-     - The power bench lists the power-down current of every block and of the largest paths. The precharge
-       string of the test level and the seven z-reference dividers take 1.84 and 3.8 uA. The edge keeps its room,
-       which is a trim step's.
+     - The power bench lists the power-down current of every block and of the largest paths. With the
+       low-threshold unit the chip drew 11.0 uA at ff_hot, since the trim copies' leakage held each ig line at
+       0.23 V and the tails and loads conducted; clamps on the ig and ii lines bring it to 7.41 uA (design notes,
+       Power-down current with the new unit). The precharge string of the test level and the seven z-reference
+       dividers take 1.89 and 3.8 uA. The edge keeps its room, which is a trim step's.
      - row pd_current.
    * - E4
      - An NMOS pair on z whose drains feed PMOS diode mirrors does not fit 1.62 V at 0 C.
