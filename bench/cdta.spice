@@ -232,11 +232,16 @@ end
 let idd_ua = -1e6*idd_avg
 echo "idd_ua = $&idd_ua"
 
-* harmonics of each output by correlation over four periods; x+ prints as thd_x, x- as thd_xn
+* harmonics of each output by correlation over four periods; x+ prints as thd_x, x- as thd_xn. Half the sum and
+* half the difference of the two outputs are the common and differential parts that each output carries; their
+* H2 and H3 print as h2_cm, h2_dm, h3_cm and h3_dm, against the fundamental of x+
 let ixp = i(vmeas_xp)
 let ixn = i(vmeas_xn)
-let first_output = 1
-foreach output xp xn
+let ics = (ixp + ixn)/2
+let idf = (ixp - ixn)/2
+let fundamental_x = 0
+let output_count = 0
+foreach output xp xn cs df
   let harmonic = vector(8)
   let order = 1
   repeat 7
@@ -253,19 +258,34 @@ foreach output xp xn
     let harmonic[order] = 1e6*sqrt(hc^2 + hs^2)
     let order = order + 1
   end
+  if output_count = 0
+    let fundamental_x = harmonic[1]
+  end
   let distortion = sqrt(harmonic[2]^2 + harmonic[3]^2 + harmonic[4]^2 + harmonic[5]^2 + harmonic[6]^2 + harmonic[7]^2)
   let thd_pct = 100*distortion/harmonic[1]
   let h2_pct = 100*harmonic[2]/harmonic[1]
   let h3_pct = 100*harmonic[3]/harmonic[1]
-  if first_output
-    set suffix = x
-  else
-    set suffix = xn
+  if output_count = 0
+    echo thd_x_pct = $&thd_pct
+    echo h2_x_pct = $&h2_pct
+    echo h3_x_pct = $&h3_pct
   end
-  let first_output = 0
-  echo thd_{$suffix}_pct = $&thd_pct
-  echo h2_{$suffix}_pct = $&h2_pct
-  echo h3_{$suffix}_pct = $&h3_pct
+  if output_count = 1
+    echo thd_xn_pct = $&thd_pct
+    echo h2_xn_pct = $&h2_pct
+    echo h3_xn_pct = $&h3_pct
+  end
+  let h2_pct = 100*harmonic[2]/fundamental_x
+  let h3_pct = 100*harmonic[3]/fundamental_x
+  if output_count = 2
+    echo h2_cm_pct = $&h2_pct
+    echo h3_cm_pct = $&h3_pct
+  end
+  if output_count = 3
+    echo h2_dm_pct = $&h2_pct
+    echo h3_dm_pct = $&h3_pct
+  end
+  let output_count = output_count + 1
 end
 .endc
 .end

@@ -1402,6 +1402,33 @@ H2 at ss_cold with the new unit
    development copy (low-threshold pair at the former current) gives the tail the room but not H3 at code 7. The
    remaining ways are those of Linearised transconductor, or a tail whose current does not follow its node.
 
+Common and differential parts of H2
+   The cdta bench now also prints the H2 and H3 of half the sum and half the difference of the two outputs, the
+   common and differential parts that each output carries, against the fundamental of x+. At ss_cold (``signoff
+   sim signoff/midlad.toml cdta --corner ss_cold --samples 0`` on the circuit of commit 9e99cee, outside CI) they
+   are 0.227 % (h2_cm_pct) and 0.205 % (h2_dm_pct), of about the same size, so they add on x- (0.427 %) and
+   cancel on x+ (0.064 %). H3 is wholly differential (0.249 %). A copy of the bench's deck that correlated node
+   voltages over the same four periods gives the levels behind them:
+
+   ==========================================  ===============  ===============
+   node                                        at 2 MHz, mV     at 4 MHz, mV
+   ==========================================  ===============  ===============
+   tail                                        41.2             1.317
+   replica tail                                34.9             0.075
+   load gate (bias_replica)                    0.96             0.093
+   ==========================================  ===============  ===============
+
+   The differential part is the tail's modulation of g: with z driven against a fixed ref the tail node follows z
+   by 41 mV, which at the tail's 130 uS (operating point of the same deck) moves the tail current by 5.4 uA about
+   its 468 uA, g by 0.57 % and H2 of each output by about 0.29 %, near the 0.205 % measured. The common part is
+   what the replica does not copy: the tail node carries 1.32 mV at 4 MHz, the square law's own, while the
+   replica's tail node carries 0.075 mV. The replica pair's drains sit at the load gate, 0.269 V over their
+   sources against a v_dsat of 0.234 V, where the main pair has 1.17 V. The load gate's own 0.093 mV at 4 MHz
+   through the loads' 2.99 mS, and the tail's 1.32 mV through its 130 uS, are each of the size of the 0.15 uA
+   measured, so the common part was not split further. A replica pair whose drains sit at the x level would
+   copy the tail node, and with it the common part; a tail whose current does not follow its node would remove
+   both. Neither was built.
+
 The new unit against its budgets
    Met at tt, ss_cold and ff_hot: the loop sum (within 0.03 degree), the ratio (within 0.001), the z-node balance
    (0.13 to 0.28 uA), every output and tail margin over 50 mV at both ends of the swing, and x+ and x- within 0.01
