@@ -1425,9 +1425,15 @@ Common and differential parts of H2
    replica's tail node carries 0.075 mV. The replica pair's drains sit at the load gate, 0.269 V over their
    sources against a v_dsat of 0.234 V, where the main pair has 1.17 V. The load gate's own 0.093 mV at 4 MHz
    through the loads' 2.99 mS, and the tail's 1.32 mV through its 130 uS, are each of the size of the 0.15 uA
-   measured, so the common part was not split further. A replica pair whose drains sit at the x level would
-   copy the tail node, and with it the common part; a tail whose current does not follow its node would remove
-   both. Neither was built.
+   measured, so the common part was not split further.
+
+   The replica pair's drains cannot rise at ss_cold. They are the load gate, at vdd less the load's threshold
+   and overdrive (1.62 - 1.054 - 0.100 = 0.466 V, operating point of the same deck), while square-law saturation
+   asks for more than z less the pair's threshold (1.134 - 0.639 = 0.495 V), whatever the pair's width, since a
+   wider pair lowers its source by as much as its v_dsat. Even loads at zero overdrive would leave 71 mV. A
+   replica pair that copies the tail node needs its drains at the x level and a level shift, with a loop of its
+   own, to the load gate; that loop's second pole would lie on the load gates, which carry the common-mode copy
+   at 5 MHz. A tail whose current does not follow its node would remove both parts. Neither was built.
 
 The new unit against its budgets
    Met at tt, ss_cold and ff_hot: the loop sum (within 0.03 degree), the ratio (within 0.001), the z-node balance
