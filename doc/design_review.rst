@@ -102,10 +102,11 @@ Second review
        every integrator costs about 0.4 dB on top of the 0.14 dB of the ideal ladder.
      - high
      - Held for the plan. The passband at ss_cold is met (0.144 dB, CI run of 6d12e00) because the sum of the two
-       outputs' errors, which each ladder loop sees, is +0.041 degree there. Each output alone still misses the
-       project row cdta_phase_5m (x+ +0.192 degree at ss_cold), which stays listed in signoff/pending. Of three
-       candidate units traced and measured with the cdta bench (design notes, Phase of one output), the third
-       meets it, and is not in the unit because the drawn core would have to change with it.
+       outputs' errors, which each ladder loop sees, is +0.041 degree there. Each output alone missed the
+       project row cdta_phase_5m (x+ +0.192 degree at ss_cold). Of three candidate units traced and measured with
+       the cdta bench (design notes, Phase of one output), the third met it. The low-threshold unit takes its
+       balance, a pfet gate on the tail in place of the z-to-tail lead, and gives x+ +0.004 and x- +0.008
+       degree at ss_cold (design notes, Low-threshold pair), so the row is met.
      - project row cdta_phase_5m (cdta bench ``phase_err_5m_deg``), row passband at ss_cold.
    * - B
      - A prediction from a read at the AC run's temperature hides drift after trim. If g falls 3.3 % from 27 to
@@ -376,10 +377,11 @@ transconductor section of the plan was then rewritten, and reviewed again (E4).
    * - R8
      - The crossings of doc/crossings.rst predate the regulated pad bus.
      - medium
-     - The crossings were run again on the circuit of the CI run that the README names. The read error is met
-       at all four. The passband and the edge prediction miss at ss_hot_high, the cdta's loop phase and ratio
-       there and at ff_hot_low_vdd, and vout's rest level at three crossings. The unit has changed since (design
-       notes, Low-threshold pair), and the crossings were not run again on it; signoff/pending says so.
+     - The filter and cdta benches were run again at the crossings on the low-threshold unit (commit b646443).
+       The read error and the cdta ratio are met at all four. The passband and the edge prediction miss at
+       ss_hot_high, where g falls 4.7 % to 85 C and the MIM is high, the edge prediction and the cdta loop phase
+       at ff_hot_low_vdd, and vout's rest level at three crossings; signoff/pending lists them. The start-up,
+       stability and test_mux benches were not run again at the crossings on the new unit.
      - doc/crossings.rst, signoff/pending (crossings).
    * - R9
      - pd_current at ff_hot (9.38 uA) and edge_typical (5.901 MHz) are met with little room.
