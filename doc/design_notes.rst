@@ -1506,3 +1506,21 @@ level's precharge string (1.89 uA) is again the largest path. The clamps are off
 deck, clamps of 0.42/0.15 um, shorter and so leakier than those kept, left the supply current before power-down
 the same to six digits. The wakeup bench at
 ff_hot gives 1.118 us, and the startup bench settles at ratio 1.000 there (both outside CI).
+
+Trim aim
+--------
+
+The CI run of commit b325b2e missed edge_mismatch at tt: sample 10 kept code 3 and its edge was 5.811 MHz against
+5.82 MHz, and the ten samples spread from 5.811 to 5.999 MHz (5.886 to 6.105 MHz in the CI run of 3bd7cdb). The
+edge of each sample follows its read within 0.75 %: the filter gives 9.06 kHz of edge per uS of read at tt
+(5.9915 MHz at the read of 661.3 uS, without samples), and sample 10 read 646.2 uS at code 3 and 670.5 uS at code 4
+against the aim of 656.5 uS. Two causes add. At the aim of 1.01 g0 the edge is 5.948 MHz, since the transistor
+filter's edge at a given read lies 0.86 % below the prototype's at tt (edge_pred_err_pct without samples, 0.57 %
+in the CI run of 3bd7cdb); the plan sets the aim so that the typical edge is 6.00 MHz. And a sample whose read lands
+near the middle of a step keeps a code up to half a step (1.6 to 2 %) below the aim.
+
+The tester now aims at 1.019 g0 (662.4 uS), the plan's 1.01 g0 raised by the 0.86 %. The reads do not depend on
+the aim, so the codes that the new aim keeps follow from the reads of that run: at tt without samples code 6 stays
+(661.3 uS), at ss_cold code 11 stays (655.2 uS), at ff_hot code 2 (675.9 uS) replaces code 1 (646.6 uS), and
+samples 1, 8, 9 and 10 keep one code more. Scaling each of those samples' edges by the ratio of its reads gives 5.880
+to 6.087 MHz for the ten. The next CI run gives the figures.
