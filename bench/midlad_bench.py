@@ -20,10 +20,7 @@ sys.path.insert(0, HERE)
 import measure  # noqa: E402
 
 G0 = 650e-6
-# 1.01 g0 puts the prototype's edge at 6.00 MHz. The transistor filter's edge at a given read lies 0.86 % below the
-# prototype's at tt (edge_pred_err_pct without samples, CI run of b325b2e, design notes, Trim aim), so the tester
-# aims that much higher to keep the typical edge at 6.00 MHz
-G_AIM = 1.019 * G0
+G_AIM = 1.01 * G0
 EDGE_PROTOTYPE = 5.940e6
 A_Z = 0.70
 FORCE_STEP = 0.06

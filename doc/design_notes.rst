@@ -1519,8 +1519,18 @@ filter's edge at a given read lies 0.86 % below the prototype's at tt (edge_pred
 in the CI run of 3bd7cdb); the plan sets the aim so that the typical edge is 6.00 MHz. And a sample whose read lands
 near the middle of a step keeps a code up to half a step (1.6 to 2 %) below the aim.
 
-The tester now aims at 1.019 g0 (662.4 uS), the plan's 1.01 g0 raised by the 0.86 %. The reads do not depend on
-the aim, so the codes that the new aim keeps follow from the reads of that run: at tt without samples code 6 stays
-(661.3 uS), at ss_cold code 11 stays (655.2 uS), at ff_hot code 2 (675.9 uS) replaces code 1 (646.6 uS), and
-samples 1, 8, 9 and 10 keep one code more. Scaling each of those samples' edges by the ratio of its reads gives 5.880
-to 6.087 MHz for the ten. The next CI run gives the figures.
+Attempt 1, an aim of 1.019 g0
+   The tester aimed at 1.019 g0 (662.4 uS), the plan's 1.01 g0 raised by the 0.86 %. The reads do not depend on
+   the aim, so the codes that it keeps follow from the reads of the run above, and the CI run of commit 9173827,
+   stopped once its filter bench had finished, kept them: code 6 at tt and code 11 at ss_cold as before, one code
+   more in samples 1, 8, 9 and 10, and code 2 at ff_hot in place of code 1. The ten samples then gave 5.880 to
+   6.086 MHz, within the row. But at ff_hot the edge came to 6.738 MHz and the prediction from the 27 C read missed
+   by 3.18 % against 3 % (2.53 % at code 1), since g there falls 1.85 % from 27 C to 85 C at the held code (1.33 %
+   from the read at temperature).
+
+   The aim is back at 1.01 g0, where every locked row that the trim sets is met, and edge_mismatch is listed in
+   signoff/pending. Both misses come from the low-threshold unit: its g falls more with temperature than the
+   bias core's reference nfet (w = 4, l = 1 um), for which the constant-gm core holds gm within 1 % (4.7 % from
+   27 C to 85 C at ss_hot_high against 3.6 % with the former unit, doc/crossings.rst), and the filter's edge at a
+   given read lies 0.86 % below the prototype's at tt against 0.57 % before. A bias core that tracks the low-threshold pair, or a
+   ladder whose capacitors take up the 0.86 %, would meet both; neither was tried.

@@ -45,7 +45,7 @@ def fake_reads(monkeypatch, scale):
 
 def test_trim_search_finds_the_nearest_code(monkeypatch, tmp_path):
     env = {"SIGNOFF_DIR": str(tmp_path)}
-    for scale, expected in ((1.0, 7), (0.85, 12), (1.2, 3), (0.60, 15)):
+    for scale, expected in ((1.0, 7), (0.85, 11), (1.2, 3), (0.60, 15)):
         asked = fake_reads(monkeypatch, scale)
         kept, g, reads = bench.trim(env, "t", "")
         best = min(range(16), key=lambda c: abs(scale * 1.03 * bench.G0 * (0.70 + 0.04 * c) - bench.G_AIM))
