@@ -95,7 +95,7 @@ The layout plot is drawn by doc/plot_layout.py from the GDS that `make layout` w
 | rtl/ | the test controller (test_ctrl.sv), its cosimulation wrapper and build |
 | model/ | ladder.sv, the real-number SystemVerilog model of the ladder |
 | flow/ | the controller's run through the stock OpenROAD flow on sky130hd: its configuration, SDC, script, timing script and report reader |
-| bench/ | ngspice decks, the command benches with the tester's trim search, the model bench with its parameter extraction and the model's testbench, the controller's testbench around the model, the long sweeps on the model, the measurements, the crossing corners, and the distortion trace that is run by hand on a thd run folder |
+| bench/ | ngspice decks, the command benches with the tester's trim search, the model bench with its parameter extraction and the model's testbench, the controller's testbench around the model, the long sweeps on the model, the measurements, the crossing corners, the distortion trace that is run by hand on a thd run folder, and the ladder's thermal noise floor |
 | signoff/ | the two signoff configurations (midlad of kind models, cdta_l1 of kind analog), the locked limits and the pending list |
 | tests/ | the project's own tests, their cases and planted faults |
 | doc/ | datasheet, design review, design notes, crossing runs, the model's long sweeps, plots and their generators |
