@@ -21,7 +21,19 @@ import measure  # noqa: E402
 
 G0 = 650e-6
 G_AIM = 1.01 * G0
-EDGE_PROTOTYPE = 5.940e6
+
+
+def ladder_scale():
+    """The scale of the drawn ladder's capacitors against the synthesised ones, from circuit/midlad.spice."""
+    with open(os.path.join(ROOT, "circuit", "midlad.spice")) as handle:
+        found = re.search(r"^\.param ladder_scale = ([0-9.]+)$", handle.read(), re.M)
+    if not found:
+        raise RuntimeError("circuit/midlad.spice: no .param ladder_scale line")
+    return float(found.group(1))
+
+
+# the prototype's -3 dB edge at g0 (circuit/ladder_synth.py) on the drawn capacitors
+EDGE_PROTOTYPE = 5.940e6 / ladder_scale()
 A_Z = 0.70
 FORCE_STEP = 0.06
 # the p-input and x level of the cdta as a ratio of the supply: the input's source impedance returns there, since

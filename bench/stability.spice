@@ -58,7 +58,7 @@ vtp tpx 0 {vdd}
 rtp tpad tpx 100
 
 xunit p4 n4 z4 xp4 xn4 ig4 ii4 vdd vss cdta
-xcl2 z4 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((cl2_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((cl2_nom-cz_unit)/mim_ca)-mim_dw}
+xcl2 z4 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((ladder_scale*cl2_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((ladder_scale*cl2_nom-cz_unit)/mim_ca)-mim_dw}
 xm4 xp4 xn4 p5 p3 z4 p4 n4 force dump pre pad_bus sel4 hold pd vdd vss test_mux
 
 * x+ of s3 and x- of s5 into p4 at about 20 kohm each, and the next units' inputs behind the open series gates

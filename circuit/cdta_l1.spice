@@ -111,8 +111,8 @@ xdivider20 d19 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 * 2.4 pF keeps ref still against the pair's gate current at 6 MHz
 xref_cap ref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* cl1, the s2 integrating capacitor less the z node's own share, in 16 equal units
-* 15.07 pF = 16 x 2 fF/um2 x (21.55 + 0.15 um)^2
-xcl1 z vss sky130_fd_pr__cap_mim_m3_1 w=21.55 l=21.55 m=16 mult=16
+* cl1, the s2 integrating capacitor times the ladder's scale (midlad.spice) less the z node's share, in 16 equal
+* units: 0.9914 x 15.4667 - 0.455 = 14.878 pF, drawn 14.875 pF = 16 x 2 fF/um2 x (21.41 + 0.15 um)^2
+xcl1 z vss sky130_fd_pr__cap_mim_m3_1 w=21.41 l=21.41 m=16 mult=16
 
 .ends cdta_l1

@@ -4,6 +4,10 @@
 * z node capacitance taken off each integrating capacitor: the cdta's own 0.23 pF at tt (its bench, cz_pf),
 * 0.17 pF of test_mux and the 60 fF wire estimate below
 .param cz_unit = 0.455p
+* the drawn ladder's capacitors are the synthesised ones times ladder_scale: at a given read the transistor filter's
+* edge lies 0.86 % below the prototype's at tt (filter bench, edge_pred_err_pct, CI run of b325b2e), and the scale
+* takes it up so that the aim of 1.01 g0 gives 6.00 MHz; cl1 inside cdta_l1 carries the same scale
+.param ladder_scale = 0.9914
 * mim unit: 2 fF/um2 on (w + 0.15 um)(l + 0.15 um), square plates
 .param mim_ca = 2e-15
 .param mim_dw = 0.15
@@ -11,9 +15,9 @@
 * edge (magic's extraction rules) on the drawn plate
 .param m3_area_ca = 12.4e-18
 .param m3_edge_ca = 41e-18
-.param cb1_side = {sqrt(cb1_nom/mim_ca)-mim_dw}
-.param cb2_side = {sqrt(cb2_nom/mim_ca)-mim_dw}
-.param cb3_side = {sqrt(cb3_nom/mim_ca)-mim_dw}
+.param cb1_side = {sqrt(ladder_scale*cb1_nom/mim_ca)-mim_dw}
+.param cb2_side = {sqrt(ladder_scale*cb2_nom/mim_ca)-mim_dw}
+.param cb3_side = {sqrt(ladder_scale*cb3_nom/mim_ca)-mim_dw}
 .param cb1_plate = {m3_area_ca*cb1_side*cb1_side + m3_edge_ca*4*cb1_side}
 .param cb2_plate = {m3_area_ca*cb2_side*cb2_side + m3_edge_ca*4*cb2_side}
 .param cb3_plate = {m3_area_ca*cb3_side*cb3_side + m3_edge_ca*4*cb3_side}
@@ -43,12 +47,12 @@ xm6 xp6 xn6 p7 p5 z6 p6 n6 force dump pre pad_bus sel6 hold pd vdd vss test_mux
 xm7 xp7 xn7 n7 p6 z7 p7 n7 force dump pre pad_bus sel7 hold pd vdd vss test_mux
 
 * integrating capacitors, lower plates on vss; z3 and z5 also carry the lower plates of the bridges
-xc1 z1 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((c1_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((c1_nom-cz_unit)/mim_ca)-mim_dw}
-xc3 z3 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((c3_nom-cz_unit-cb1_plate-cb2_plate)/mim_ca)-mim_dw} l={sqrt((c3_nom-cz_unit-cb1_plate-cb2_plate)/mim_ca)-mim_dw}
-xcl2 z4 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((cl2_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((cl2_nom-cz_unit)/mim_ca)-mim_dw}
-xc5 z5 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((c5_nom-cz_unit-cb3_plate)/mim_ca)-mim_dw} l={sqrt((c5_nom-cz_unit-cb3_plate)/mim_ca)-mim_dw}
-xcl3 z6 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((cl3_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((cl3_nom-cz_unit)/mim_ca)-mim_dw}
-xc7 z7 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((c7_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((c7_nom-cz_unit)/mim_ca)-mim_dw}
+xc1 z1 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((ladder_scale*c1_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((ladder_scale*c1_nom-cz_unit)/mim_ca)-mim_dw}
+xc3 z3 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((ladder_scale*c3_nom-cz_unit-cb1_plate-cb2_plate)/mim_ca)-mim_dw} l={sqrt((ladder_scale*c3_nom-cz_unit-cb1_plate-cb2_plate)/mim_ca)-mim_dw}
+xcl2 z4 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((ladder_scale*cl2_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((ladder_scale*cl2_nom-cz_unit)/mim_ca)-mim_dw}
+xc5 z5 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((ladder_scale*c5_nom-cz_unit-cb3_plate)/mim_ca)-mim_dw} l={sqrt((ladder_scale*c5_nom-cz_unit-cb3_plate)/mim_ca)-mim_dw}
+xcl3 z6 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((ladder_scale*cl3_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((ladder_scale*cl3_nom-cz_unit)/mim_ca)-mim_dw}
+xc7 z7 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((ladder_scale*c7_nom-cz_unit)/mim_ca)-mim_dw} l={sqrt((ladder_scale*c7_nom-cz_unit)/mim_ca)-mim_dw}
 
 * bridging capacitors between adjacent node-voltage states, top plate first
 * each lower plate (the second terminal, metal3) goes on the node with the larger integrating capacitor, where its

@@ -168,7 +168,9 @@ pad gate moves x+. A read of g takes these steps:
 3. Shift state 4, force high (10010), and average I_high in the same way.
 4. g = (I_high - I_low) / (0.06 vdd), with the pad current counted out of the chip. Drop test_en.
 
-The predicted band edge is 5.940 MHz (g / g0) (C_nom / C_corner).
+The predicted band edge is 5.992 MHz (g / g0) (C_nom / C_corner): the synthesised ladder's 5.940 MHz edge at g0, on
+capacitors drawn 0.9914 times the synthesised ones, which take up the 0.86 % by which the transistor filter's edge
+lies below the prototype's at tt.
 
 Capacitor spread
 ----------------

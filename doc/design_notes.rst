@@ -1354,8 +1354,9 @@ Drawn core
    pfet gate stands in the load row. The first extraction gave a loop sum of -0.076, -0.049 and -0.096 degree at
    tt, ss_cold and ff_hot, against -0.015, +0.012 and -0.030 on the schematic; the drawn wiring still lags x- most,
    as in the first drawing. xfeed of the drawn core is 10.7 um against the schematic unit's 10.04 um, and
-   signoff/cdta_l1.toml is then at SIGNOFF PASS. CL1 is 16 units of 21.55 um (15.07 pF), its share of cl1_nom
-   with the new z capacitance.
+   signoff/cdta_l1.toml is then at SIGNOFF PASS. CL1 was 16 units of 21.55 um (15.07 pF), its share of cl1_nom
+   with the new z capacitance, and is 16 units of 21.41 um (14.875 pF) since the ladder's capacitors carry the
+   scale of 0.9914 (Trim aim, attempt 2).
 
 THD of the filter
    thd bench, S2 extracted, no mismatch samples:
@@ -1533,4 +1534,15 @@ Attempt 1, an aim of 1.019 g0
    bias core's reference nfet (w = 4, l = 1 um), for which the constant-gm core holds gm within 1 % (4.7 % from
    27 C to 85 C at ss_hot_high against 3.6 % with the former unit, doc/crossings.rst), and the filter's edge at a
    given read lies 0.86 % below the prototype's at tt against 0.57 % before. A bias core that tracks the low-threshold pair, or a
-   ladder whose capacitors take up the 0.86 %, would meet both; neither was tried.
+   ladder whose capacitors take up the 0.86 %, would meet both.
+
+Attempt 2, ladder capacitors scaled by 0.9914
+   Every capacitor of the ladder is drawn 0.9914 times its synthesised value (``.param ladder_scale`` in
+   circuit/midlad.spice, and CL1 in cdta_l1 at 16 units of 21.41 um), so that the edge at a given read rises by the
+   0.86 % and the aim of 1.01 g0 gives 6.00 MHz. The reads do not see the capacitors, so every corner keeps the code
+   that it kept before, and edge_prediction, which now divides the prototype's 5.940 MHz by the same scale
+   (5.992 MHz), misses by what it missed before. The filter bench at tt with ten samples (``signoff sim
+   signoff/midlad.toml filter --corner tt --samples 10`` on the uncommitted change, 82a807a with the scale) gave
+   6.046 MHz without samples (edge_prediction 0.82 %) and 5.868 to 6.054 MHz for the ten samples, so edge_mismatch
+   is met with 48 kHz of room at sample 10 (code 3). The scale stays; the final CI run of the README gives its
+   figures at ss_cold and ff_hot, where the edge rises by the same 0.87 %.

@@ -52,7 +52,7 @@ DEVICES = [
 # mim capacitors: name, top plate, bottom plate, w, l, units
 CAPACITORS = [
     ("feed", "z", "xp", 10.7, 10.7, 1),
-    ("cl1", "z", "vss", 21.55, 21.55, 16),
+    ("cl1", "z", "vss", 21.41, 21.41, 16),
     ("input_p_compensation", "drive_p", "vss", 8, 8, 1),
     ("input_n_compensation", "drive_n", "vss", 8, 8, 1),
     ("ref_cap", "ref", "vss", 35, 35, 1),
