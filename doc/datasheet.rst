@@ -62,51 +62,58 @@ ff_hot    ff       1.98 V  85 C      low
 Figures
 -------
 
-Every figure below comes from the CI run of commit 3bd7cdb (.ci/run on a clean clone, 2460 s on 8 cores). Source says what was simulated. Schematic means
-transistor-level schematics of every block with S2 simulated from the extraction of its drawn core (capacitance
-only) and the other units with estimated wire loads, which is how every filter bench runs. Extraction means the
-drawn core alone, and model means the real-number model with parameters taken from block runs at the same corner.
+Every figure below comes from the CI run of commit e44f9b0 (.ci/run on a clean clone, 5720 s on 8 cores). Source
+says what was simulated. Schematic means transistor-level schematics of every block with S2 simulated from the
+extraction of its drawn core (capacitance only) and the other units with estimated wire loads, which is how every
+filter bench runs. Extraction means the drawn core alone, and model means the real-number model with parameters
+taken from block runs at the same corner.
 
 ================================  ==================  ==========  =========  ==========  ==================
 figure                            limit               tt          ss_cold    ff_hot      source, bench
 ================================  ==================  ==========  =========  ==========  ==================
-band edge after trim              5.82 to 6.18 MHz    5.898       5.355      6.697       schematic, filter
+band edge after trim              5.82 to 6.18 MHz    6.046       5.435      6.547       schematic, filter
                                   (tt)
-transresistance at 100 kHz        3.6 to 4.4 kOhm     4.088       3.863      4.265       schematic, filter
-passband deviation to 5.0 MHz     at most 0.3 dB      0.145       0.180      0.102       schematic, filter
-passband, 10 mismatch samples     at most 0.3 dB      0.107 to                           schematic, filter
-                                                      0.159
-edge, 10 mismatch samples         5.82 to 6.18 MHz    5.886 to                           schematic, filter
-                                                      6.105
-attenuation at 8 MHz              at least 38 dB      62.7        50.7       51.2        schematic, filter
-stopband minimum, 8 to 100 MHz                        50.1        50.0       49.7        schematic, filter
-edge predicted from the DC read   within 3 %          0.57        0.02       0.04        schematic, filter
-trim code kept                                        6           11         2           schematic, filter
-g read at 27 C                                        649.1 uS    654.8 uS   650.8 uS    schematic, filter
-read against an isolated unit     within 0.5 %        -0.14       -0.23      -0.12       schematic, filter
-vout at rest less vdd/2           within 50 mV        +72.8       +34.2      +225.4      schematic, filter
-THD, 2 MHz, 100 uA peak           at most 1 %         0.95        1.48                   schematic, thd
-H2 and H3 of that case                                0.05, 0.89  1.39, 0.38             schematic, thd
-THD, 2 MHz, kept code plus one    at most 1 %         1.46                               schematic, thd
-THD, 5.75 MHz, 100 uA peak                            1.36        0.53                   schematic, thd
-wake-up to 1 %                    at most 2 us        0.86        0.75       0.96        schematic, wakeup
-power                             at most 16 mW       13.33                  16.73       schematic, power
-power-down current                at most 10 uA       7.37                   9.41        schematic, power
-output noise to 5.75 MHz          estimate            2.19 mV     2.02 mV    2.54 mV     schematic, noise
+transresistance at 100 kHz        3.6 to 4.4 kOhm     4.009       3.818      4.387       schematic, filter
+passband deviation to 5.0 MHz     at most 0.3 dB      0.129       0.155      0.102       schematic, filter
+passband, 10 mismatch samples     at most 0.3 dB      0.110 to                           schematic, filter
+                                                      0.145
+edge, 10 mismatch samples         5.82 to 6.18 MHz    5.868 to                           schematic, filter
+                                                      6.054
+attenuation at 8 MHz              at least 38 dB      69.5        51.1       50.0        schematic, filter
+stopband minimum, 8 to 100 MHz                        49.9        50.0       50.0        schematic, filter
+edge predicted from the DC read   within 3 %          0.82        0.54       2.48        schematic, filter
+trim code kept                                        6           11         1           schematic, filter
+g read at 27 C                                        661.3 uS    655.2 uS   646.6 uS    schematic, filter
+read against an isolated unit     within 0.5 %        -0.09       -0.25      -0.06       schematic, filter
+vout at rest less vdd/2           within 50 mV        +86.2       +18.7      +230.1      schematic, filter
+THD, 2 MHz, 100 uA peak           at most 1 %         0.93        1.35                   schematic, thd
+H2 of that case                                       0.22        1.29                   schematic, thd
+H3 of that case                                       0.85        0.16                   schematic, thd
+THD, 2 MHz, kept code plus one    at most 1 %         0.95                               schematic, thd
+THD, 5.75 MHz, 100 uA peak                            1.78        0.83                   schematic, thd
+wake-up to 1 %                    at most 2 us        0.85        0.75       1.11        schematic, wakeup
+power                             at most 16 mW       14.50                  17.36       schematic, power
+power-down current                at most 10 uA       5.72                   7.41        schematic, power
+output noise to 5.75 MHz          estimate            2.42 mV     2.24 mV    2.80 mV     schematic, noise
                                                                                          (.noise)
-SNR to 0.28 V rms (stretch)       at least 60 dB      42.2        42.8       40.8        schematic, noise
+SNR to 0.28 V rms (stretch)       at least 60 dB      41.3        41.9       40.0        schematic, noise
                                                                                          (.noise)
 phase margin, worst of iv_out     at least 50 deg     66.3        73.6       58.4        schematic, stability
 and the two test-level loops
 bias start-up, settled ratio      0.98 to 1.02        1.000       1.000      1.000       schematic, startup
-sigma(g)/g between units          at most 0.7 %       0.443                              schematic, matching
+sigma(g)/g between units          at most 0.7 %       0.382                              schematic, matching
                                                       (mean)
-cdta loop phase at 5 MHz          within 0.05 deg     +0.019      +0.041     +0.005      schematic, cdta
-cdta x- to x+ ratio               0.998 to 1.002      0.9995      0.9997     0.9989      schematic, cdta
-drawn core loop phase at 5 MHz    within 0.05 deg     -0.027      -0.005     -0.045      extraction, core
-model band edge against the       within 2 %          0.21        0.20       0.37        model and schematic,
+cdta loop phase at 5 MHz          within 0.05 deg     -0.015      +0.012     -0.030      schematic, cdta
+cdta x+ phase error at 5 MHz      within 0.03 deg                 +0.004                 schematic, cdta
+cdta x- to x+ ratio               0.998 to 1.002      1.0008      1.0010     0.9992      schematic, cdta
+cdta input loop phase margin      at least 50 deg     61.9        61.4       64.6        schematic, cdta
+cdta current                                          1021 uA     991 uA     1051 uA     schematic, cdta
+cdta THD of x+, 2 MHz                                 0.23        0.26       0.20        schematic, cdta
+cdta THD of x-, 2 MHz                                 0.30        0.49       0.23        schematic, cdta
+drawn core loop phase at 5 MHz    within 0.05 deg     -0.015      +0.019     -0.037      extraction, core
+model band edge against the       within 2 %          0.15        0.17       0.33        model and schematic,
 transistors                                                                              model
-model band edge                                       5.911       5.366      6.722       model, model
+model band edge                                       6.055       5.445      6.569       model, model
 controller testbench failures     0                   0                                  RTL and model, logic
 unknown outputs after reset       0                   0                                  RTL, logic
 controller setup slack, slow and  at least 0 ns       77.811                             routed layout, flow
@@ -117,30 +124,30 @@ detailed-route violations         0                   0                         
 
 Power at ff_hot is printed for information; its limit applies at tt. The controller's rows have no process
 corner: its testbench runs the RTL with the model at its nominal parameters, and the flow times its own slow and
-fast Liberty corners. Where a figure misses its limit, it is listed
-as open in the project's pending list with its reason: THD at 2 MHz misses at ss_cold and, at tt, with the code
-one above the kept one, vout at rest misses at tt and ff_hot, and the noise is a stretch figure that is printed
-only. The test level's pad loop has 67.7, 76.6 and 66.1 deg of phase margin and its dump loop 66.3, 76.0 and
-64.6 deg at tt, ss_cold and ff_hot, and iv_out's loop 68.0, 73.6 and 58.4 deg.
+fast Liberty corners. Where a figure misses its limit, it is listed as open in the project's pending list with its
+reason: THD at 2 MHz misses at ss_cold, vout at rest misses at tt and ff_hot, and the noise is a stretch figure
+that is printed only. The test level's pad loop has 67.7, 76.7 and 66.1 deg of phase margin and its dump loop
+66.3, 76.0 and 64.7 deg at tt, ss_cold and ff_hot, and iv_out's loop 68.0, 73.6 and 58.4 deg.
 
 Trim
 ----
 
-The trim mirror scales the ig current of every unit, so g = 1.03 g0 (0.70 + 0.04 code) at tt with g0 = 650 uA/V.
-Code 7 is the aim of 1.01 g0, which centres the band edge on the MIM spread.
+The trim mirror's binary-weighted fingers scale the ig current of every unit, and g follows ig less than linearly.
+The tester's reads at 27 C in the CI run
+of e44f9b0 (filter bench, g in uS, g0 = 650 uS):
 
-=====  ===========  =====  ===========  =====  ===========  =====  ===========
-code   g / g0       code   g / g0       code   g / g0       code   g / g0
-=====  ===========  =====  ===========  =====  ===========  =====  ===========
-0      0.721        4      0.886        8      1.051        12     1.215
-1      0.762        5      0.927        9      1.092        13     1.257
-2      0.803        6      0.968        10     1.133        14     1.298
-3      0.845        7      1.010        11     1.174        15     1.339
-=====  ===========  =====  ===========  =====  ===========  =====  ===========
+========  ==========  ==========  ==========  ==========  ==========  ==========  ====
+corner    code        g           code        g           code        g           kept
+========  ==========  ==========  ==========  ==========  ==========  ==========  ====
+tt        7           682.4       6           661.3       5           639.5       6
+ss_cold   7           585.6       10          638.2       11          655.2       11
+ff_hot    7           804.7       2           675.9       1           646.6       1
+========  ==========  ==========  ==========  ==========  ==========  ==========  ====
 
-The step is 0.041 g0, which is 5.7 % of g at code 0, 4.1 % at code 7 and 3.1 % at code 15. The tester's search
-reads g at code 7, moves to the code that the nominal line implies, reads again, steps once toward the aim, and
-keeps the code whose read lies nearest 1.01 g0. Three reads at most are needed.
+One step moves g by 3.2 to 3.4 % at tt (0.033 g0), 2.7 % at ss_cold between codes 10 and 11 and 4.5 % at ff_hot
+between codes 1 and 2. The tester's search reads g at code 7, moves to the code that the nominal line
+g = k (0.70 + 0.04 code) implies, reads again, steps once toward the aim, and keeps the code whose read lies nearest
+1.01 g0 (656.5 uS). Three reads at most are needed. Over the ten mismatch samples at tt the kept code is 3 to 7.
 
 Test mode
 ---------
@@ -178,7 +185,9 @@ Capacitor spread
 The DC read sees g and not the capacitors, so the MIM spread moves the trimmed edge directly. cap_mim_m3_1 is
 2 fF/um2 at nominal and moves by about +11.5 % and -11 % at the kit's cap corners. The table gives the model's edge
 at each corner's kept code with every ladder capacitor scaled and g unchanged (model, ``make model-sweeps`` on
-commit 1968695, whose circuit is that of the CI run above; doc/model_sweeps.rst).
+commit 1968695; doc/model_sweeps.rst). That run predates the low-threshold unit and the ladder's capacitor scale of
+0.9914, and the sweeps were not run again on the circuit of the CI run above, so the table gives the spread's size
+and not this circuit's edges.
 
 ========  ==========  ==========  ==========
 corner    C x 0.885   C x 1.000   C x 1.115
@@ -188,26 +197,28 @@ ss_cold   6.060 MHz   5.366 MHz   4.815 MHz
 ff_hot    7.592 MHz   6.722 MHz   6.031 MHz
 ========  ==========  ==========  ==========
 
-On the transistors, the edge is 5.355 MHz at ss_cold with the MIM high and 6.697 MHz at ff_hot with the MIM low,
-within the 5.13 to 7.09 MHz in which the passband and 8 MHz limits still hold on a lossless ladder. At tt the
-MIM's spread alone moves the edge from 5.303 to 6.675 MHz in the model.
+On the transistors (CI run of e44f9b0), the edge is 5.435 MHz at ss_cold with the MIM high and 6.547 MHz at ff_hot
+with the MIM low, within the 5.13 to 7.09 MHz in which the passband and 8 MHz limits still hold on a lossless
+ladder. At tt the MIM's spread alone moved the edge from 5.303 to 6.675 MHz in the model of commit 1968695.
 
 Power-down and wake-up
 ----------------------
 
 pd high turns every current off and disconnects iref, and the z nodes are held near their level from a precharge
-divider. At ff_hot the power-down current is 9.41 uA. The precharge string takes 1.84 uA, each unit's
-z-reference divider 0.54 uA, the x loads of each unit about 0.17 uA each, and the bias block 0.22 uA (power bench,
-CI run of 3bd7cdb). On pd falling, the bias restarts, hold keeps each state on its own loop for 0.2 us more, and the
-ladder then closes near equilibrium. vout is back within 1 % of its value before power-down in 0.75 to 0.96 us.
+divider. At ff_hot the power-down current is 7.41 uA (5.72 uA at tt). The precharge string takes 1.89 uA, each
+unit's z-reference divider 0.54 uA, the rest of each unit about 0.17 uA, the bias block 0.22 uA and the test
+level's dump source 0.12 uA (power bench, CI run of e44f9b0). Clamps in the bias block hold the ig and ii lines at
+vss in power-down, so that the units' low-threshold tails and loads draw no current there. On pd falling, the bias
+restarts, hold keeps each state on its own loop for 0.2 us more, and the ladder then closes near equilibrium. vout
+is back within 1 % of its value before power-down in 0.75 to 1.11 us.
 
 .. image:: plots/wakeup.png
 
 Drawn core
 ----------
 
-One CDTA with its integrating capacitor (S2 with CL1) is drawn by layout/cdta_l1.py. It measures 221.0 by 199.4 um
-(44063 um2), is clean in KLayout's and Magic's DRC and in netgen's LVS, and every filter bench simulates its
+One CDTA with its integrating capacitor (S2 with CL1) is drawn by layout/cdta_l1.py. It measures 232.9 by 198.9 um
+(46325 um2), is clean in KLayout's and Magic's DRC and in netgen's LVS, and every filter bench simulates its
 extraction.
 
 .. image:: plots/cdta_l1.png
@@ -220,8 +231,8 @@ Plots
 .. image:: plots/thd_spectrum.png
 
 The third harmonic dominates at 2 MHz (-41 dB at tt), from the square-law pair of each unit's transconductor. At
-ss_cold the second harmonic dominates (1.39 %), from the modulation of each unit's tail current through its
-conductance near the edge of saturation.
+ss_cold the second harmonic dominates (1.29 %), from the modulation of each unit's tail current through its
+conductance at the 0.21 V of drain-source voltage that 1.62 V leaves it.
 
 Estimates and later work
 ------------------------

@@ -20,62 +20,73 @@ test_en, sclk, sdata --> test_ctrl --> sel[7:1], level, active --> test_mux (one
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone of commit 3bd7cdb (2026-12-23, 2460 s on 8 cores), whose
+Figures from the CI run of `.ci/run` on a clean clone of commit e44f9b0 (2026-12-24, 5720 s on 8 cores), whose
 verdict was SIGNOFF PASS for cdta_l1 and SIGNOFF OPEN for midlad: every row that fails is in signoff/pending.
 The analog figures come from transistor-level schematics of the blocks, with S2 simulated from the extraction of
 the drawn core (capacitance only), trimmed through the test mode at 27 C with the controller acting in ngspice, and
-measured at the corner's temperature. model_agreement sets the real-number model, with parameters from block runs
-at the same corner and code, against the transistor filter's edge. The logic rows come from Icarus and from the
-controller routed by the stock OpenROAD flow. Every planted fault was caught (three in midlad, one in cdta_l1).
+measured at the corner's temperature; the source column says "schematic" for these. model_agreement sets the
+real-number model, with parameters from block runs at the same corner and code, against the transistor filter's
+edge. The logic rows come from Icarus and from the controller routed by the stock OpenROAD flow. Every planted
+fault was caught (three in midlad, one in cdta_l1).
 
-| row | limit | tt | ss_cold | ff_hot | bench | status |
+| row | limit | tt | ss_cold | ff_hot | source, bench | status |
 |---|---|---|---|---|---|---|
-| edge_typical | 5.82 to 6.18 MHz | 5.898 | | | filter | met |
-| transresistance | 3.6 to 4.4 kOhm | 4.088 | 3.863 | 4.265 | filter | met |
-| passband | at most 0.3 dB | 0.145 | 0.180 | 0.102 | filter | met |
-| passband_mismatch | at most 0.3 dB, 10 samples | 0.107 to 0.159 | | | filter | met |
-| atten_8m | at least 38 dB | 62.7 | 50.7 | 51.2 | filter | met |
-| atten_8m_stretch | at least 45 dB | 62.7 | 50.7 | 51.2 | filter | met (stretch) |
-| edge_prediction | at most 3 % | 0.57 | 0.02 | 0.04 | filter | met |
-| thd | at most 1 % | 0.95 | 1.48 | | thd | pending (ss_cold) |
-| thd_code_up | at most 1 %, kept code plus one | 1.46 | | | thd | pending |
-| wakeup | at most 2 us | 0.86 | 0.75 | 0.96 | wakeup | met |
-| power | at most 16 mW | 13.33 | | | power | met |
-| pd_current | at most 10 uA | | | 9.41 | power | met |
-| noise (stretch) | SNR at least 60 dB | 42.2 | 42.8 | 40.8 | noise (estimate from .noise) | missed (stretch) |
-| stability | at least 50 deg | 66.3 | 73.6 | 58.4 | stability | met |
-| startup | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup | met |
-| logic_reset | 0 unknown outputs | 0 | | | logic | met |
-| edge_mismatch | 5.82 to 6.18 MHz, 10 samples | 5.886 to 6.105 | | | filter | met |
-| g_matching | sigma(g)/g at most 0.7 %, mean of 10 samples | 0.443 | | | matching | met |
-| vout_mid | -50 to +50 mV | +72.8 | +34.2 | +225.4 | filter | pending (tt, ff_hot) |
-| read_error | -0.5 to +0.5 % | -0.14 | -0.23 | -0.12 | filter | met |
-| cdta_loop_phase | -0.05 to +0.05 deg | +0.019 | +0.041 | +0.005 | cdta | met |
-| cdta_ratio | 0.998 to 1.002 | 0.9995 | 0.9997 | 0.9989 | cdta | met |
-| cdta_phase_5m | within 0.03 deg | | +0.192 | | cdta | pending |
-| cdta_loop_margin | at least 50 deg | 61.9 | 61.4 | 64.6 | cdta | met |
-| core_loop_phase (cdta_l1) | -0.05 to +0.05 deg | -0.027 | -0.005 | -0.045 | core, extracted | met |
-| model_agreement | at most 2 % | 0.21 | 0.20 | 0.37 | model | met |
-| logic_bench | 0 failures | 0 | | | logic (Icarus, RTL and model) | met |
-| flow_setup | at least 0 ns | 77.811 | | | flow (slow and fast Liberty, 5 % derate) | met |
-| flow_hold | at least 0 ns | 0.229 | | | flow | met |
-| flow_routing | 0 violations | 0 | | | flow | met |
+| edge_typical | 5.82 to 6.18 MHz | 6.046 | | | schematic, filter | met |
+| transresistance | 3.6 to 4.4 kOhm | 4.009 | 3.818 | 4.387 | schematic, filter | met |
+| passband | at most 0.3 dB | 0.129 | 0.155 | 0.102 | schematic, filter | met |
+| passband_mismatch | at most 0.3 dB, 10 samples | 0.110 to 0.145 | | | schematic, filter | met |
+| atten_8m | at least 38 dB | 69.5 | 51.1 | 50.0 | schematic, filter | met |
+| atten_8m_stretch | at least 45 dB | 69.5 | 51.1 | 50.0 | schematic, filter | met (stretch) |
+| edge_prediction | at most 3 % | 0.82 | 0.54 | 2.48 | schematic, filter | met |
+| edge_mismatch | 5.82 to 6.18 MHz, 10 samples | 5.868 to 6.054 | | | schematic, filter | met |
+| vout_mid | -50 to +50 mV | +86.2 | +18.7 | +230.1 | schematic, filter | pending (tt, ff_hot) |
+| read_error | -0.5 to +0.5 % | -0.09 | -0.25 | -0.06 | schematic, filter | met |
+| thd | at most 1 % | 0.93 | 1.35 | | schematic, thd | pending (ss_cold) |
+| thd_code_up | at most 1 %, kept code plus one | 0.95 | | | schematic, thd | met |
+| wakeup | at most 2 us | 0.85 | 0.75 | 1.11 | schematic, wakeup | met |
+| power | at most 16 mW | 14.50 | | | schematic, power | met |
+| pd_current | at most 10 uA | | | 7.41 | schematic, power | met |
+| noise (stretch) | SNR at least 60 dB | 41.3 | 41.9 | 40.0 | schematic, noise (estimate from .noise) | missed (stretch) |
+| stability | at least 50 deg | 66.3 | 73.6 | 58.4 | schematic, stability | met |
+| startup | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | schematic, startup | met |
+| g_matching | sigma(g)/g at most 0.7 %, mean of 10 samples | 0.382 | | | schematic, matching | met |
+| cdta_loop_phase | -0.05 to +0.05 deg | -0.015 | +0.012 | -0.030 | schematic, cdta | met |
+| cdta_phase_5m | within 0.03 deg | | +0.004 | | schematic, cdta | met |
+| cdta_ratio | 0.998 to 1.002 | 1.0008 | 1.0010 | 0.9992 | schematic, cdta | met |
+| cdta_loop_margin | at least 50 deg | 61.9 | 61.4 | 64.6 | schematic, cdta | met |
+| core_loop_phase (cdta_l1) | -0.05 to +0.05 deg | -0.015 | +0.019 | -0.037 | extraction, core | met |
+| model_agreement | at most 2 % | 0.15 | 0.17 | 0.33 | model and schematic, model | met |
+| logic_reset | 0 unknown outputs | 0 | | | RTL, logic | met |
+| logic_bench | 0 failures | 0 | | | RTL and model, logic (Icarus) | met |
+| flow_setup | at least 0 ns | 77.811 | | | routed layout, flow (slow and fast Liberty, 5 % derate) | met |
+| flow_hold | at least 0 ns | 0.229 | | | routed layout, flow | met |
+| flow_routing | 0 violations | 0 | | | routed layout, flow | met |
 
-The stability row is now the worst of three loops: iv_out's, and the test level's pad and dump loops, which have
-67.7 and 66.3 deg at tt, 76.6 and 76.0 deg at ss_cold and 66.1 and 64.6 deg at ff_hot. The read error is met at
-every corner since the force gate of each test_mux is a 300 um pfet at L = 0.18 um, and since the filter bench takes
-the isolated unit's g at a tight solver tolerance. THD at 2 MHz is 0.95 % at tt (H3 0.89 %) and 1.48 % at ss_cold
-(H2 1.39 %). A trace of the transients (doc/design_notes.rst, Sources of distortion) puts both in the units'
-transconductors: H3 in the square-law pair, and H2 at ss_cold in the tail's conductance near the edge of
-saturation. At tt with the code one above the kept one, THD is 1.46 %. Three tail sizes and six linearised
-development units were tried, and none met the unit's budget (design notes, Tail sizes against H2 and Linearised
-transconductor), so the unit is unchanged. pd_current at ff_hot (9.41 uA) has little room. The power bench lists
-its paths, led by the test level's precharge string (1.84 uA) and the seven z-reference dividers (0.54 uA each).
-The drawn core cdta_l1 measures 221.0 by 199.4 um (44063 um2) and is clean in KLayout's and Magic's DRC and in
-netgen's LVS. Its row core_loop_phase comes from the run of signoff/cdta_l1.toml in the same CI, on the
-extraction. The cdta rows come from one unit's schematic at ig = 50 uA. This CI run took 2460 s, against 2358 s
-for fe89abe. It is bound by the simulations' CPU time (257 min in all), and the thd bench at tt, which now runs a
-second 2 MHz case, is the longest single run (1211 s). The crossings are recorded in doc/crossings.rst.
+One row of the specification is missed: THD at 2 MHz is 1.35 % at ss_cold (H2 1.29 %, H3 0.16 %, code 11) and
+0.93 % at tt (H3 0.85 %, code 6), and 0.95 % at tt with the code one above the kept one. A trace of the transients
+(doc/design_notes.rst, Low-threshold pair) puts H2 at ss_cold in the units' outputs, from the tail's conductance,
+which modulates the pair's g at the 0.21 V of drain-source voltage that 1.62 V leaves the tail; the attempts behind
+the row are listed in signoff/pending. The unit's own figures (cdta bench) are THD of x+ 0.23, 0.26 and 0.20 % and
+of x- 0.30, 0.49 and 0.23 % at tt, ss_cold and ff_hot against the plan's 0.15 %, a current of 1021, 991 and
+1051 uA, and a tail margin of at least 81 mV at both ends of the swing. vout at rest misses at tt and ff_hot, from
+each unit's common-mode output current through the replica-biased loads. The band edge lies 0.86 % below the
+prototype's at a given read at tt, so every ladder capacitor is drawn 0.9914 times its synthesised value
+(design notes, Trim aim), which puts the typical edge at 6.046 MHz and the ten samples at 5.868 to 6.054 MHz.
+The read error is met at every corner. The stability row is the worst of three loops: iv_out's, and the test
+level's pad and dump loops, which have 67.7 and 66.3 deg at tt, 76.7 and 76.0 deg at ss_cold and 66.1 and
+64.7 deg at ff_hot. pd_current at ff_hot is 7.41 uA, since clamps hold the ig and ii lines at vss in power-down;
+the power bench lists its paths, led by the test level's precharge string (1.89 uA) and the seven z-reference
+dividers (0.54 uA each). The noise is 2.42 mV rms at tt, led by the replica tails (1.65 mV) and loads (0.73 mV),
+against a thermal floor of the ladder of 147 uV (65.6 dB, bench/noise_floor.py). The drawn core cdta_l1 measures
+232.9 by 198.9 um (46325 um2) and is clean in KLayout's and Magic's DRC and in netgen's LVS. Its row
+core_loop_phase comes from the run of signoff/cdta_l1.toml in the same CI, on the extraction. The cdta rows come
+from one unit's schematic at ig = 50 uA.
+
+This CI run took 5720 s on an 8-core AMD EPYC (family 23), against 2460 s for the CI run of 3bd7cdb, also on 8
+cores; the two runs were not made on the same machine, and no common benchmark was run on both. The sum of the
+simulations' run times is 599 min, with eight at a time. The thd bench at tt is the longest single run (2957 s),
+then the mismatch samples of the filter bench (1265 to 2089 s, against 914 s for the tt run without samples). The
+crossings are recorded in doc/crossings.rst.
 
 ![Transresistance after trim at the three corners](doc/plots/response.png)
 
