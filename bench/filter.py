@@ -8,7 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
 from midlad_bench import (A_Z, EDGE_PROTOTYPE, FORCE_STEP, G0, X_LEVEL_RATIO, BenchError, echoed, environment,  # noqa: E402
-                          figure, fixture, mim_ratio, parse_read, read_lines, read_wrdata, run_ngspice, trim)
+                          figure, fixture, mim_ratio, mismatch_sample, parse_read, read_lines, read_wrdata,
+                          run_ngspice, trim)
 
 # the passband and edge are swept linearly, since 40 points a decade read a sharp elliptic edge up to 1.4 % low;
 # 10 kHz steps land exactly on 100 kHz, 5.0 MHz and 8 MHz
@@ -46,6 +47,11 @@ def main():
     env = environment()
     vdd = env["vdd"]
     dv = FORCE_STEP * vdd
+    # the read check sets the read against an isolated unit at the same code; in a mismatch sample that unit draws
+    # its own mismatch and not S4's, so the check runs on the corners only (row read_error), and the samples leave
+    # out the whole chip's dc sweep at the tight tolerance, which took 12 to 13 min of each sample's run; the unit
+    # stays in every netlist, so that each sample draws the same mismatch as before
+    sample = mismatch_sample(env)
     body = fixture(env, extra=isolated_unit(env))
     kept, g27, _ = trim(env, "filter", body)
 
@@ -62,7 +68,9 @@ def main():
         "ac dec %d %.6g %.6g" % (STOP_PER_DECADE, PASS_STOP, STOP_STOP),
         "let rt = abs(v(vout))",
         "wrdata ac_stop.txt rt",
-        "destroy all",
+        "destroy all"]
+    if not sample:
+        control += [
         "option temp=27",
         # g_iso is the difference of two dc solutions, which the default tolerance left 0.3 % apart between runs
         "option reltol=1e-6 abstol=1e-15",
@@ -73,7 +81,7 @@ def main():
     hot_code, g_hot = parse_read(log, vdd)
     if hot_code != kept:
         raise BenchError("the read at temperature ran at code %d, not %d" % (hot_code, kept))
-    g_iso = echoed(log, "g_iso")
+    g_iso = None if sample else echoed(log, "g_iso")
 
     pieces = [read_wrdata(os.path.join(env["SIGNOFF_DIR"], name), 2) for name in ("ac_pass.txt", "ac_stop.txt")]
     freq, rt = measure.joined_sweeps(*((piece[:, 0], piece[:, 1]) for piece in pieces))
@@ -93,7 +101,8 @@ def main():
     figure("trim_code", kept)
     figure("g_uS", g27 * 1e6)
     figure("g_hot_uS", g_hot * 1e6)
-    figure("read_err_pct", (g27 - g_iso) / g_iso * 100)
+    if not sample:
+        figure("read_err_pct", (g27 - g_iso) / g_iso * 100)
     figure("vout_mid_mv", echoed(log, "vout_mid_mv"))
     return 0
 

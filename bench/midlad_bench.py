@@ -296,6 +296,15 @@ def echoed(log_text, name):
     return float(match[-1])
 
 
+def mismatch_sample(env):
+    """True in a run of the fixed-seed mismatch set: its header switches the kit's mismatch on."""
+    header = open(env["SIGNOFF_HEADER"]).read()
+    found = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*([01])\s*$", header, re.M)
+    if not found:
+        raise BenchError("the header sets no MC_MM_SWITCH")
+    return found.group(1) == "1"
+
+
 def mim_ratio(env):
     """C_corner / C_nom of a large cap_mim_m3_1 plate, from the kit parameter file that the header loads."""
     header = open(env["SIGNOFF_HEADER"]).read()

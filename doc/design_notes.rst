@@ -1541,8 +1541,23 @@ Attempt 2, ladder capacitors scaled by 0.9914
    circuit/midlad.spice, and CL1 in cdta_l1 at 16 units of 21.41 um), so that the edge at a given read rises by the
    0.86 % and the aim of 1.01 g0 gives 6.00 MHz. The reads do not see the capacitors, so every corner keeps the code
    that it kept before, and edge_prediction, which now divides the prototype's 5.940 MHz by the same scale
-   (5.992 MHz), misses by what it missed before. The filter bench at tt with ten samples (``signoff sim
+   (5.992 MHz), misses by about what it missed before. The filter bench at tt with ten samples (``signoff sim
    signoff/midlad.toml filter --corner tt --samples 10`` on the uncommitted change, 82a807a with the scale) gave
    6.046 MHz without samples (edge_prediction 0.82 %) and 5.868 to 6.054 MHz for the ten samples, so edge_mismatch
-   is met with 48 kHz of room at sample 10 (code 3). The scale stays; the final CI run of the README gives its
-   figures at ss_cold and ff_hot, where the edge rises by the same 0.87 %.
+   is met with 48 kHz of room at sample 10 (code 3). The scale stays. The CI run of commit e44f9b0, which carries
+   it, gave the same figures at tt, and at ss_cold and ff_hot the same codes as before (11 and 1), edges of 5.435
+   and 6.547 MHz, and edge_prediction of 0.54 and 2.48 % (2.53 % at ff_hot before).
+
+Run time of the filter bench's samples
+--------------------------------------
+
+The CI run of commit e44f9b0 took 5720 s on 8 cores. Its filter runs of the ten mismatch samples took 1265 to
+2089 s each against 914 s for the tt run without samples, close to the bench's 40-minute limit, and 12 to 13 min of
+each was the read check's dc sweep of the whole chip at reltol 1e-6 (the time between ac_stop.txt and the end of
+the run's log), against 1.5 min at tt. That check sets the read against an isolated unit at the same code. In a
+mismatch sample the isolated unit draws its own mismatch and not S4's, so its figure there was the mismatch of two
+units (-3.5 to +7.8 % over the ten samples) and judged nothing: read_error is a row of the three corners. The
+filter bench now runs the check on the corners only and prints no read_err_pct in a sample. The isolated unit stays
+in every netlist, so each sample draws the same mismatch as before: ``signoff sim signoff/midlad.toml filter
+--corner tt --samples 2`` gave the same edges and passband figures for samples 1 and 2 as the CI run (5.9552 and
+5.9420 MHz), in 801 and 625 s with three runs at a time.
