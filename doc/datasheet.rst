@@ -62,7 +62,7 @@ ff_hot    ff       1.98 V  85 C      low
 Figures
 -------
 
-Every figure below comes from the CI run of commit e44f9b0 (.ci/run on a clean clone, 5720 s on 8 cores). Source
+Every figure below comes from the CI run of commit 4e4e36e (.ci/run on a clean clone, 4953 s on 8 cores). Source
 says what was simulated. Schematic means transistor-level schematics of every block with S2 simulated from the
 extraction of its drawn core (capacitance only) and the other units with estimated wire loads, which is how every
 filter bench runs. Extraction means the drawn core alone, and model means the real-number model with parameters
@@ -134,7 +134,7 @@ Trim
 
 The trim mirror's binary-weighted fingers scale the ig current of every unit, and g follows ig less than linearly.
 The tester's reads at 27 C in the CI run
-of e44f9b0 (filter bench, g in uS, g0 = 650 uS):
+of 4e4e36e (filter bench, g in uS, g0 = 650 uS):
 
 ========  ==========  ==========  ==========  ==========  ==========  ==========  ====
 corner    code        g           code        g           code        g           kept
@@ -197,7 +197,7 @@ ss_cold   6.060 MHz   5.366 MHz   4.815 MHz
 ff_hot    7.592 MHz   6.722 MHz   6.031 MHz
 ========  ==========  ==========  ==========
 
-On the transistors (CI run of e44f9b0), the edge is 5.435 MHz at ss_cold with the MIM high and 6.547 MHz at ff_hot
+On the transistors (CI run of 4e4e36e), the edge is 5.435 MHz at ss_cold with the MIM high and 6.547 MHz at ff_hot
 with the MIM low, within the 5.13 to 7.09 MHz in which the passband and 8 MHz limits still hold on a lossless
 ladder. At tt the MIM's spread alone moved the edge from 5.303 to 6.675 MHz in the model of commit 1968695.
 
@@ -207,7 +207,7 @@ Power-down and wake-up
 pd high turns every current off and disconnects iref, and the z nodes are held near their level from a precharge
 divider. At ff_hot the power-down current is 7.41 uA (5.72 uA at tt). The precharge string takes 1.89 uA, each
 unit's z-reference divider 0.54 uA, the rest of each unit about 0.17 uA, the bias block 0.22 uA and the test
-level's dump source 0.12 uA (power bench, CI run of e44f9b0). Clamps in the bias block hold the ig and ii lines at
+level's dump source 0.12 uA (power bench, CI run of 4e4e36e). Clamps in the bias block hold the ig and ii lines at
 vss in power-down, so that the units' low-threshold tails and loads draw no current there. On pd falling, the bias
 restarts, hold keeps each state on its own loop for 0.2 us more, and the ladder then closes near equilibrium. vout
 is back within 1 % of its value before power-down in 0.75 to 1.11 us.

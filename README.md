@@ -20,7 +20,7 @@ test_en, sclk, sdata --> test_ctrl --> sel[7:1], level, active --> test_mux (one
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone of commit e44f9b0 (2026-12-24, 5720 s on 8 cores), whose
+Figures from the CI run of `.ci/run` on a clean clone of commit 4e4e36e (2026-12-24, 4953 s on 8 cores), whose
 verdict was SIGNOFF PASS for cdta_l1 and SIGNOFF OPEN for midlad: every row that fails is in signoff/pending.
 The analog figures come from transistor-level schematics of the blocks, with S2 simulated from the extraction of
 the drawn core (capacitance only), trimmed through the test mode at 27 C with the controller acting in ngspice, and
@@ -82,11 +82,13 @@ against a thermal floor of the ladder of 147 uV (65.6 dB, bench/noise_floor.py).
 core_loop_phase comes from the run of signoff/cdta_l1.toml in the same CI, on the extraction. The cdta rows come
 from one unit's schematic at ig = 50 uA.
 
-This CI run took 5720 s on an 8-core AMD EPYC (family 23), against 2460 s for the CI run of 3bd7cdb, also on 8
-cores; the two runs were not made on the same machine, and no common benchmark was run on both. The sum of the
-simulations' run times is 599 min, with eight at a time. The thd bench at tt is the longest single run (2957 s),
-then the mismatch samples of the filter bench (1265 to 2089 s, against 914 s for the tt run without samples). The
-crossings are recorded in doc/crossings.rst.
+This CI run took 4953 s on an 8-core AMD EPYC (family 23). The CI run of e44f9b0, the same circuit, gave the same
+figures in 5720 s on the same machine; its filter runs of the mismatch samples took up to 2089 s, 12 to 13 min of
+each in a read check that judges nothing in a sample, which the filter bench now runs on the corners only (design
+notes, Run time of the filter bench's samples). The earlier runs of 1987 to 2460 s were made before this machine last started, and
+no common benchmark was run on both. The sum of the simulations' run times is 474 min, with eight at a time, and the
+thd bench at tt is the longest single run (2709 s). CI stays well above the aim of about 30 minutes. The crossings
+are recorded in doc/crossings.rst.
 
 ![Transresistance after trim at the three corners](doc/plots/response.png)
 
