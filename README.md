@@ -85,10 +85,10 @@ from one unit's schematic at ig = 50 uA.
 This CI run took 4953 s on an 8-core AMD EPYC (family 23). The CI run of e44f9b0, the same circuit, gave the same
 figures in 5720 s on the same machine; its filter runs of the mismatch samples took up to 2089 s, 12 to 13 min of
 each in a read check that judges nothing in a sample, which the filter bench now runs on the corners only (design
-notes, Run time of the filter bench's samples). The earlier runs of 1987 to 2460 s were made before this machine last started, and
-no common benchmark was run on both. The sum of the simulations' run times is 474 min, with eight at a time, and the
-thd bench at tt is the longest single run (2709 s). CI stays well above the aim of about 30 minutes. The crossings
-are recorded in doc/crossings.rst.
+notes, Run time of the filter bench's samples). The earlier runs of 1987 to 2460 s were made before this machine
+last started, and no common benchmark was run on both. The sum of the simulations' run times is 474 min, with eight
+at a time, and the thd bench at tt is the longest single run (2709 s). CI stays well above the aim of about 30
+minutes. The crossings are recorded in doc/crossings.rst.
 
 ![Transresistance after trim at the three corners](doc/plots/response.png)
 
