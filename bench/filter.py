@@ -8,8 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
 from midlad_bench import (A_Z, EDGE_PROTOTYPE, FORCE_STEP, G0, X_LEVEL_RATIO, BenchError, echoed, environment,  # noqa: E402
-                          figure, fixture, mim_ratio, mismatch_sample, parse_read, read_lines, read_wrdata,
-                          run_ngspice, trim)
+                          figure, fixture, kept_lines, mim_ratio, mismatch_sample, parse_read, read_lines,
+                          read_wrdata, run_ngspice, trim)
 
 # the passband and edge are swept linearly, since 40 points a decade read a sharp elliptic edge up to 1.4 % low;
 # 10 kHz steps land exactly on 100 kHz, 5.0 MHz and 8 MHz
@@ -43,20 +43,32 @@ def isolated_unit(env):
     ])
 
 
+def isolated_deck(env, code):
+    """The isolated unit alone, its bias's trim pins at the code: a corner has no mismatch, so the unit is the same
+    as in the chip's deck, and the tight dc sweep solves some 90 nodes instead of the whole chip."""
+    vdd = env["vdd"]
+    pins = ["vtrim%d trim%d 0 %.6g" % (bit, bit, vdd * ((code >> bit) & 1)) for bit in range(4)]
+    return "\n".join(["vdd vdd 0 {vdd}", "vss vss 0 0"] + pins + [isolated_unit(env)])
+
+
 def main():
     env = environment()
     vdd = env["vdd"]
     dv = FORCE_STEP * vdd
-    # the read check sets the read against an isolated unit at the same code; in a mismatch sample that unit draws
-    # its own mismatch and not S4's, so the check runs on the corners only (row read_error), and the samples leave
-    # out the whole chip's dc sweep at the tight tolerance, which took 12 to 13 min of each sample's run; the unit
-    # stays in every netlist, so that each sample draws the same mismatch as before
+    # the read check sets the read against an isolated unit at the same code, in a deck of its own; in a mismatch
+    # sample that unit would draw its own mismatch and not S4's, so the check runs on the corners only (row
+    # read_error); a sample's chip deck still carries the unit, so that each sample draws the same mismatch as before
     sample = mismatch_sample(env)
-    body = fixture(env, extra=isolated_unit(env))
-    kept, g27, _ = trim(env, "filter", body)
+    body = fixture(env, extra=isolated_unit(env)) if sample else fixture(env)
+    kept, g27, _, nodeset = trim(env, "filter", body)
 
-    # the read at temperature comes first, since it is the run's only analysis that needs the controller
-    control = read_lines(env, kept, env["temp"]) + [
+    if sample:
+        # at 27 C the read at the kept code is the search's own read of that code, in the same deck
+        control = kept_lines(env, kept) + ["option temp=27"]
+    else:
+        # the read at temperature comes first, since it is the run's only analysis that needs the controller
+        control = read_lines(env, kept, env["temp"])
+    control += [
         "op",
         "let tmp = 1000*(v(vout) - %.6g)" % (vdd / 2),
         "echo \"vout_mid_mv = $&tmp\"",
@@ -69,19 +81,21 @@ def main():
         "let rt = abs(v(vout))",
         "wrdata ac_stop.txt rt",
         "destroy all"]
-    if not sample:
-        control += [
-        "option temp=27",
-        # g_iso is the difference of two dc solutions, which the default tolerance left 0.3 % apart between runs
-        "option reltol=1e-6 abstol=1e-15",
-        "dc vziso %.6g %.6g %.6g" % ((A_Z - FORCE_STEP / 2) * vdd, (A_Z + FORCE_STEP / 2) * vdd + dv / 10, dv),
-        "let tmp = (i(vxpiso)[1] - i(vxpiso)[0])/%.9g" % dv,
-        "echo \"g_iso = $&tmp\""]
-    log = run_ngspice(env, "filter", body, "\n".join(control))
-    hot_code, g_hot = parse_read(log, vdd)
-    if hot_code != kept:
-        raise BenchError("the read at temperature ran at code %d, not %d" % (hot_code, kept))
-    g_iso = None if sample else echoed(log, "g_iso")
+    log = run_ngspice(env, "filter", body, "\n".join(control), nodeset)
+    if sample:
+        g_hot = g27
+    else:
+        hot_code, g_hot = parse_read(log, vdd)
+        if hot_code != kept:
+            raise BenchError("the read at temperature ran at code %d, not %d" % (hot_code, kept))
+        iso_control = [
+            "option temp=27",
+            # g_iso is the difference of two dc solutions, which the default tolerance left 0.3 % apart between runs
+            "option reltol=1e-6 abstol=1e-15",
+            "dc vziso %.6g %.6g %.6g" % ((A_Z - FORCE_STEP / 2) * vdd, (A_Z + FORCE_STEP / 2) * vdd + dv / 10, dv),
+            "let tmp = (i(vxpiso)[1] - i(vxpiso)[0])/%.9g" % dv,
+            "echo \"g_iso = $&tmp\""]
+        g_iso = echoed(run_ngspice(env, "filter_iso", isolated_deck(env, kept), "\n".join(iso_control)), "g_iso")
 
     pieces = [read_wrdata(os.path.join(env["SIGNOFF_DIR"], name), 2) for name in ("ac_pass.txt", "ac_stop.txt")]
     freq, rt = measure.joined_sweeps(*((piece[:, 0], piece[:, 1]) for piece in pieces))

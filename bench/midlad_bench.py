@@ -3,8 +3,13 @@
 Every read of the trim search is a run of its own, because the controller's d_cosim instance does not
 answer its inputs in a second analysis of one ngspice process. All runs of a bench share one netlist, so a
 mismatch sample (the seed in the header) gets the same draw in each. Within a run, sources are changed with
-alter and never by reset, because every reset re-expands the kit's models (about 18 s for the whole chip)."""
+alter and never by reset, because every reset re-expands the kit's models (about 18 s for the whole chip).
 
+A corner's chip is trimmed once in a signoff run: the first bench to reach it finds its operating point and runs
+the search, and the benches after it take both from the run's chip_trim folder (trim)."""
+
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -219,39 +224,162 @@ def parse_read(log_text, vdd):
     return int(round(values[0])), measure.read_g(values[1], values[2], force_low, force_high)
 
 
-def run_read(env, name, body, code, temp):
-    log = run_ngspice(env, name, body, "\n".join(read_lines(env, code, temp)))
+def run_read(env, name, body, code, temp, nodeset=None):
+    log = run_ngspice(env, name, body, "\n".join(read_lines(env, code, temp)), nodeset, klu=True)
     read_code, g = parse_read(log, env["vdd"])
     if read_code != code:
         raise BenchError("read: asked for code %d, the log shows %d" % (code, read_code))
     return g
 
 
-def trim(env, name, body):
+def shared_store(env):
+    """The folder that the runs of one signoff run share, beside the benches' folders: a corner's trim and its
+    operating point are found there once and taken by every bench that simulates the same chip."""
+    return os.path.normpath(os.path.join(env["SIGNOFF_DIR"], os.pardir, os.pardir, "chip_trim"))
+
+
+def chip_key(env, body):
+    """A hash of everything that a read of the chip depends on: the header (corner, seed, mismatch), the cells'
+    netlist without its comment lines, which name the bench, the deck's body, the files that the body includes, the
+    controller's library and the bench code that writes and reads the reads."""
+    digest = hashlib.sha256()
+    digest.update(open(env["SIGNOFF_HEADER"], "rb").read())
+    cells = [line for line in open(env["SIGNOFF_NETLIST"]).read().splitlines() if not line.startswith("*")]
+    digest.update("\n".join(cells).encode())
+    digest.update(body.encode())
+    for name in SHARED_INPUTS:
+        path = os.path.join(ROOT, name)
+        if not os.path.isfile(path):
+            raise BenchError("%s is missing" % path)
+        digest.update(name.encode())
+        digest.update(open(path, "rb").read())
+    return digest.hexdigest()[:20]
+
+
+SHARED_INPUTS = ("circuit/midlad.spice", "circuit/ladder_values.spice", "circuit/test_ctrl_cosim.inc",
+                 "bench/adc_model.spice", "build/rtl/test_ctrl_cosim.so", "bench/midlad_bench.py", "bench/measure.py")
+
+
+def operating_point(env, name, body, nodeset):
+    """The chip's operating point at code 7 and 27 C, written as .nodeset lines.
+
+    The whole chip fails gmin and source stepping, and ngspice's transient op then takes about half of a read's
+    analysis time. From these nodesets a later run's direct Newton iteration converges at once; the 40 us transient
+    op stays behind it as the fallback."""
+    nodes = os.path.join(env["SIGNOFF_DIR"], name + "_nodes.txt")
+    control = ["option temp=27", "set code = 7"] + code_lines(env, "code") + [
+        "op", "print all > %s" % os.path.basename(nodes)]
+    run_ngspice(env, name, body, "\n".join(control), klu=True)
+    try:
+        text = open(nodes).read()
+    except OSError as error:
+        raise BenchError("the operating point wrote no node voltages: %s" % error)
+    lines = nodeset_lines(text, nodes)
+    with open(nodeset + ".part", "w") as out:
+        out.write("* operating point of the chip at code 7 and 27 C, from run %s\n" % name)
+        out.write("\n".join(lines) + "\n")
+    os.replace(nodeset + ".part", nodeset)
+
+
+# the trim pins and the bias blocks, whose levels follow the code: held at code 7's levels, they stopped the direct
+# Newton iteration at code 10 (ss_cold), while the rest of the chip converges from code 7's levels at any code
+CODE_NODES = re.compile(r"^(tp\d|trim\d|xdut\.xbias\..*|xisob\..*)$")
+
+
+def nodeset_lines(text, source):
+    """.nodeset lines from the output of print all after an op; every line must parse."""
+    lines = []
+    for line in text.splitlines():
+        found = re.match(r"^\s*(\S+)\s*=\s*([-+\d.eE]+|nan|inf)\s*$", line, re.I)
+        if not found:
+            if line.strip():
+                raise BenchError("%s: unparsed line %r" % (source, line))
+            continue
+        node, value = found.groups()
+        # branch currents and device-internal vectors carry a '#'; every other vector of an op is a node voltage
+        if "#" in node or CODE_NODES.match(node):
+            continue
+        if not math.isfinite(float(value)):
+            raise BenchError("%s: node %s is %s" % (source, node, value))
+        lines.append(".nodeset v(%s)=%s" % (node, value))
+    if len(lines) < 100:
+        raise BenchError("%s: only %d node voltages" % (source, len(lines)))
+    return lines
+
+
+def search(env, name, body, nodeset):
     """The tester's read-step-read search at 27 C: read at code 7, go to the code that the read implies on the
     nominal trim line, step once more toward the aim, and keep the code whose read lies nearest the aim."""
     reads = []
     code = 7
-    reads.append((code, run_read(env, "%s_read_a" % name, body, code, 27)))
+    reads.append((code, run_read(env, "%s_read_a" % name, body, code, 27, nodeset)))
     code = measure.trim_step(reads[-1][1], code, G_AIM)
     if code == 7:
         code = 6 if reads[-1][1] > G_AIM else 8
-    reads.append((code, run_read(env, "%s_read_b" % name, body, code, 27)))
+    reads.append((code, run_read(env, "%s_read_b" % name, body, code, 27, nodeset)))
     code = code - 1 if reads[-1][1] > G_AIM else code + 1
     code = min(max(code, 0), 15)
     if code not in dict(reads):
-        reads.append((code, run_read(env, "%s_read_c" % name, body, code, 27)))
+        reads.append((code, run_read(env, "%s_read_c" % name, body, code, 27, nodeset)))
+    return reads
+
+
+def trim(env, name, body):
+    """The kept code, its read, all reads and the chip's nodeset file, for the chip of this deck body at this corner.
+
+    The first bench of a signoff run to reach a corner's chip finds its operating point and runs the search; every
+    other bench with the same chip (chip_key) waits on the lock and takes both. The record in the bench's folder
+    names the run that measured them."""
+    store = shared_store(env)
+    os.makedirs(store, exist_ok=True)
+    entry = os.path.join(store, chip_key(env, body))
+    record = entry + ".trim"
+    nodeset = entry + ".nodeset.spice"
+    with open(entry + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.isfile(record) and os.path.isfile(nodeset):
+            reads, origin = read_trim_record(record)
+        else:
+            operating_point(env, "%s_op" % name, body, nodeset)
+            reads = search(env, name, body, nodeset)
+            origin = os.path.relpath(env["SIGNOFF_DIR"], os.path.dirname(store))
+            with open(record + ".part", "w") as out:
+                out.write("".join("code %d g %.12e\n" % item for item in reads) + "run %s\n" % origin)
+            os.replace(record + ".part", record)
+            # the benches that take the record read it back, so this one does too
+            reads, origin = read_trim_record(record)
     kept = measure.nearest_code(reads, G_AIM)
     with open(os.path.join(env["SIGNOFF_DIR"], "%s_trim.txt" % name), "w") as out:
         out.write("".join("code %d g %.6e\n" % item for item in reads) + "kept %d\n" % kept)
-    return kept, dict(reads)[kept], reads
+        out.write("reads and operating point from run %s\n" % origin)
+    return kept, dict(reads)[kept], reads, nodeset
+
+
+def read_trim_record(path):
+    reads, origin = [], None
+    for line in open(path).read().splitlines():
+        found = re.match(r"^code (\d+) g ([-+\d.eE]+)$", line)
+        if found:
+            reads.append((int(found.group(1)), float(found.group(2))))
+        elif line.startswith("run "):
+            origin = line[4:]
+        else:
+            raise BenchError("%s: unparsed line %r" % (path, line))
+    if not reads or origin is None:
+        raise BenchError("%s holds no reads or no run" % path)
+    return reads, origin
 
 
 def kept_lines(env, code):
     return ["set code = %d" % code] + code_lines(env, "code")
 
 
-def run_ngspice(env, name, deck_body, control):
+def run_ngspice(env, name, deck_body, control, nodeset=None, klu=False):
+    """Run one deck in the bench's folder and return its log.
+
+    klu picks ngspice's KLU solver, for the chip's transients. Against the default solver, a read ran 35 % faster
+    and the thd case 12 % faster, with figures within the solver's tolerance. The power bench's split netlist and
+    the stability deck ran slower with KLU (design notes, Run time of CI on the machine that runs it)."""
     folder = env["SIGNOFF_DIR"]
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, name + ".sp")
@@ -261,9 +389,13 @@ def run_ngspice(env, name, deck_body, control):
         out.write(".include %s\n" % env["SIGNOFF_NETLIST"])
         out.write(".include test_ctrl_cosim.inc\n")
         out.write(deck_body + "\n")
+        if nodeset is not None:
+            out.write(".include %s\n" % nodeset)
         # the whole chip's operating point can fail gmin and source stepping, and ngspice's transient op then runs
         # 10 us by default, which leaves the 1.9 us reference nodes of the units a few mV short; 40 us settles them
         out.write(".control\nset num_threads=1\nset ngbehavior=hsa\noptran 1 1 1 100n 40u 0\n")
+        if klu:
+            out.write("option klu\n")
         out.write(control + "\n.endc\n.end\n")
     # the controller's cosimulation model names the project root, which a deck written here must fill in;
     # ngspice lowers the case of the line, so the library is linked into the run folder by a lower-case name

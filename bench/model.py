@@ -245,7 +245,7 @@ def model_edge(env, parameters):
     return float(found[0])
 
 
-def transistor_edge(env, code):
+def transistor_edge(env, code, nodeset):
     # the same sequence as the filter bench: a read at the corner's temperature, then its operating point
     control = read_lines(env, code, env["temp"]) + [
         "op",
@@ -253,14 +253,14 @@ def transistor_edge(env, code):
         "ac lin %d %.6g %.6g" % (PASS_POINTS, PASS_START, PASS_STOP),
         "let rt = abs(v(vout))",
         "wrdata ac_pass.txt rt"]
-    run_ngspice(env, "model_filter", fixture(env), "\n".join(control))
+    run_ngspice(env, "model_filter", fixture(env), "\n".join(control), nodeset)
     data = read_wrdata(os.path.join(env["SIGNOFF_DIR"], "ac_pass.txt"), 2)
     return measure.band_edge(data[:, 0], measure.db(data[:, 1]))
 
 
 def main():
     env = environment()
-    kept, _, _ = trim(env, "model", fixture(env))
+    kept, _, _, nodeset = trim(env, "model", fixture(env))
     values, checks = unit_runs(env, kept)
     c_z, c_b = mp.ladder_capacitors(capacitor_runs(env))
     c_z = [c + checks["cz"] for c in c_z]
@@ -268,7 +268,7 @@ def main():
     parameters = dict(vdd=env["vdd"], step_ns=STEP_NS, **values)
     parameters.update(c_z=c_z, c_b=c_b)
     edge_model = model_edge(env, parameters)
-    edge = transistor_edge(env, kept)
+    edge = transistor_edge(env, kept, nodeset)
 
     figure("edge_err_pct", abs(edge_model - edge) / edge * 100)
     figure("model_edge_mhz", edge_model / 1e6)

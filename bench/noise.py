@@ -17,12 +17,12 @@ FULL_SCALE_RMS = 0.28
 def main():
     env = environment()
     body = fixture(env)
-    kept, _, _ = trim(env, "noise", body)
+    kept, _, _, nodeset = trim(env, "noise", body)
     control = kept_lines(env, kept) + ["option temp=%g" % env["temp"],
                "noise v(vout) iin dec 20 1k 5.75meg 1",
                "setplot noise2",
                "print all"]
-    log = run_ngspice(env, "noise", body, "\n".join(control))
+    log = run_ngspice(env, "noise", body, "\n".join(control), nodeset)
     noise = echoed(log, "onoise_total")
     if noise <= 0:
         raise BenchError("integrated noise of %g V is not positive" % noise)

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
 from midlad_bench import (ROOT, BenchError, clock_lines, echoed, environment, figure, fixture,  # noqa: E402
-                          kept_lines, pd_lines, run_ngspice, trim)
+                          kept_lines, mismatch_sample, pd_lines, run_ngspice, trim)
 
 PD_HIGH = 3e-6
 STOP = 8e-6
@@ -34,12 +34,14 @@ def split_netlist(env):
 def main():
     env = environment()
     os.makedirs(env["SIGNOFF_DIR"], exist_ok=True)
-    # every run of the bench, the reads too, simulates the split netlist, so that all share one netlist
+    # the corners draw no mismatch, so the split netlist is the same chip as the one that the other benches trim: the
+    # trim and operating point are taken on the run's own netlist, and the split netlist keeps all of its nodes
+    if mismatch_sample(env):
+        raise BenchError("the power bench trims the unsplit netlist, which needs a corner without mismatch")
+    body = fixture(env)
+    kept, _, _, nodeset = trim(env, "power", body)
     netlist, sources = split_netlist(env)
     env = dict(env, SIGNOFF_NETLIST=netlist)
-    body = fixture(env)
-    kept, _, _ = trim(env, "power", body)
-
     window = "from=%.9g to=%.9g" % (STOP - 2e-6, STOP - 10e-9)
     control = (kept_lines(env, kept) + ["option temp=%g" % env["temp"]] + pd_lines(env, PD_HIGH, 1.0)
                + clock_lines(env, True) + [
@@ -51,7 +53,7 @@ def main():
     for k, (path, source) in enumerate(sources):
         control += ["meas tran supply%d avg i(%s) %s > /dev/null" % (k, source, window),
                     "echo \"supply %s $&supply%d\"" % (path, k)]
-    log = run_ngspice(env, "power", body, "\n".join(control))
+    log = run_ngspice(env, "power", body, "\n".join(control), nodeset)
 
     # i(vdd) is the current into the source's positive node, so the supply current is its negative
     pd_current = -echoed(log, "idd_pd")

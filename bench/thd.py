@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""thd bench: trim at 27 C, then 100 uA peak at 2 MHz and full scale at 5.75 MHz at the corner's temperature, and
-at tt the 2 MHz case once more with the trim code one above the kept one."""
+"""thd bench: trim at 27 C, then 100 uA peak at 2 MHz and full scale at 5.75 MHz at the corner's temperature.
+
+With the argument code_up (bench thd_code) it runs the 2 MHz case alone, with the trim code one above the kept one.
+The two are benches of their own so that their transients run side by side: at tt the three took 45 min in one run."""
 
 import os
 import sys
@@ -15,7 +17,6 @@ from midlad_bench import (BenchError, clock_lines, environment, figure, fixture,
 SETTLE = 6e-6
 CASES = (("thd_pct", 2e6, 8), ("thd_5m75_pct", 5.75e6, 23))
 CODE_UP_CASE = ("thd_code_up_pct", 2e6, 8)
-CODE_UP_CORNER = "tt"
 
 
 def case_lines(env, name, freq, periods):
@@ -26,23 +27,25 @@ def case_lines(env, name, freq, periods):
         "destroy all"]
 
 
-def main():
+def main(argv):
+    if argv not in ([], ["code_up"]):
+        raise BenchError("usage: thd.py [code_up]")
     env = environment()
     body = fixture(env)
-    kept, _, _ = trim(env, "thd", body)
-    control = kept_lines(env, kept) + ["option temp=%g" % env["temp"]]
-    cases = list(CASES)
-    for case in CASES:
+    kept, _, _, nodeset = trim(env, "thd", body)
+    control = ["option temp=%g" % env["temp"]]
+    if argv == ["code_up"]:
+        # the trim may keep either of two neighbouring codes, so the code above the kept one is run as well
+        code = min(kept + 1, 15)
+        cases = [CODE_UP_CASE]
+        print("thd_code_up_code = %d" % code)
+    else:
+        code = kept
+        cases = list(CASES)
+    control = kept_lines(env, code) + control
+    for case in cases:
         control += case_lines(env, *case)
-
-    # the trim may keep either of two neighbouring codes, so tt also runs the code above
-    code_up = None
-    if env["SIGNOFF_CORNER"] == CODE_UP_CORNER:
-        code_up = min(kept + 1, 15)
-        control += kept_lines(env, code_up) + case_lines(env, *CODE_UP_CASE)
-        cases.append(CODE_UP_CASE)
-    run_ngspice(env, "thd", body, "\n".join(control))
-
+    run_ngspice(env, "thd", body, "\n".join(control), nodeset, klu=True)
     for name, freq, periods in cases:
         data = read_wrdata(os.path.join(env["SIGNOFF_DIR"], name + ".txt"), 2)
         total, levels = measure.thd(data[:, 0], data[:, 1], freq, periods, parts=True)
@@ -50,14 +53,12 @@ def main():
         if name == "thd_pct":
             figure("h2_pct", levels[2])
             figure("h3_pct", levels[3])
-    if code_up is not None:
-        print("thd_code_up_code = %d" % code_up)
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (BenchError, measure.MeasureError) as error:
         sys.stderr.write("thd: %s\n" % error)
         sys.exit(1)

@@ -20,7 +20,7 @@ STOP = 12e-6
 def main():
     env = environment()
     body = fixture(env)
-    kept, _, _ = trim(env, "wakeup", body)
+    kept, _, _, nodeset = trim(env, "wakeup", body)
     control = kept_lines(env, kept) + ["option temp=%g" % env["temp"]] + pd_lines(env, PD_HIGH, PD_LOW) + [
                "tran 2n %.9g 0 5n" % STOP,
                "meas tran vout_before avg v(vout) from=%.9g to=%.9g" % (PD_HIGH - 0.5e-6, PD_HIGH - 10e-9),
@@ -30,7 +30,7 @@ def main():
                "let tmp = idd_after/idd_before",
                "echo \"bias_ratio = $&tmp\"",
                "wrdata wake.txt v(vout)"]
-    log = run_ngspice(env, "wakeup", body, "\n".join(control))
+    log = run_ngspice(env, "wakeup", body, "\n".join(control), nodeset, klu=True)
     before = echoed(log, "vout_before")
     data = read_wrdata(os.path.join(env["SIGNOFF_DIR"], "wake.txt"), 2)
     wake = measure.settle_time(data[:, 0], data[:, 1], PD_LOW, before, 0.01 * abs(before))

@@ -1561,3 +1561,72 @@ filter bench now runs the check on the corners only and prints no read_err_pct i
 in every netlist, so each sample draws the same mismatch as before: ``signoff sim signoff/midlad.toml filter
 --corner tt --samples 2`` gave the same edges and passband figures for samples 1 and 2 as the CI run (5.9552 and
 5.9420 MHz), in 801 and 625 s with three runs at a time.
+
+Run time of CI on the machine that runs it
+------------------------------------------
+
+CI of commit 1b59276 (the circuit of 4e4e36e) failed after 6728 s on the machine that runs CI. Its spec check took
+5972 s. At ss_cold the filter run had not finished after the bench's 40 minutes, nor had the filter run of sample
+8. The thd run at tt had not finished after its 60 minutes. On this machine, eight at a time, the same runs took
+1776, 1275 and 2709 s (CI run of 4e4e36e). The run folders of that run show where the time went:
+
+- Every command bench trimmed the chip again at each of its corners. The trims took 380 to 740 s of each run,
+  about 13,000 s of the 29,600 s of simulation.
+- Every analysis of the whole chip failed ngspice's direct iteration and its gmin and source stepping, then took
+  the 40 us transient op. Alone, that is about 50 s an analysis, and a filter run has five.
+- The read check's dc sweep of the whole chip at reltol 1e-6 took 557 s of the filter run at ss_cold.
+- Each ngspice process spends about 30 s expanding the kit's models for the chip's 600 devices. A perf profile
+  puts 42 % of that time in string compares. The benches cannot change this.
+
+The fixes:
+
+Operating point as nodesets
+   The first run of a corner's chip solves the operating point at code 7 and 27 C and writes every node voltage as
+   a .nodeset line. Later runs converge by direct iteration at any code and at the corner's temperature, in a few
+   seconds, and the transient op stays behind as the fallback. The trim pins and the bias blocks are left out,
+   because their levels follow the code. Held at code 7's levels, they stopped the direct iteration at code 10 at
+   ss_cold, and the run fell back on gmin stepping and the transient op. The op found by direct iteration differs
+   from the transient op's within the solver's tolerance. At ss_cold the read at code 10 moved by 0.08 %, and
+   vout_mid moved from 18.73 to 18.81 mV, within the 0.8 mV that reltol 1e-3 allows at 0.8 V.
+
+One trim per corner and signoff run
+   The first bench that reaches a corner's chip runs the tester's search. The other benches wait on a lock and take
+   the record from the run's chip_trim folder. The record is kept under a hash of the header, the cells' netlist,
+   the deck's body, the files that the body includes, the controller's library and the bench code. A mismatch
+   sample is a chip of its own, and so is a filter run of a sample, whose deck keeps the isolated unit. Each bench's
+   folder records the run that measured its trim. The power bench splits its netlist only after the trim. At a
+   corner with no mismatch, the split netlist is the same chip with 0 V sources in its supply pins.
+
+KLU for the chip's transients
+   The reads, the operating point run, and the thd and wakeup runs solve with KLU (option klu in the run's control
+   lines). Each case below ran side by side with the other solver:
+   - A read at ss_cold took 65 s in all with KLU against 84 s with ngspice's default solver, with the same read to
+     six digits.
+   - The 10 us thd case at tt took 342 s against 389 s, and gave 0.95265 % against 0.95257 %.
+   - Set for every simulation, through the configuration's [spice] options, KLU made other runs slower. The power
+     bench's transient on the split netlist had not finished after 1100 s, against 324 s with the default solver.
+     The stability deck took 131 s against 55 s, with phase margins 0.01 degrees apart.
+   - ngspice has no noise analysis with KLU.
+   The other runs keep the default solver.
+
+The read check on a deck of its own
+   At a corner the isolated unit has no mismatch, so its dc sweep runs on a deck that holds only the unit and its
+   bias, at the kept code. This takes 2 s, and the chip's decks at a corner no longer carry the unit.
+
+A sample's read at temperature
+   A sample runs at 27 C, the temperature of the trim. Its read at the kept code is the search's own read of that
+   code, so the filter run does not read that code again.
+
+thd_code
+   The thd bench's code-up case is a bench of its own, so that it runs beside the thd run. signoff starts the runs
+   in the order of the configuration's benches, and the longest come first.
+
+``signoff sim`` of the filter bench at ss_cold, run alone, took 289 s. It gave the figures of the CI run of 4e4e36e
+within the solver's tolerance (read_err_pct -0.2469 against -0.2472, edge 5.4353 MHz). Its runs solved with KLU
+throughout, before KLU was narrowed to the chip's transients. With the same settings, the following benches gave
+the figures of that CI run to all printed digits, or within the solver's tolerance:
+- wakeup at tt;
+- thd_code at tt (0.9528 %);
+- the cdta deck at ss_cold, the stability deck at tt and the startup deck at ss_cold;
+- noise at tt, which ran with the default solver (2418.77 uV).
+thd at ss_cold gave 1.3482 % against 1.3491 %.

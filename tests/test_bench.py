@@ -34,7 +34,7 @@ def fake_reads(monkeypatch, scale):
     """A chip whose g follows the nominal trim line exactly, scale times the nominal g0."""
     asked = []
 
-    def run_read(env, name, body, code, temp):
+    def run_read(env, name, body, code, temp, nodeset=None):
         asked.append(code)
         assert temp == 27
         return scale * 1.03 * bench.G0 * (0.70 + 0.04 * code)
@@ -47,21 +47,81 @@ def test_trim_search_finds_the_nearest_code(monkeypatch, tmp_path):
     env = {"SIGNOFF_DIR": str(tmp_path)}
     for scale, expected in ((1.0, 7), (0.85, 11), (1.2, 3), (0.60, 15)):
         asked = fake_reads(monkeypatch, scale)
-        kept, g, reads = bench.trim(env, "t", "")
+        reads = bench.search(env, "t", "", None)
+        kept = bench.measure.nearest_code(reads, bench.G_AIM)
         best = min(range(16), key=lambda c: abs(scale * 1.03 * bench.G0 * (0.70 + 0.04 * c) - bench.G_AIM))
         assert kept == best == expected
         assert asked[0] == 7 and len(asked) <= 3
-        assert g == pytest.approx(dict(reads)[kept])
 
 
 def test_trim_search_steps_both_ways(monkeypatch, tmp_path):
     env = {"SIGNOFF_DIR": str(tmp_path)}
     asked = fake_reads(monkeypatch, 0.97)
-    bench.trim(env, "t", "")
+    bench.search(env, "t", "", None)
     assert asked[1] > 7
     asked = fake_reads(monkeypatch, 1.03)
-    bench.trim(env, "t", "")
+    bench.search(env, "t", "", None)
     assert asked[1] < 7
+
+
+def store_env(tmp_path, bench_name, corner="tt", header="* tt\n.param MC_MM_SWITCH=0\n"):
+    """A run folder spec/BENCH/CORNER with its own header and netlist, as signoff lays them out."""
+    folder = tmp_path / "spec" / bench_name / corner
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text("* The cells of bench %s\n.subckt a p\n.ends\n" % bench_name)
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+            "SIGNOFF_NETLIST": str(folder / "cells.spice")}
+
+
+def fake_chip(monkeypatch):
+    """Reads on the nominal line and an operating point that writes a nodeset, counting the searches."""
+    asked = fake_reads(monkeypatch, 0.85)
+    points = []
+
+    def operating_point(env, name, body, nodeset):
+        points.append(name)
+        open(nodeset, "w").write(".nodeset v(a)=1\n")
+
+    monkeypatch.setattr(bench, "operating_point", operating_point)
+    monkeypatch.setattr(bench, "SHARED_INPUTS", ("circuit/midlad.spice",))
+    return asked, points
+
+
+def test_benches_of_one_chip_share_its_trim(monkeypatch, tmp_path):
+    asked, points = fake_chip(monkeypatch)
+    first = bench.trim(store_env(tmp_path, "filter"), "filter", "body")
+    second = bench.trim(store_env(tmp_path, "thd"), "thd", "body")
+    assert points == ["filter_op"] and len(asked) == 3
+    assert first == second and first[0] == 11
+    record = (tmp_path / "spec" / "thd" / "tt" / "thd_trim.txt").read_text()
+    assert "kept 11" in record and "from run filter/tt" in record
+
+
+def test_another_corner_or_body_trims_again(monkeypatch, tmp_path):
+    asked, points = fake_chip(monkeypatch)
+    bench.trim(store_env(tmp_path, "filter"), "filter", "body")
+    bench.trim(store_env(tmp_path, "thd", "ss_cold", "* ss_cold\n.param MC_MM_SWITCH=0\n"), "thd", "body")
+    bench.trim(store_env(tmp_path, "wakeup"), "wakeup", "body with an isolated unit")
+    assert points == ["filter_op", "thd_op", "wakeup_op"] and len(asked) == 9
+
+
+def test_a_garbled_trim_record_fails(monkeypatch, tmp_path):
+    fake_chip(monkeypatch)
+    bench.trim(store_env(tmp_path, "filter"), "filter", "body")
+    record = next((tmp_path / "spec" / "chip_trim").glob("*.trim"))
+    record.write_text(record.read_text().replace("code 11", "code eleven"))
+    with pytest.raises(bench.BenchError):
+        bench.trim(store_env(tmp_path, "thd"), "thd", "body")
+
+
+def test_nodeset_lines_from_an_op():
+    text = "a.x#branch_1_0 = -1.3e-06\nvout = 8.1e-01\n" + "".join("xdut.n%d = 0.5\n" % k for k in range(120))
+    lines = bench.nodeset_lines(text + "trim2 = 1.62\nxdut.xbias.bit0 = 0\ntp3 = 0\n", "op")
+    assert lines[0] == ".nodeset v(vout)=8.1e-01" and len(lines) == 121
+    for broken in (text + "garbled line\n", text.replace("vout = 8.1e-01", "vout = nan"), "vout = 1\n"):
+        with pytest.raises(bench.BenchError):
+            bench.nodeset_lines(broken, "op")
 
 
 def test_echoed_figure():
