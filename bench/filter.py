@@ -81,7 +81,7 @@ def main():
         "let rt = abs(v(vout))",
         "wrdata ac_stop.txt rt",
         "destroy all"]
-    log = run_ngspice(env, "filter", body, "\n".join(control), nodeset)
+    log = run_ngspice(env, "filter", body, "\n".join(control), nodeset, klu=True)
     if sample:
         g_hot = g27
     else:

@@ -377,9 +377,10 @@ def kept_lines(env, code):
 def run_ngspice(env, name, deck_body, control, nodeset=None, klu=False):
     """Run one deck in the bench's folder and return its log.
 
-    klu picks ngspice's KLU solver, for the chip's transients. Against the default solver, a read ran 35 % faster
-    and the thd case 12 % faster, with figures within the solver's tolerance. The power bench's split netlist and
-    the stability deck ran slower with KLU (design notes, Run time of CI on the machine that runs it)."""
+    klu picks ngspice's KLU solver, for the chip's transient and ac runs. Against the default solver, a read ran
+    35 % faster, the thd case 12 % faster and a sample's ac sweeps 40 % faster, with figures within the solver's
+    tolerance. The power bench's split netlist and the stability deck ran slower with KLU (design notes, Run time of
+    CI on the machine that runs it)."""
     folder = env["SIGNOFF_DIR"]
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, name + ".sp")

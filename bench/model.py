@@ -253,7 +253,7 @@ def transistor_edge(env, code, nodeset):
         "ac lin %d %.6g %.6g" % (PASS_POINTS, PASS_START, PASS_STOP),
         "let rt = abs(v(vout))",
         "wrdata ac_pass.txt rt"]
-    run_ngspice(env, "model_filter", fixture(env), "\n".join(control), nodeset)
+    run_ngspice(env, "model_filter", fixture(env), "\n".join(control), nodeset, klu=True)
     data = read_wrdata(os.path.join(env["SIGNOFF_DIR"], "ac_pass.txt"), 2)
     return measure.band_edge(data[:, 0], measure.db(data[:, 1]))
 

@@ -1597,12 +1597,15 @@ One trim per corner and signoff run
    folder records the run that measured its trim. The power bench splits its netlist only after the trim. At a
    corner with no mismatch, the split netlist is the same chip with 0 V sources in its supply pins.
 
-KLU for the chip's transients
-   The reads, the operating point run, and the thd and wakeup runs solve with KLU (option klu in the run's control
-   lines). Each case below ran side by side with the other solver:
+KLU for the chip's runs
+   The reads and the operating point run solve with KLU (option klu in the run's control lines). So do the thd and
+   wakeup runs, the filter bench's final run and the model bench's transistor filter. Each case below ran side by
+   side with the other solver:
    - A read at ss_cold took 65 s in all with KLU against 84 s with ngspice's default solver, with the same read to
      six digits.
    - The 10 us thd case at tt took 342 s against 389 s, and gave 0.95265 % against 0.95257 %.
+   - The final run of sample 1's filter bench (op and the two ac sweeps) took 72 s against 88 s, with the same
+     vout_mid to six digits. Its analyses took 31 s against 54 s.
    - Set for every simulation, through the configuration's [spice] options, KLU made other runs slower. The power
      bench's transient on the split netlist had not finished after 1100 s, against 324 s with the default solver.
      The stability deck took 131 s against 55 s, with phase margins 0.01 degrees apart.
