@@ -62,7 +62,7 @@ ff_hot    ff       1.98 V  85 C      low
 Figures
 -------
 
-Every figure below comes from the CI run of commit 4e4e36e (.ci/run on a clean clone, 4953 s on 8 cores). Source
+Every figure below comes from the CI run of commit 0a05f9d (.ci/run on a clean clone, 2708 s on 8 cores). Source
 says what was simulated. Schematic means transistor-level schematics of every block with S2 simulated from the
 extraction of its drawn core (capacitance only) and the other units with estimated wire loads, which is how every
 filter bench runs. Extraction means the drawn core alone, and model means the real-number model with parameters
@@ -85,11 +85,11 @@ edge predicted from the DC read   within 3 %          0.82        0.54       2.4
 trim code kept                                        6           11         1           schematic, filter
 g read at 27 C                                        661.3 uS    655.2 uS   646.6 uS    schematic, filter
 read against an isolated unit     within 0.5 %        -0.09       -0.25      -0.06       schematic, filter
-vout at rest less vdd/2           within 50 mV        +86.2       +18.7      +230.1      schematic, filter
+vout at rest less vdd/2           within 50 mV        +86.2       +18.8      +230.1      schematic, filter
 THD, 2 MHz, 100 uA peak           at most 1 %         0.93        1.35                   schematic, thd
 H2 of that case                                       0.22        1.29                   schematic, thd
 H3 of that case                                       0.85        0.16                   schematic, thd
-THD, 2 MHz, kept code plus one    at most 1 %         0.95                               schematic, thd
+THD, 2 MHz, kept code plus one    at most 1 %         0.95                               schematic, thd_code
 THD, 5.75 MHz, 100 uA peak                            1.78        0.83                   schematic, thd
 wake-up to 1 %                    at most 2 us        0.85        0.75       1.11        schematic, wakeup
 power                             at most 16 mW       14.50                  17.36       schematic, power
@@ -134,7 +134,7 @@ Trim
 
 The trim mirror's binary-weighted fingers scale the ig current of every unit, and g follows ig less than linearly.
 The tester's reads at 27 C in the CI run
-of 4e4e36e (filter bench, g in uS, g0 = 650 uS):
+of 0a05f9d (filter bench, g in uS, g0 = 650 uS):
 
 ========  ==========  ==========  ==========  ==========  ==========  ==========  ====
 corner    code        g           code        g           code        g           kept
@@ -197,7 +197,7 @@ ss_cold   6.060 MHz   5.366 MHz   4.815 MHz
 ff_hot    7.592 MHz   6.722 MHz   6.031 MHz
 ========  ==========  ==========  ==========
 
-On the transistors (CI run of 4e4e36e), the edge is 5.435 MHz at ss_cold with the MIM high and 6.547 MHz at ff_hot
+On the transistors (CI run of 0a05f9d), the edge is 5.435 MHz at ss_cold with the MIM high and 6.547 MHz at ff_hot
 with the MIM low, within the 5.13 to 7.09 MHz in which the passband and 8 MHz limits still hold on a lossless
 ladder. At tt the MIM's spread alone moved the edge from 5.303 to 6.675 MHz in the model of commit 1968695.
 
@@ -207,7 +207,7 @@ Power-down and wake-up
 pd high turns every current off and disconnects iref, and the z nodes are held near their level from a precharge
 divider. At ff_hot the power-down current is 7.41 uA (5.72 uA at tt). The precharge string takes 1.89 uA, each
 unit's z-reference divider 0.54 uA, the rest of each unit about 0.17 uA, the bias block 0.22 uA and the test
-level's dump source 0.12 uA (power bench, CI run of 4e4e36e). Clamps in the bias block hold the ig and ii lines at
+level's dump source 0.12 uA (power bench, CI run of 0a05f9d). Clamps in the bias block hold the ig and ii lines at
 vss in power-down, so that the units' low-threshold tails and loads draw no current there. On pd falling, the bias
 restarts, hold keeps each state on its own loop for 0.2 us more, and the ladder then closes near equilibrium. vout
 is back within 1 % of its value before power-down in 0.75 to 1.11 us.

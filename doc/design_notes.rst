@@ -1621,8 +1621,7 @@ A sample's read at temperature
    code, so the filter run does not read that code again.
 
 thd_code
-   The thd bench's code-up case is a bench of its own, so that it runs beside the thd run. signoff starts the runs
-   in the order of the configuration's benches, and the longest come first.
+   The thd bench's code-up case is a bench of its own, so that it runs beside the thd run.
 
 ``signoff sim`` of the filter bench at ss_cold, run alone, took 289 s. It gave the figures of the CI run of 4e4e36e
 within the solver's tolerance (read_err_pct -0.2469 against -0.2472, edge 5.4353 MHz). Its runs solved with KLU
@@ -1633,3 +1632,9 @@ the figures of that CI run to all printed digits, or within the solver's toleran
 - the cdta deck at ss_cold, the stability deck at tt and the startup deck at ss_cold;
 - noise at tt, which ran with the default solver (2418.77 uV).
 thd at ss_cold gave 1.3482 % against 1.3491 %.
+
+CI on a clean clone of commit 0a05f9d took 2708 s on this machine, against 4953 s for the CI run of 4e4e36e. The
+spec check took 1933 s against 4214 s. The simulations' run times add up to 220 min against 474 min. The longest
+runs were thd at tt (992 s) and at ss_cold (896 s), model at tt (685 s), power at ff_hot (652 s) and the filter run
+of sample 2 (551 s). Every figure of values.csv is within the solver's tolerance of that run, and at the precision
+of the README's table only vout_mid at ss_cold moved, from 18.7 to 18.8 mV.

@@ -20,7 +20,7 @@ test_en, sclk, sdata --> test_ctrl --> sel[7:1], level, active --> test_mux (one
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone of commit 4e4e36e (2026-12-24, 4953 s on 8 cores), whose
+Figures from the CI run of `.ci/run` on a clean clone of commit 0a05f9d (2026-12-24, 2708 s on 8 cores), whose
 verdict was SIGNOFF PASS for cdta_l1 and SIGNOFF OPEN for midlad: every row that fails is in signoff/pending.
 The analog figures come from transistor-level schematics of the blocks, with S2 simulated from the extraction of
 the drawn core (capacitance only), trimmed through the test mode at 27 C with the controller acting in ngspice, and
@@ -39,10 +39,10 @@ fault was caught (three in midlad, one in cdta_l1).
 | atten_8m_stretch | at least 45 dB | 69.5 | 51.1 | 50.0 | schematic, filter | met (stretch) |
 | edge_prediction | at most 3 % | 0.82 | 0.54 | 2.48 | schematic, filter | met |
 | edge_mismatch | 5.82 to 6.18 MHz, 10 samples | 5.868 to 6.054 | | | schematic, filter | met |
-| vout_mid | -50 to +50 mV | +86.2 | +18.7 | +230.1 | schematic, filter | pending (tt, ff_hot) |
+| vout_mid | -50 to +50 mV | +86.2 | +18.8 | +230.1 | schematic, filter | pending (tt, ff_hot) |
 | read_error | -0.5 to +0.5 % | -0.09 | -0.25 | -0.06 | schematic, filter | met |
 | thd | at most 1 % | 0.93 | 1.35 | | schematic, thd | pending (ss_cold) |
-| thd_code_up | at most 1 %, kept code plus one | 0.95 | | | schematic, thd | met |
+| thd_code_up | at most 1 %, kept code plus one | 0.95 | | | schematic, thd_code | met |
 | wakeup | at most 2 us | 0.85 | 0.75 | 1.11 | schematic, wakeup | met |
 | power | at most 16 mW | 14.50 | | | schematic, power | met |
 | pd_current | at most 10 uA | | | 7.41 | schematic, power | met |
@@ -82,13 +82,15 @@ against a thermal floor of the ladder of 147 uV (65.6 dB, bench/noise_floor.py).
 core_loop_phase comes from the run of signoff/cdta_l1.toml in the same CI, on the extraction. The cdta rows come
 from one unit's schematic at ig = 50 uA.
 
-This CI run took 4953 s on an 8-core AMD EPYC (family 23). The CI run of e44f9b0, the same circuit, gave the same
-figures in 5720 s on the same machine; its filter runs of the mismatch samples took up to 2089 s, 12 to 13 min of
-each in a read check that judges nothing in a sample, which the filter bench now runs on the corners only (design
-notes, Run time of the filter bench's samples). The earlier runs of 1987 to 2460 s were made before this machine
-last started, and no common benchmark was run on both. The sum of the simulations' run times is 474 min, with eight
-at a time, and the thd bench at tt is the longest single run (2709 s). CI stays well above the aim of about 30
-minutes. The crossings are recorded in doc/crossings.rst.
+This CI run took 2708 s on an 8-core AMD EPYC (family 23), against 4953 s for the CI run of 4e4e36e on the same
+machine, with the same circuit. Its figures are those of that run within the solver's tolerance, for example vout_mid
+at ss_cold 18.81 against 18.73 mV and thd at ss_cold 1.348 against 1.349 %. On the machine that runs CI, the run of
+1b59276 failed, because filter and thd runs had not finished within their benches' time limits. The benches now
+trim each corner's chip once in a signoff run and share the trim. They start every analysis of the chip from
+nodesets of its operating point, and solve most of the chip's runs with KLU (design notes, Run time of CI on the machine that
+runs it). The spec check took 1933 s against 4214 s. With eight runs at a time, the simulations' run times add up to
+220 min against 474 min. The longest single run is the thd bench at tt, 992 s against 2709 s. CI is still above the
+aim of about 30 minutes. The crossings are recorded in doc/crossings.rst.
 
 ![Transresistance after trim at the three corners](doc/plots/response.png)
 
