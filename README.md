@@ -90,7 +90,8 @@ trim each corner's chip once in a signoff run and share the trim. They start eve
 nodesets of its operating point, and solve most of the chip's runs with KLU (design notes, Run time of CI on the machine that
 runs it). The spec check took 1933 s against 4214 s. With eight runs at a time, the simulations' run times add up to
 220 min against 474 min. The longest single run is the thd bench at tt, 992 s against 2709 s. CI is still above the
-aim of about 30 minutes. The crossings are recorded in doc/crossings.rst.
+aim of about 30 minutes. CI on a clean clone of 6ab1536, which changes only docs and a comment, gave the same
+values.csv in 2322 s. The crossings are recorded in doc/crossings.rst.
 
 ![Transresistance after trim at the three corners](doc/plots/response.png)
 
