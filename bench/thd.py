@@ -33,7 +33,6 @@ def main(argv):
     env = environment()
     body = fixture(env)
     kept, _, _, nodeset = trim(env, "thd", body)
-    control = ["option temp=%g" % env["temp"]]
     if argv == ["code_up"]:
         # the trim may keep either of two neighbouring codes, so the code above the kept one is run as well
         code = min(kept + 1, 15)
@@ -42,7 +41,7 @@ def main(argv):
     else:
         code = kept
         cases = list(CASES)
-    control = kept_lines(env, code) + control
+    control = kept_lines(env, code) + ["option temp=%g" % env["temp"]]
     for case in cases:
         control += case_lines(env, *case)
     run_ngspice(env, "thd", body, "\n".join(control), nodeset, klu=True)
