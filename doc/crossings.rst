@@ -1,14 +1,16 @@
 Crossings
 =========
 
-The locked corners put slow devices with high resistors and capacitors, and fast devices with low ones. The
-specification's ranges also allow the four crossings below. The filter bench and the cdta bench were run once at
-each of them, outside CI, by ``make crossings CROSSING_BENCHES="filter cdta"`` on commit b646443, whose circuit is
-that of commit 0ed37b5, the unit with the low-threshold pair (bench/crossings.toml, no mismatch samples). The
-start-up, stability and test_mux benches were last run at the crossings by ``make crossings`` on commit 1968695,
-and the test_mux bench again on commit 34957b1; they were not run again on the new unit, nor with the bias block's
-power-down clamps on the ig and ii lines, which came after b646443 and are off in operation. Every figure is from
-the schematic, with S2 as the extracted cdta_l1 in the filter bench.
+The locked corners put slow devices with high resistors and capacitors, and fast devices with low ones. The four
+crossings below are those that were run. The specification's ranges allow others as well, among them typical
+devices at 85 C, where the band edge predicted from the 27 C read fails its 3 % at 1.62 V and at 1.98 V. The filter
+bench and the cdta bench were run once at each of the four, outside CI, by
+``make crossings CROSSING_BENCHES="filter cdta"`` on commit b646443, whose circuit is that of commit 0ed37b5, the
+unit with the low-threshold pair (bench/crossings.toml, no mismatch samples). The start-up, stability and test_mux
+benches were last run at the crossings by ``make crossings`` on commit 1968695, and the test_mux bench again on
+commit 34957b1; they were not run again on the new unit, nor with the bias block's power-down clamps on the ig and
+ii lines, which came after b646443 and are off in operation. Every figure is from the schematic, with S2 as the
+extracted cdta_l1 in the filter bench.
 
 .. list-table::
    :header-rows: 1

@@ -126,8 +126,10 @@ Power at ff_hot is printed for information; its limit applies at tt. The control
 corner: its testbench runs the RTL with the model at its nominal parameters, and the flow times its own slow and
 fast Liberty corners. Where a figure misses its limit, it is listed as open in the project's pending list with its
 reason: THD at 2 MHz misses at ss_cold, vout at rest misses at tt and ff_hot, and the noise is a stretch figure
-that is printed only. The test level's pad loop has 67.7, 76.7 and 66.1 deg of phase margin and its dump loop
-66.3, 76.0 and 64.7 deg at tt, ss_cold and ff_hot, and iv_out's loop 68.0, 73.6 and 58.4 deg.
+that is printed only. The band edge predicted from the 27 C read misses its 3 % at 85 C with typical devices and
+with slow devices, as the pending list gives. The test level's pad loop has 67.7, 76.7 and 66.1 deg of phase
+margin and its dump loop 66.3, 76.0 and 64.7 deg at tt, ss_cold and ff_hot, and iv_out's loop 68.0, 73.6 and
+58.4 deg.
 
 Trim
 ----
