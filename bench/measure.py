@@ -167,21 +167,36 @@ def nearest_code(reads, g_target):
     return min(reads, key=lambda item: (abs(item[1] - g_target), item[0]))[0]
 
 
-def phase_margin(freq, loop_gain):
-    """Phase margin in degrees of a complex loop gain T(f) at its first unity crossing."""
-    freq, loop_gain = np.asarray(freq, dtype=float), np.asarray(loop_gain, dtype=complex)
-    if freq.shape != loop_gain.shape or len(freq) < 3:
-        raise MeasureError("margin: need matching samples")
+def loop_margin(freq, loop_gain, min_gain_db=20.0):
+    """(phase margin in degrees, unity frequency, gain in dB at the first point) of the loop gain T(f) of a
+    negative feedback loop.
+
+    The margin is read at the first falling crossing of |T| = 1, interpolated on a log frequency scale, with the
+    phase unwrapped from the first point. T must be a return ratio, near 0 degrees at the low end of the sweep."""
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if freq.ndim != 1 or freq.shape != loop_gain.shape or len(freq) < 3:
+        raise MeasureError("margin: need matching samples, got %s and %s" % (freq.shape, loop_gain.shape))
+    if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(loop_gain)):
+        raise MeasureError("margin: samples are not finite")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("margin: frequencies are not positive and increasing")
     magnitude = np.abs(loop_gain)
-    if magnitude[0] <= 1:
-        raise MeasureError("margin: loop gain is below unity at the first point")
-    for i in range(1, len(freq)):
-        if magnitude[i] <= 1 < magnitude[i - 1]:
-            t = math.log(magnitude[i - 1]) / (math.log(magnitude[i - 1]) - math.log(magnitude[i]))
-            phase = np.unwrap(np.angle(loop_gain[: i + 1]))
-            crossing = phase[i - 1] + t * (phase[i] - phase[i - 1])
-            return 180.0 + math.degrees(crossing)
-    raise MeasureError("margin: loop gain never crosses unity")
+    if np.any(magnitude == 0):
+        raise MeasureError("margin: loop gain is zero at a point")
+    low_db = 20.0 * math.log10(magnitude[0])
+    if low_db < min_gain_db:
+        raise MeasureError("margin: %.1f dB at %g Hz, under the %.0f dB needed" % (low_db, freq[0], min_gain_db))
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if abs(phase[0]) >= 90.0:
+        raise MeasureError("margin: phase %.0f deg at %g Hz, not a negative feedback loop" % (phase[0], freq[0]))
+    below = np.flatnonzero(magnitude <= 1.0)
+    if not len(below):
+        raise MeasureError("margin: loop gain never crosses unity")
+    i = below[0]
+    t = math.log(magnitude[i - 1]) / (math.log(magnitude[i - 1]) - math.log(magnitude[i]))
+    unity = math.exp(math.log(freq[i - 1]) + t * (math.log(freq[i]) - math.log(freq[i - 1])))
+    return float(180.0 + phase[i - 1] + t * (phase[i] - phase[i - 1])), unity, low_db
 
 
 def worst(values, key=max):
@@ -420,3 +435,64 @@ def largest_paths(currents, depth=None):
         key = ".".join(path.split(".")[:depth]) if depth else path
         groups[key] = groups.get(key, 0.0) + value
     return sorted(groups.items(), key=lambda item: (-item[1], item[0]))
+
+
+def instances(text, parent, cell):
+    """Names of the instances of subcircuit cell inside subcircuit parent, in netlist order."""
+    names = []
+    current = None
+    for line in _logical_lines(text):
+        words = [word for word in line.split("$")[0].split() if "=" not in word]
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+        elif head == ".ends":
+            current = None
+        elif current == parent and head.startswith("x") and words[-1].lower() == cell:
+            names.append(head)
+    if not names:
+        raise MeasureError("instances: no %s in %s" % (cell, parent))
+    return names
+
+
+def input_probes(text, cell="cdta", inner="cdta_input"):
+    """The netlist with the p and n inputs of subcircuit cell broken between gate and drive, and the sides found.
+
+    Each input xinput_SIDE of cell ties its gate to drive_SIDE. The gate gets a node gate_SIDE of its own, with
+    vinj_SIDE (0 V, plus on the gate) and iinj_SIDE (0 A into the gate) between the two nodes."""
+    lines = _logical_lines(text)
+    ports = None
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == inner:
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+    if ports is None or "gate" not in ports or "drive" not in ports:
+        raise MeasureError("probes: no subcircuit %s with gate and drive pins" % inner)
+    gate, drive = ports.index("gate") + 1, ports.index("drive") + 1
+
+    out = []
+    sides = []
+    current = None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            current = words[1].lower() if len(words) > 1 else None
+        elif head == ".ends":
+            current = None
+        elif current == cell and head.startswith("x") and words[-1].lower() == inner:
+            found = re.match(r"^xinput_([pn])$", head)
+            side = found.group(1) if found else None
+            if (side is None or side in sides or len(words) != len(ports) + 2
+                    or words[gate].lower() != "drive_" + side or words[drive].lower() != "drive_" + side):
+                raise MeasureError("probes: unexpected input %r in %s" % (line, cell))
+            sides.append(side)
+            words[gate] = "gate_" + side
+            out += [" ".join(words),
+                    "vinj_%s gate_%s drive_%s dc 0 ac 0" % (side, side, side),
+                    "iinj_%s 0 gate_%s dc 0 ac 0" % (side, side)]
+            continue
+        out.append(line)
+    if sorted(sides) != ["n", "p"]:
+        raise MeasureError("probes: %s holds inputs %s, expected p and n" % (cell, sides or "none"))
+    return "\n".join(out) + "\n", sides

@@ -383,21 +383,16 @@ def run_ngspice(env, name, deck_body, control, nodeset=None, klu=False):
     CI on the machine that runs it)."""
     folder = env["SIGNOFF_DIR"]
     os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, name + ".sp")
-    with open(deck, "w") as out:
-        out.write("%s deck\n" % name)
-        out.write(".include %s\n" % env["SIGNOFF_HEADER"])
-        out.write(".include %s\n" % env["SIGNOFF_NETLIST"])
-        out.write(".include test_ctrl_cosim.inc\n")
-        out.write(deck_body + "\n")
-        if nodeset is not None:
-            out.write(".include %s\n" % nodeset)
-        # the whole chip's operating point can fail gmin and source stepping, and ngspice's transient op then runs
-        # 10 us by default, which leaves the 1.9 us reference nodes of the units a few mV short; 40 us settles them
-        out.write(".control\nset num_threads=1\nset ngbehavior=hsa\noptran 1 1 1 100n 40u 0\n")
-        if klu:
-            out.write("option klu\n")
-        out.write(control + "\n.endc\n.end\n")
+    lines = ["%s deck" % name, ".include %s" % env["SIGNOFF_HEADER"], ".include %s" % env["SIGNOFF_NETLIST"],
+             ".include test_ctrl_cosim.inc", deck_body]
+    if nodeset is not None:
+        lines.append(".include %s" % nodeset)
+    # the whole chip's operating point can fail gmin and source stepping, and ngspice's transient op then runs
+    # 10 us by default, which leaves the 1.9 us reference nodes of the units a few mV short; 40 us settles them
+    lines += [".control", "set num_threads=1", "set ngbehavior=hsa", "optran 1 1 1 100n 40u 0"]
+    if klu:
+        lines.append("option klu")
+    lines += [control, ".endc", ".end"]
     # the controller's cosimulation model names the project root, which a deck written here must fill in;
     # ngspice lowers the case of the line, so the library is linked into the run folder by a lower-case name
     library = os.path.join(ROOT, "build", "rtl", "test_ctrl_cosim.so")
@@ -411,6 +406,16 @@ def run_ngspice(env, name, deck_body, control, nodeset=None, klu=False):
     binding = binding.replace("$ROOT/build/rtl/test_ctrl_cosim.so", "./test_ctrl_cosim.so")
     with open(os.path.join(folder, "test_ctrl_cosim.inc"), "w") as out:
         out.write(binding)
+    return run_deck(env, name, "\n".join(lines) + "\n")
+
+
+def run_deck(env, name, text):
+    """Write a whole deck in the bench's folder, run it there and return its log."""
+    folder = env["SIGNOFF_DIR"]
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as out:
+        out.write(text)
     log = os.path.join(folder, name + ".log")
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT,

@@ -191,7 +191,7 @@ end
 let pm_tia_deg = margins[0]
 let pm_pad_deg = margins[1]
 let pm_dump_deg = margins[2]
-let pm_min_deg = vecmin(margins)
+let pm_amp_min_deg = vecmin(margins)
 let unity_mhz = unities[0]
 let unity_pad_mhz = unities[1]
 let unity_dump_mhz = unities[2]
@@ -201,7 +201,7 @@ let dc_dump_db = dc_gains[2]
 set pm_tia_deg = "$&pm_tia_deg"
 set pm_pad_deg = "$&pm_pad_deg"
 set pm_dump_deg = "$&pm_dump_deg"
-set pm_min_deg = "$&pm_min_deg"
+set pm_amp_min_deg = "$&pm_amp_min_deg"
 set unity_mhz = "$&unity_mhz"
 set unity_pad_mhz = "$&unity_pad_mhz"
 set unity_dump_mhz = "$&unity_dump_mhz"
@@ -249,7 +249,7 @@ if $failed = 0
   echo "pm_tia_deg = $pm_tia_deg"
   echo "pm_pad_deg = $pm_pad_deg"
   echo "pm_dump_deg = $pm_dump_deg"
-  echo "pm_min_deg = $pm_min_deg"
+  echo "pm_amp_min_deg = $pm_amp_min_deg"
   echo "unity_mhz = $unity_mhz"
   echo "unity_pad_mhz = $unity_pad_mhz"
   echo "unity_dump_mhz = $unity_dump_mhz"

@@ -11,8 +11,11 @@ xdiode sense sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd
 xgain drive sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 20 uA, long l for loop gain
 xload drive bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-* 128 fF puts the loop crossing near 250 MHz with 60 degrees
-xcompensation drive vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* 128 fF sets the loop's unity gain near 150 MHz with the ladder's 1 pF of x nodes and series gates on in.
+* 5 kOhm in series puts a zero near 250 MHz, which gives back the phase that the in pole takes at the
+* crossing (38 degrees in the ladder without it, design notes, Input loops in the ladder)
+xcompensation drive lead sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xlead lead vss vss sky130_fd_pr__res_high_po w=0.35 l=5.4
 .ends cdta_input
 
 .subckt cdta p n z xp xn ig ii vdd vss

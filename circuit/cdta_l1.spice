@@ -15,8 +15,9 @@ xinput_p_diode sense_p sense_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.2
 xinput_p_gain drive_p sense_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 20 uA, long l for loop gain
 xinput_p_load drive_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-* 128 fF puts the loop crossing near 250 MHz with 60 degrees
-xinput_p_compensation drive_p vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* 128 fF and 5 kOhm in series, the lead zero near 250 MHz
+xinput_p_compensation drive_p lead_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xinput_p_lead lead_p vss vss sky130_fd_pr__res_high_po w=0.35 l=5.4
 
 * n input, a copy of the p input with its output into the mirror
 xinput_n_source n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.5 m=5 mult=5 ad=4.93 as=4.93 pd=34.58 ps=34.58
@@ -25,7 +26,8 @@ xinput_n_sense sense_n level n n sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=2 mult=2 
 xinput_n_diode sense_n sense_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinput_n_gain drive_n sense_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinput_n_load drive_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xinput_n_compensation drive_n vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xinput_n_compensation drive_n lead_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xinput_n_lead lead_n vss vss sky130_fd_pr__res_high_po w=0.35 l=5.4
 
 * n current into z, long l and cascodes for r_z
 xmirror_cascode_in mirror cascode_n mirror_source vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=4 mult=4 ad=4.06 as=4.06 pd=28.58 ps=28.58

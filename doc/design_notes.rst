@@ -21,7 +21,20 @@ Miller-compensated regulation loop
 
 Regulation loop margin
    The regulation loop crossed unity near 800 MHz with 8 to 18 degrees of margin. The 128 fF drive capacitor
-   gives at least 57 degrees at every corner.
+   brings the crossing down to about 150 MHz.
+
+Input loops in the ladder
+   The cdta bench breaks the input loop on copies whose p is open or carries 300 Ohm and 0.1 pF, and gave 61 to
+   65 degrees. In the ladder each p input also carries two series gates with the x nodes of two units behind them,
+   about 1 pF in all, and the pole that this puts at p lies close to the crossing. Broken inside the trimmed chip,
+   the p loops had 37.7 to 38.6 degrees at tt, and S7's n loop, which carries S7's own x+, 45.6 degrees (stability
+   bench on the circuit of commit 55b1d72). A res_high_po of 5 kOhm (0.35 by 5.4 um) now sits in series with each
+   compensation capacitor, between its lower plate and vss. Its zero near 250 MHz gives back the phase that the pole
+   at p takes at the crossing. Below the zero the drive node sees the same 128 fF, so the loop's gain and the
+   input's phase at 5 MHz are those of before: the cdta bench gives a loop phase of -0.0143 against -0.0149 degree
+   at tt and +0.0126 against +0.0119 degree at ss_cold. The loop gain keeps a shelf near 0 dB between the crossing
+   and about 400 MHz, with its phase near -115 degrees there, and falls through -180 degrees some 20 dB below
+   unity.
 
 Lag in the p path
    The current source's output conductance and the sense device's gm, against the inductive input impedance,

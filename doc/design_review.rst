@@ -392,6 +392,11 @@ transconductor section of the plan was then rewritten, and reviewed again (E4).
        Power-down current with the new unit). The precharge string of the test level and the seven z-reference
        dividers take 1.89 and 3.8 uA. The edge keeps its room, which is a trim step's.
      - row pd_current.
+   * - R10
+     - Inside the chip each p carries about 1 pF of series gates and x nodes, and its input loop had 38 deg.
+     - high
+     - 5 kOhm in series with each compensation capacitor.
+     - stability bench, chip input loops.
    * - E4
      - An NMOS pair on z whose drains feed PMOS diode mirrors does not fit 1.62 V at 0 C.
      - high

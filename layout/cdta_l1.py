@@ -53,13 +53,20 @@ DEVICES = [
 CAPACITORS = [
     ("feed", "z", "xp", 10.7, 10.7, 1),
     ("cl1", "z", "vss", 21.41, 21.41, 16),
-    ("input_p_compensation", "drive_p", "vss", 8, 8, 1),
-    ("input_n_compensation", "drive_n", "vss", 8, 8, 1),
+    ("input_p_compensation", "drive_p", "lead_p", 8, 8, 1),
+    ("input_n_compensation", "drive_n", "lead_n", 8, 8, 1),
     ("ref_cap", "ref", "vss", 35, 35, 1),
 ]
 
 # lower left corners of the capacitors left of the rows, at the heights of their nets
 BESIDE = {"feed": 0.0, "input_p_compensation": 112.0, "input_n_compensation": 124.0}
+
+# res_high_po from the compensation capacitors' bottom plates to vss: name, net, w, l, and the lower
+# edge of its ring, below the p capacitor and above the n one
+LEADS = [
+    ("input_p_lead", "lead_p", 0.35, 5.4, 107.4),
+    ("input_n_lead", "lead_n", 0.35, 5.4, 132.6),
+]
 
 # z level divider: units of 200 um, taken from the top at ref
 DIVIDER = {"units": 20, "ref_after": 6, "w": 0.35, "l": 200, "segments": 2}
@@ -271,6 +278,41 @@ class Strip:
         return up, down, tie
 
 
+def poly_resistor(drawing, x0, yb, w, l):
+    """One res_high_po body from x0 to x0 + l, its poly ends contacted up to met1. Returns the end centers."""
+    x1 = x0 + l
+    yc = yb + w / 2
+    drawing.box("poly", x0 - 2.08, yb, x1 + 2.08, yb + w)
+    drawing.box("polyres", x0, yb, x1, yb + w)
+    drawing.box("npc", x0 - 2.175, yb - 0.095, x1 + 2.175, yb + w + 0.095)
+    ends = [(x0 - 1.0, yc), (x1 + 1.0, yc)]
+    for end, _ in ends:
+        drawing.box("licon", end - 1.0, yc - 0.095, end + 1.0, yc + 0.095)
+        drawing.box("li", end - 1.08, yb, end + 1.08, yb + w)
+        drawing.row("mcon", yc, end - 1.0, end + 1.0, CONTACT, 0.36)
+        drawing.box("met1", end - 1.05, yc - 0.16, end + 1.05, yc + 0.16)
+    return ends
+
+
+def guard_ring(drawing, x, y, width, height):
+    """A p-tap ring with met1 down its left side. Returns the point where it is tied."""
+    outer = (x, y, x + width, y + height)
+    inner = (x + RING, y + RING, x + width - RING, y + height - RING)
+    ring = db.Region(db.Box(*map(grid, outer))) - db.Region(db.Box(*map(grid, inner)))
+    drawing.top.shapes(drawing.index["tap"]).insert(ring)
+    middle = RING / 2
+    for ax, ay, bx, by in ((x, y, x + width, y + RING), (x, y + height - RING, x + width, y + height),
+                           (x, y, x + RING, y + height), (x + width - RING, y, x + width, y + height)):
+        drawing.box("li", ax + 0.06, ay + 0.06, bx - 0.06, by - 0.06)
+    drawing.row("licon", y + middle, x + 0.3, x + width - 0.3, CONTACT, 0.34)
+    drawing.row("licon", y + height - middle, x + 0.3, x + width - 0.3, CONTACT, 0.34)
+    drawing.column("licon", x + middle, y + 0.7, y + height - 0.7, CONTACT, 0.34)
+    drawing.column("licon", x + width - middle, y + 0.7, y + height - 0.7, CONTACT, 0.34)
+    drawing.column("mcon", x + middle, y + 0.3, y + height - 0.3, CONTACT, 0.36)
+    drawing.box("met1", x + middle - STUB / 2, y + 0.2, x + middle + STUB / 2, y + height - 0.2)
+    return x + middle, y + 0.6
+
+
 class Divider:
     def __init__(self):
         self.count = DIVIDER["units"] * DIVIDER["segments"]
@@ -299,17 +341,10 @@ class Divider:
         base = y + RING + 1.4
         taps = []
         ends = self.nets()
-        for k, (left, right) in enumerate(ends):
+        for k in range(self.count):
             yb = base + k * self.pitch
             yc = yb + w / 2
-            drawing.box("poly", x0 - 2.08, yb, x1 + 2.08, yb + w)
-            drawing.box("polyres", x0, yb, x1, yb + w)
-            drawing.box("npc", x0 - 2.175, yb - 0.095, x1 + 2.175, yb + w + 0.095)
-            for end, net in ((x0 - 1.0, left), (x1 + 1.0, right)):
-                drawing.box("licon", end - 1.0, yc - 0.095, end + 1.0, yc + 0.095)
-                drawing.box("li", end - 1.08, yb, end + 1.08, yb + w)
-                drawing.row("mcon", yc, end - 1.0, end + 1.0, CONTACT, 0.36)
-                drawing.box("met1", end - 1.05, yc - 0.16, end + 1.05, yc + 0.16)
+            poly_resistor(drawing, x0, yb, w, self.length)
             # joints to the next segment, alternately at the right and the left
             if k + 1 < self.count:
                 side = x1 + 1.0 if k % 2 == 0 else x0 - 1.0
@@ -320,24 +355,28 @@ class Divider:
         last = base + (self.count - 1) * self.pitch
         drawing.box("rpm", x0 - 2.28, base - 0.46, x1 + 2.28, last + w + 0.46)
         drawing.box("psdm", x - 0.125, y - 0.125, x + self.width + 0.125, y + self.height + 0.125)
-
-        # guard ring
-        outer = (x, y, x + self.width, y + self.height)
-        inner = (x + RING, y + RING, x + self.width - RING, y + self.height - RING)
-        ring = db.Region(db.Box(*map(grid, outer))) - db.Region(db.Box(*map(grid, inner)))
-        drawing.top.shapes(drawing.index["tap"]).insert(ring)
-        middle = RING / 2
-        for ax, ay, bx, by in ((x, y, x + self.width, y + RING), (x, y + self.height - RING, x + self.width, y + self.height),
-                               (x, y, x + RING, y + self.height), (x + self.width - RING, y, x + self.width, y + self.height)):
-            drawing.box("li", ax + 0.06, ay + 0.06, bx - 0.06, by - 0.06)
-        drawing.row("licon", y + middle, x + 0.3, x + self.width - 0.3, CONTACT, 0.34)
-        drawing.row("licon", y + self.height - middle, x + 0.3, x + self.width - 0.3, CONTACT, 0.34)
-        drawing.column("licon", x + middle, y + 0.7, y + self.height - 0.7, CONTACT, 0.34)
-        drawing.column("licon", x + self.width - middle, y + 0.7, y + self.height - 0.7, CONTACT, 0.34)
-        drawing.column("mcon", x + middle, y + 0.3, y + self.height - 0.3, CONTACT, 0.36)
-        drawing.box("met1", x + middle - STUB / 2, y + 0.2, x + middle + STUB / 2, y + self.height - 0.2)
-        taps.append((x + middle, y + 0.6, "vss"))
+        taps.append((*guard_ring(drawing, x, y, self.width, self.height), "vss"))
         return taps
+
+
+class Lead:
+    """One res_high_po in a ring of its own, its left end tied to the ring."""
+
+    def __init__(self, w, l):
+        self.w, self.l = w, l
+        self.width = l + 2 * 2.08 + 2 * (1.2 + RING)
+        self.height = w + 2 * (1.4 + RING)
+
+    def draw(self, drawing, x, y):
+        """Returns the right end and the ring's tie."""
+        x0 = x + RING + 1.2 + 2.08
+        yb = y + RING + 1.4
+        (left, yc), right = poly_resistor(drawing, x0, yb, self.w, self.l)
+        drawing.box("rpm", x0 - 2.28, yb - 0.46, x0 + self.l + 2.28, yb + self.w + 0.46)
+        drawing.box("psdm", x - 0.125, y - 0.125, x + self.width + 0.125, y + self.height + 0.125)
+        tie = guard_ring(drawing, x, y, self.width, self.height)
+        drawing.box("met1", tie[0], yc - 0.16, left, yc + 0.16)
+        return right, tie
 
 
 def mim(drawing, x, y, w, l, columns, rows, flip=False):
@@ -435,6 +474,8 @@ def build(path):
     # cl1 and ref_cap in a column right of the rows, the small capacitors left of the rows beside their nets
     x_caps = extent + 4.0
     cap_lines = []  # (net, y of a met4 line, x where it leaves the capacitor or the divider)
+    lead_nets = {net for _, net, *_ in LEADS}
+    plates = {}  # lead net: y inside its capacitor's bottom plate
     yc = 4.0
     for name, top_net, bottom_net, w, l, units in CAPACITORS:
         columns = int(math.ceil(math.sqrt(units)))
@@ -445,8 +486,31 @@ def build(path):
         else:
             edge, line_bottom, line_top, _, height = mim(drawing, x_caps, yc + 0.5, w, l, columns, rows)
             yc += height + 0.5 + 0.3 + 2.0
-        cap_lines.append((bottom_net, line_bottom, edge))
+        if bottom_net in lead_nets:
+            plates[bottom_net] = BESIDE[name] + l / 2
+        else:
+            cap_lines.append((bottom_net, line_bottom, edge))
         cap_lines.append((top_net, line_top, edge))
+
+    # lead resistors beside their capacitors
+    for _, net, w, l, y_lead in LEADS:
+        lead = Lead(w, l)
+        (ex, ey), (tx, ty) = lead.draw(drawing, x_start - 2.0 - lead.width, y_lead)
+
+        # right end up to the bottom plate
+        drawing.square("via1", ex, ey, 0.15)
+        drawing.square("met2", ex, ey, 0.5)
+        drawing.square("via2", ex, ey, 0.2)
+        drawing.square("met3", ex, ey, 0.6)
+        drawing.box("met3", ex - 0.3, ey, ex + 0.3, plates[net])
+
+        # ring and left end over to the vss trunk, which lies to the right
+        drawing.square("via1", tx, ty, 0.15)
+        drawing.square("met2", tx, ty, 0.5)
+        drawing.square("via2", tx, ty, 0.2)
+        drawing.square("met3", tx, ty, 0.6)
+        drawing.square("via3", tx, ty, 0.2)
+        cap_lines.append(("vss", ty, tx - 0.4))
 
     # divider above the capacitor column, its left ends stacked up to met4 and run over to the trunks
     divider = Divider()

@@ -171,3 +171,14 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(bench.BenchError):
         bench.environment()
+
+
+def test_amplifier_deck_takes_its_cells_from_the_netlist():
+    import stability
+    text = open(stability.AMPLIFIER_DECK).read()
+    body = stability.amplifier_body(text, {"bias", "iv_out", "cdta", "test_mux", "test_level"})
+    includes = [line for line in body.splitlines() if line.startswith(".include")]
+    assert includes == [".include %s" % os.path.join(bench.ROOT, "circuit", "midlad.spice")]
+    assert body.splitlines()[0] != text.splitlines()[0]
+    assert len(body.splitlines()) == len(text.splitlines()) - 6
+    assert 'echo "pm_amp_min_deg = $pm_amp_min_deg"' in body and "pm_min_deg" not in body

@@ -171,20 +171,83 @@ def test_nearest_code_in_both_orders():
         measure.nearest_code([], 656.5e-6)
 
 
-def test_phase_margin_of_two_poles():
-    freq = np.logspace(3, 10, 2001)
+def two_poles(freq, gain, f1, f2):
     s = 1j * freq
-    loop = 1000 / ((1 + s / 1e4) * (1 + s / 10e6))
-    # unity crossing near 7.86 MHz, where the second pole adds 38.2 degrees of lag
-    assert measure.phase_margin(freq, loop) == pytest.approx(51.8, abs=0.3)
+    return gain / ((1 + s / f1) * (1 + s / f2))
 
 
-def test_phase_margin_fails_without_a_crossing():
+def two_pole_answer(gain, f1, f2):
+    """Unity frequency and phase margin of two_poles, from |T|^2 = 1 as a quadratic in f^2."""
+    a, b, c = 1 / (f1 * f2) ** 2, 1 / f1 ** 2 + 1 / f2 ** 2, 1 - gain ** 2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return unity, 180 - math.degrees(math.atan(unity / f1) + math.atan(unity / f2))
+
+
+def test_loop_margin_of_two_poles():
+    freq = np.logspace(3, 10, 2001)
+    unity, margin = two_pole_answer(1000, 1e4, 10e6)
+    # 7.86 MHz and 51.8 degrees
+    found = measure.loop_margin(freq, two_poles(freq, 1000, 1e4, 10e6))
+    assert found[0] == pytest.approx(margin, abs=0.05)
+    assert found[1] == pytest.approx(unity, rel=1e-3)
+    assert found[2] == pytest.approx(20 * math.log10(abs(two_poles(freq[0], 1000, 1e4, 10e6))), abs=1e-9)
+
+
+def test_loop_margin_on_the_bench_grid():
+    # 40 points a decade from 1 MHz, with the 35 dB and the first pole of the chip's input loops
+    freq = np.logspace(6, 10, 161)
+    # the crossing lies halfway between two points of the grid
+    unity, margin = two_pole_answer(56, 4.7e6, 110e6)
+    found = measure.loop_margin(freq, two_poles(freq, 56, 4.7e6, 110e6))
+    assert unity == pytest.approx(153.3e6, rel=1e-3) and margin == pytest.approx(37.4, abs=0.05)
+    assert found[0] == pytest.approx(margin, abs=0.05)
+    assert found[1] == pytest.approx(unity, rel=1e-3)
+
+
+def test_loop_margin_takes_the_first_falling_crossing():
+    freq = np.logspace(3, 10, 2001)
+    loop = two_poles(freq, 1000, 1e4, 10e6)
+    # a resonance far above the first crossing lifts |T| over unity again
+    peaked = loop * (1 + 3e4 * np.exp(-((np.log10(freq) - 9) / 0.05) ** 2))
+    assert np.abs(peaked).max() > 1 and np.abs(peaked[freq > 5e8]).max() > 1
+    assert measure.loop_margin(freq, peaked)[0] == pytest.approx(measure.loop_margin(freq, loop)[0], abs=1e-6)
+
+
+def test_loop_margin_through_a_noisy_low_end():
+    freq = np.logspace(3, 10, 2001)
+    loop = two_poles(freq, 1000, 1e4, 10e6)
+    rng = np.random.default_rng(5)
+    noise = 0.3 * (rng.standard_normal(len(freq)) + 1j * rng.standard_normal(len(freq))) / math.sqrt(2)
+    noisy = loop * np.where(freq < 1e5, 1 + noise, 1)
+    unity, margin = two_pole_answer(1000, 1e4, 10e6)
+    found = measure.loop_margin(freq, noisy)
+    assert found[0] == pytest.approx(margin, abs=0.05)
+    assert found[1] == pytest.approx(unity, rel=1e-3)
+
+
+def test_loop_margin_fails_without_a_crossing_or_loop_gain():
     freq = np.logspace(3, 6, 100)
     with pytest.raises(MeasureError):
-        measure.phase_margin(freq, np.full(100, 10.0 + 0j))
+        measure.loop_margin(freq, np.full(100, 10.0 + 0j))
     with pytest.raises(MeasureError):
-        measure.phase_margin(freq, np.full(100, 0.1 + 0j))
+        measure.loop_margin(freq, np.full(100, 0.1 + 0j))
+    # 14 dB of loop gain, which crosses but is too little to read
+    with pytest.raises(MeasureError):
+        measure.loop_margin(freq, two_poles(freq, 5, 1e4, 1e5))
+    # positive feedback, the sign of T swapped
+    with pytest.raises(MeasureError):
+        measure.loop_margin(freq, -two_poles(freq, 1000, 1e4, 1e5))
+
+
+def test_loop_margin_refuses_garbled_samples():
+    freq = np.logspace(3, 10, 2001)
+    loop = two_poles(freq, 1000, 1e4, 10e6)
+    for bad_freq, bad_loop in ((freq, np.where(freq > 1e7, np.nan, loop)),
+                               (freq, np.where(freq > 1e5, np.inf + 0j, loop)),
+                               (freq[::-1], loop), (freq[:-1], loop), (freq[:2], loop[:2]),
+                               (np.where(freq > 1e6, np.nan, freq), loop), (freq, np.where(freq > 1e9, 0, loop))):
+        with pytest.raises(MeasureError):
+            measure.loop_margin(bad_freq, bad_loop)
 
 
 def test_worst_in_both_orders():
@@ -431,3 +494,62 @@ def test_supply_currents_refuse_missing_and_garbled_lines():
         measure.supply_currents(SUPPLY_LOG + "supply x1.xdivider1 6.1e-07\n", SUPPLY_PATHS)
     with pytest.raises(MeasureError):
         measure.largest_paths({})
+
+
+PROBE_NETLIST = """.subckt cdta_input in out gate drive level bias_p vdd vss
+xcommon_gate out gate in in sky130_fd_pr__pfet_01v8 w=10 l=0.18
+.ends cdta_input
+.subckt cdta p n z xp xn ig ii vdd vss
+xinput_p p z drive_p drive_p level bias_p vdd vss cdta_input
+xinput_n n mirror drive_n
++ drive_n level bias_p vdd vss cdta_input
+xmirror_in mirror_source mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=1
+.ends cdta
+.subckt cdta_l1 p n z xp xn ig ii vdd vss
+xinput_p_common_gate z drive_p p p sky130_fd_pr__pfet_01v8 w=10 l=0.18
+.ends cdta_l1
+"""
+PROBE_TOP = """.subckt midlad iin vdd vss
+x1 iin n1 z1 xp1 xn1 ig1 ii1 vdd vss cdta
+x2 p2 n2 z2 xp2 xn2 ig2 ii2 vdd vss cdta_l1
+x3 p3 n3 z3 xp3 xn3 ig3 ii3
++ vdd vss cdta
+xlevel a b test_level
+.ends midlad
+x9 p9 n9 z9 xp9 xn9 ig9 ii9 vdd vss cdta
+"""
+
+
+def test_input_probes_break_both_inputs_of_the_unit():
+    probed, sides = measure.input_probes(PROBE_NETLIST)
+    assert sides == ["p", "n"]
+    lines = probed.splitlines()
+    for side, head in (("p", "xinput_p p z"), ("n", "xinput_n n mirror")):
+        assert "%s gate_%s drive_%s level bias_p vdd vss cdta_input" % (head, side, side) in lines
+        assert "vinj_%s gate_%s drive_%s dc 0 ac 0" % (side, side, side) in lines
+        assert "iinj_%s 0 gate_%s dc 0 ac 0" % (side, side) in lines
+    assert "xinput_p_common_gate z drive_p p p sky130_fd_pr__pfet_01v8 w=10 l=0.18" in lines
+    assert len(lines) == len(PROBE_NETLIST.splitlines()) - 1 + 4
+
+
+def test_input_probes_refuse_other_netlists():
+    broken = (PROBE_NETLIST.replace("xinput_n n mirror drive_n\n+ drive_n", "xinput_n n mirror gate_n drive_n"),
+              PROBE_NETLIST.replace("xinput_p p z drive_p drive_p level bias_p vdd vss cdta_input\n", ""),
+              PROBE_NETLIST.replace("xinput_p p z drive_p drive_p", "xinput_q p z drive_q drive_q"),
+              PROBE_NETLIST.replace("xinput_n n mirror drive_n", "xinput_p n mirror drive_p"),
+              PROBE_NETLIST.replace(".subckt cdta p", ".subckt cdta_x p"),
+              PROBE_NETLIST.replace("in out gate drive", "in out g d"),
+              PROBE_NETLIST.replace("bias_p vdd vss cdta_input\nxinput_n", "bias_p vdd vss extra cdta_input\nxinput_n"),
+              "")
+    for text in broken:
+        with pytest.raises(MeasureError):
+            measure.input_probes(text)
+
+
+def test_instances_of_the_units_in_the_top_level():
+    assert measure.instances(PROBE_TOP, "midlad", "cdta") == ["x1", "x3"]
+    assert measure.instances(PROBE_TOP, "midlad", "cdta_l1") == ["x2"]
+    with pytest.raises(MeasureError):
+        measure.instances(PROBE_TOP, "midlad", "cdta_l3")
+    with pytest.raises(MeasureError):
+        measure.instances(PROBE_TOP, "chip", "cdta")
