@@ -1651,3 +1651,55 @@ spec check took 1933 s against 4214 s. The simulations' run times add up to 220 
 runs were thd at tt (992 s) and at ss_cold (896 s), model at tt (685 s), power at ff_hot (652 s) and the filter run
 of sample 2 (551 s). Every figure of values.csv is within the solver's tolerance of that run, and at the precision
 of the README's table only vout_mid at ss_cold moved, from 18.7 to 18.8 mV.
+
+Passband at slow devices and the top of the supply
+--------------------------------------------------
+
+The passband to 5.0 MHz is 0.320 dB at slow devices, 1.98 V and 0 C with resistors and MIM high (corner
+ss_cold_high_vdd of signoff/midlad_ss_high_vdd.toml, code 9 kept from the read at 27 C), against 0.155 dB at
+ss_cold, with the edge at 5.50 against 5.44 MHz. The response droops over the top of the band: z7 lies 0.196 dB
+under its 100 kHz level at 5.0 MHz, against 0.015 dB above it at ss_cold, and iv_out takes off a further 0.12 dB
+at 5.0 MHz (0.16 dB at ss_cold), nearly in proportion to frequency. The figures in this section come from copies
+of the filter bench's deck at the kept code, outside CI, on the circuit of commit 55b1d72. The lead zero of the
+input loops leaves them unchanged.
+
+Each unit's phase at 5 MHz was read inside the chip: the current through each series gate against its unit's z
+voltage, and the current of the p input's common-gate device against the currents into p. The sum of the x+ and
+x- integrator phases that a ladder loop sees is -0.001 degree at ss_cold, +0.123 degree at tt, +0.158 degree at
+ff_hot and +0.193 degree at ss_cold_high_vdd. The cdta bench gives +0.012, -0.015, -0.030 and +0.045 degree, so
+the bench follows the chip at ss_cold only. Of the 0.194 degree between ss_cold and ss_cold_high_vdd:
+
+- 0.05 degree comes from the bias block's ii lines, whose current rises 14 % from 1.62 to 1.98 V, so the input
+  stages draw 190 against 166 uA. With an ideal 25 uA into each unit's ii diode the step is 0.143 degree.
+- The x+ output gains 0.18 degree of lead and x- loses 0.05 degree. With ideal tails as well, the x+ output still
+  gains 0.083 degree and x- 0.011 degree, and without the z to x+ capacitor as well the x+ output still gains
+  0.071 degree, so the lead comes from the x+ node's own load and not from that capacitor.
+- The series gates' resistance falls with the supply. Series gates of half and twice the width move the step by
+  less than 0.04 degree.
+- The cdta bench with each output into a series gate like the ladder's, instead of its 300 Ohm resistor, gives
+  loop phases of +0.166, +0.209, +0.119 and +0.264 degree at tt, ss_cold, ff_hot and ss_cold_high_vdd, near the
+  chip's at three corners and 0.21 degree above it at ss_cold.
+
+The passband is open at ss_cold_high_vdd. The attempts, each at the kept codes of the four corners:
+
+Attempt 1, a lead zero in the input loops
+   The input loops' 5 kOhm lead zero, which stays, leaves the passband at 0.320 dB.
+
+Attempt 2, the input loops' bandwidth cut
+   A sense current of 40 % (xload and xsense at 40 % of their width) gives the p loops 56 to 57 degrees at tt without a
+   zero, but adds 0.08 degree of lag at 5 MHz on each output. Left so, the passband is 0.167 dB at
+   ss_cold_high_vdd and 0.113, 0.143 and 0.096 dB at tt, ss_cold and ff_hot, but the cdta loop phase is -0.180
+   degree at tt against the row's 0.05 degree. With the z to x+ capacitor at 11.65 um and the tail's capacitor at
+   15.6 um, which bring the loop phase to -0.026 degree at tt, the passband is 0.341 dB at ss_cold_high_vdd and
+   the loop phase -0.069 degree at ff_hot.
+
+Attempt 3, narrower series gates
+   Series gates of four fingers (test_mux), with the lead zero, give 0.293 dB at ss_cold_high_vdd and 0.120,
+   0.135 and 0.101 dB at tt, ss_cold and ff_hot. The resistance at ss_cold rises from about 150 to 225 Ohm, and
+   0.007 dB under the limit is no repair, so the gates keep six fingers.
+
+The x+ phase of the cdta bench at 5 MHz is +0.116 degree at ss_cold_high_vdd against +0.004 degree at ss_cold.
+Most of the step is the tail's output conductance, which halves from 1.62 to 1.98 V (118 against 57 uS), so the
+common-mode current that the replica-biased loads follow late moves x+ one way and x- the other. It cancels in the
+loop sum, which the passband follows. With the sense current at 40 %, a replica of twice the size cut the step of
+x+ from 0.135 to 0.096 degree.

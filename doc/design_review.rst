@@ -397,6 +397,11 @@ transconductor section of the plan was then rewritten, and reviewed again (E4).
      - high
      - 5 kOhm in series with each compensation capacitor.
      - stability bench, chip input loops.
+   * - R11
+     - Passband 0.320 dB at ss, 1.98 V, 0 C.
+     - medium
+     - Open. The chip's loop phase rises 0.19 deg from 1.62 V, unlike the cdta bench.
+     - signoff/midlad_ss_high_vdd.toml.
    * - E4
      - An NMOS pair on z whose drains feed PMOS diode mirrors does not fit 1.62 V at 0 C.
      - high
