@@ -31,10 +31,12 @@ Input loops in the ladder
    bench on the circuit of commit 55b1d72). A res_high_po of 5 kOhm (0.35 by 5.4 um) now sits in series with each
    compensation capacitor, between its lower plate and vss. Its zero near 250 MHz gives back the phase that the pole
    at p takes at the crossing. Below the zero the drive node sees the same 128 fF, so the loop's gain and the
-   input's phase at 5 MHz are those of before: the cdta bench gives a loop phase of -0.0143 against -0.0149 degree
-   at tt and +0.0126 against +0.0119 degree at ss_cold. The loop gain keeps a shelf near 0 dB between the crossing
-   and about 400 MHz, with its phase near -115 degrees there, and falls through -180 degrees some 20 dB below
-   unity.
+   input's phase at 5 MHz are those of before: the cdta bench gives a loop phase of -0.014, +0.013 and -0.029
+   degree at tt, ss_cold and ff_hot against -0.015, +0.012 and -0.030 degree. Every input loop of the chip has at
+   least 63.2, 66.8 and 59.8 degrees (CI run of commit 6c9e4af). Past the crossing the loop gain keeps a shelf
+   within 3 dB of unity up to 180 to 700 MHz, with its phase between -75 and -121 degrees there, and where it
+   reaches -180 degrees it lies more than 20 dB below unity. The cdta bench's copies, with p open or lightly
+   loaded, cross higher on that shelf and give 71.7, 56.7 and 89.1 degrees.
 
 Lag in the p path
    The current source's output conductance and the sense device's gm, against the inductive input impedance,
@@ -1656,12 +1658,12 @@ Passband at slow devices and the top of the supply
 --------------------------------------------------
 
 The passband to 5.0 MHz is 0.320 dB at slow devices, 1.98 V and 0 C with resistors and MIM high (corner
-ss_cold_high_vdd of signoff/midlad_ss_high_vdd.toml, code 9 kept from the read at 27 C), against 0.155 dB at
-ss_cold, with the edge at 5.50 against 5.44 MHz. The response droops over the top of the band: z7 lies 0.196 dB
+ss_cold_high_vdd of signoff/midlad_ss_high_vdd.toml, code 9 kept from the read at 27 C), against 0.156 dB at
+ss_cold, with the edge at 5.50 against 5.43 MHz (CI run of commit 6c9e4af). The response droops over the top of the band: z7 lies 0.196 dB
 under its 100 kHz level at 5.0 MHz, against 0.015 dB above it at ss_cold, and iv_out takes off a further 0.12 dB
-at 5.0 MHz (0.16 dB at ss_cold), nearly in proportion to frequency. The figures in this section come from copies
-of the filter bench's deck at the kept code, outside CI, on the circuit of commit 55b1d72. The lead zero of the
-input loops leaves them unchanged.
+at 5.0 MHz (0.16 dB at ss_cold), nearly in proportion to frequency. The other figures in this section come from
+copies of the filter bench's and the cdta bench's decks at the kept codes, outside CI, on the circuit of commit
+55b1d72. The lead zero of the input loops moved the passbands and the cdta bench's phases by 0.001 dB or degree at most.
 
 Each unit's phase at 5 MHz was read inside the chip: the current through each series gate against its unit's z
 voltage, and the current of the p input's common-gate device against the currents into p. The sum of the x+ and
@@ -1698,7 +1700,8 @@ Attempt 3, narrower series gates
    0.135 and 0.101 dB at tt, ss_cold and ff_hot. The resistance at ss_cold rises from about 150 to 225 Ohm, and
    0.007 dB under the limit is no repair, so the gates keep six fingers.
 
-The x+ phase of the cdta bench at 5 MHz is +0.116 degree at ss_cold_high_vdd against +0.004 degree at ss_cold.
+The x+ phase of the cdta bench at 5 MHz is +0.114 degree at ss_cold_high_vdd against +0.005 degree at ss_cold (CI
+run of commit 6c9e4af).
 Most of the step is the tail's output conductance, which halves from 1.62 to 1.98 V (118 against 57 uS), so the
 common-mode current that the replica-biased loads follow late moves x+ one way and x- the other. It cancels in the
 loop sum, which the passband follows. With the sense current at 40 %, a replica of twice the size cut the step of

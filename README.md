@@ -20,8 +20,9 @@ test_en, sclk, sdata --> test_ctrl --> sel[7:1], level, active --> test_mux (one
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone of commit 0a05f9d (2026-12-24, 2708 s on 8 cores), whose
-verdict was SIGNOFF PASS for cdta_l1 and SIGNOFF OPEN for midlad: every row that fails is in signoff/pending.
+Figures from the CI run of `.ci/run` on a clean clone of commit 6c9e4af (2026-12-25, 1231 s on 8 cores), whose
+verdict was SIGNOFF PASS for cdta_l1 and SIGNOFF OPEN for midlad and midlad_ss_high_vdd: every row that fails is in
+signoff/pending.
 The analog figures come from transistor-level schematics of the blocks, with S2 simulated from the extraction of
 the drawn core (capacitance only), trimmed through the test mode at 27 C with the controller acting in ngspice, and
 measured at the corner's temperature; the source column says "schematic" for these. model_agreement sets the
@@ -33,37 +34,49 @@ fault was caught (three in midlad, one in cdta_l1).
 |---|---|---|---|---|---|---|
 | edge_typical | 5.82 to 6.18 MHz | 6.046 | | | schematic, filter | met |
 | transresistance | 3.6 to 4.4 kOhm | 4.009 | 3.818 | 4.387 | schematic, filter | met |
-| passband | at most 0.3 dB | 0.129 | 0.155 | 0.102 | schematic, filter | met |
-| passband_mismatch | at most 0.3 dB, 10 samples | 0.110 to 0.145 | | | schematic, filter | met |
-| atten_8m | at least 38 dB | 69.5 | 51.1 | 50.0 | schematic, filter | met |
-| atten_8m_stretch | at least 45 dB | 69.5 | 51.1 | 50.0 | schematic, filter | met (stretch) |
-| edge_prediction | at most 3 % | 0.82 | 0.54 | 2.48 | schematic, filter | met |
-| edge_mismatch | 5.82 to 6.18 MHz, 10 samples | 5.868 to 6.054 | | | schematic, filter | met |
+| passband | at most 0.3 dB | 0.129 | 0.156 | 0.102 | schematic, filter | met |
+| passband_mismatch | at most 0.3 dB, 10 samples | 0.114 to 0.144 | | | schematic, filter | met |
+| atten_8m | at least 38 dB | 69.7 | 51.1 | 50.0 | schematic, filter | met |
+| atten_8m_stretch | at least 45 dB | 69.7 | 51.1 | 50.0 | schematic, filter | met (stretch) |
+| edge_prediction | at most 3 % | 0.83 | 0.53 | 2.49 | schematic, filter | met |
+| edge_mismatch | 5.82 to 6.18 MHz, 10 samples | 5.933 to 6.159 | | | schematic, filter | met |
 | vout_mid | -50 to +50 mV | +86.2 | +18.8 | +230.1 | schematic, filter | pending (tt, ff_hot) |
 | read_error | -0.5 to +0.5 % | -0.09 | -0.25 | -0.06 | schematic, filter | met |
 | thd | at most 1 % | 0.93 | 1.35 | | schematic, thd | pending (ss_cold) |
 | thd_code_up | at most 1 %, kept code plus one | 0.95 | | | schematic, thd_code | met |
-| wakeup | at most 2 us | 0.85 | 0.75 | 1.11 | schematic, wakeup | met |
+| wakeup | at most 2 us | 0.85 | 0.75 | 0.97 | schematic, wakeup | met |
 | power | at most 16 mW | 14.50 | | | schematic, power | met |
 | pd_current | at most 10 uA | | | 7.41 | schematic, power | met |
 | noise (stretch) | SNR at least 60 dB | 41.3 | 41.9 | 40.0 | schematic, noise (estimate from .noise) | missed (stretch) |
-| stability | at least 50 deg | 66.3 | 73.6 | 58.4 | schematic, stability | met |
+| stability | at least 50 deg | 63.2 | 66.8 | 58.4 | schematic, stability | met |
 | startup | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | schematic, startup | met |
-| g_matching | sigma(g)/g at most 0.7 %, mean of 10 samples | 0.382 | | | schematic, matching | met |
-| cdta_loop_phase | -0.05 to +0.05 deg | -0.015 | +0.012 | -0.030 | schematic, cdta | met |
-| cdta_phase_5m | within 0.03 deg | | +0.004 | | schematic, cdta | met |
+| g_matching | sigma(g)/g at most 0.7 %, mean of 10 samples | 0.354 | | | schematic, matching | met |
+| cdta_loop_phase | -0.05 to +0.05 deg | -0.014 | +0.013 | -0.029 | schematic, cdta | met |
+| cdta_phase_5m | within 0.03 deg | | +0.005 | | schematic, cdta | met |
 | cdta_ratio | 0.998 to 1.002 | 1.0008 | 1.0010 | 0.9992 | schematic, cdta | met |
-| cdta_loop_margin | at least 50 deg | 61.9 | 61.4 | 64.6 | schematic, cdta | met |
-| core_loop_phase (cdta_l1) | -0.05 to +0.05 deg | -0.015 | +0.019 | -0.037 | extraction, core | met |
-| model_agreement | at most 2 % | 0.15 | 0.17 | 0.33 | model and schematic, model | met |
+| cdta_loop_margin | at least 50 deg | 63.2 | 66.8 | 59.8 | schematic, stability (input loops in the chip) | met |
+| core_loop_phase (cdta_l1) | -0.05 to +0.05 deg | -0.014 | +0.020 | -0.036 | extraction, core | met |
+| model_agreement | at most 2 % | 0.15 | 0.18 | 0.34 | model and schematic, model | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL, logic | met |
 | logic_bench | 0 failures | 0 | | | RTL and model, logic (Icarus) | met |
 | flow_setup | at least 0 ns | 77.811 | | | routed layout, flow (slow and fast Liberty, 5 % derate) | met |
 | flow_hold | at least 0 ns | 0.229 | | | routed layout, flow | met |
 | flow_routing | 0 violations | 0 | | | routed layout, flow | met |
 
-One row of the specification is missed: THD at 2 MHz is 1.35 % at ss_cold (H2 1.29 %, H3 0.16 %, code 11) and
-0.93 % at tt (H3 0.85 %, code 6), and 0.95 % at tt with the code one above the kept one. A trace of the transients
+signoff/midlad_ss_high_vdd.toml holds the crossing of slow devices with the top of the supply and the cold end
+(ss, 1.98 V, 0 C, resistors and MIM high), trimmed at 27 C as at the locked corners:
+
+| row | limit | ss_cold_high_vdd | source, bench | status |
+|---|---|---|---|---|
+| passband | at most 0.3 dB | 0.320 | schematic, filter | pending |
+| cdta_phase_5m | within 0.03 deg | +0.114 | schematic, cdta | pending |
+
+Two rows of the specification are missed. The passband to 5.0 MHz is 0.320 dB at ss_cold_high_vdd (code 9,
+edge 5.50 MHz), where the response droops over the top of the band. Read inside the chip, the sum of the x+ and x-
+phases at 5 MHz that each ladder loop sees rises by 0.19 degree from 1.62 to 1.98 V at ss and 0 C, which the cdta
+bench does not show (design notes, Passband at slow devices and the top of the supply). THD at 2 MHz is 1.35 % at
+ss_cold (H2 1.29 %, H3 0.16 %, code 11) and 0.93 % at tt (H3 0.85 %, code 6), and 0.95 % at tt with the code one
+above the kept one. A trace of the transients
 (doc/design_notes.rst, Low-threshold pair) puts H2 at ss_cold in the units' outputs, from the tail's conductance,
 which modulates the pair's g at the 0.21 V of drain-source voltage that 1.62 V leaves the tail; the attempts behind
 the row are listed in signoff/pending. The unit's own figures (cdta bench) are THD of x+ 0.23, 0.26 and 0.20 % and
@@ -71,27 +84,27 @@ of x- 0.30, 0.49 and 0.23 % at tt, ss_cold and ff_hot against the plan's 0.15 %,
 1051 uA, and a tail margin of at least 81 mV at both ends of the swing. vout at rest misses at tt and ff_hot, from
 each unit's common-mode output current through the replica-biased loads. The band edge lies 0.86 % below the
 prototype's at a given read at tt, so every ladder capacitor is drawn 0.9914 times its synthesised value
-(design notes, Trim aim), which puts the typical edge at 6.046 MHz and the ten samples at 5.868 to 6.054 MHz.
-The read error is met at every corner. The stability row is the worst of three loops: iv_out's, and the test
-level's pad and dump loops, which have 67.7 and 66.3 deg at tt, 76.7 and 76.0 deg at ss_cold and 66.1 and
-64.7 deg at ff_hot. pd_current at ff_hot is 7.41 uA, since clamps hold the ig and ii lines at vss in power-down;
+(design notes, Trim aim), which puts the typical edge at 6.046 MHz and the ten samples at 5.933 to 6.159 MHz.
+The read error is met at every corner. The stability row is the worst of fifteen loops: iv_out's (68.0, 73.6 and
+58.4 deg at tt, ss_cold and ff_hot), the test level's pad and dump loops (67.7 and 66.3 deg at tt, 76.7 and
+76.0 deg at ss_cold, 66.1 and 64.7 deg at ff_hot), and the p and n input loops of the six schematic units, each
+broken at its gate inside the trimmed chip. Each input's compensation capacitor has 5 kOhm in series, a zero near
+250 MHz, since the 1 pF that the ladder puts on each p input left those loops 38 deg without it. The least input
+loop has 63.2, 66.8 and 59.8 deg (S3's or S1's p input), and S7's two loops, whose n input carries its own x+, at
+least 77.5, 81.8 and 72.7 deg. pd_current at ff_hot is 7.41 uA, since clamps hold the ig and ii lines at vss in power-down;
 the power bench lists its paths, led by the test level's precharge string (1.89 uA) and the seven z-reference
 dividers (0.54 uA each). The noise is 2.42 mV rms at tt, led by the replica tails (1.65 mV) and loads (0.73 mV),
 against a thermal floor of the ladder of 147 uV (65.6 dB, bench/noise_floor.py). The drawn core cdta_l1 measures
 232.9 by 198.9 um (46325 um2) and is clean in KLayout's and Magic's DRC and in netgen's LVS. Its row
 core_loop_phase comes from the run of signoff/cdta_l1.toml in the same CI, on the extraction. The cdta rows come
-from one unit's schematic at ig = 50 uA.
+from one unit's schematic at ig = 50 uA, except cdta_loop_margin, which is the least input loop of the chip.
 
-This CI run took 2708 s on an 8-core AMD EPYC (family 23), against 4953 s for the CI run of 4e4e36e on the same
-machine, with the same circuit. Its figures are those of that run within the solver's tolerance, for example vout_mid
-at ss_cold 18.81 against 18.73 mV and thd at ss_cold 1.348 against 1.349 %. On the machine that runs CI, the run of
-1b59276 failed, because filter and thd runs had not finished within their benches' time limits. The benches now
-trim each corner's chip once in a signoff run and share the trim. They start every analysis of the chip from
-nodesets of its operating point, and solve most of the chip's runs with KLU (design notes, Run time of CI on the machine that
-runs it). The spec check took 1933 s against 4214 s. With eight runs at a time, the simulations' run times add up to
-220 min against 474 min. The longest single run is the thd bench at tt, 992 s against 2709 s. CI is still above the
-aim of about 30 minutes. CI on a clean clone of 6ab1536, which changes only docs and a comment, gave the same
-values.csv in 2322 s. The crossings are recorded in doc/crossings.rst.
+This CI run took 1231 s on an 8-core AMD EPYC (family 25). The spec check of midlad took 717 s, and its runs'
+times add up to about 81 min, led by the thd bench at tt (371 s) and the filter run of mismatch sample 10 (351 s).
+The spec check of midlad_ss_high_vdd took 147 s. The CI run of 0a05f9d took 2708 s on an AMD EPYC of family 23,
+so the two times are not compared. Every figure of the locked corners that the lead zero cannot move (vout_mid, THD,
+power, the read) is that run's to the printed digits. The mismatch samples differ from that run's, since the
+netlist that draws them has changed. The crossings are recorded in doc/crossings.rst.
 
 ![Transresistance after trim at the three corners](doc/plots/response.png)
 
@@ -112,7 +125,7 @@ The layout plot is drawn by doc/plot_layout.py from the GDS that `make layout` w
 | model/ | ladder.sv, the real-number SystemVerilog model of the ladder |
 | flow/ | the controller's run through the stock OpenROAD flow on sky130hd: its configuration, SDC, script, timing script and report reader |
 | bench/ | ngspice decks, the command benches with the tester's trim search, the model bench with its parameter extraction and the model's testbench, the controller's testbench around the model, the long sweeps on the model, the measurements, the crossing corners, the distortion trace that is run by hand on a thd run folder, and the ladder's thermal noise floor |
-| signoff/ | the two signoff configurations (midlad of kind models, cdta_l1 of kind analog), the locked limits and the pending list |
+| signoff/ | the three signoff configurations (midlad of kind models, cdta_l1 of kind analog, midlad_ss_high_vdd of kind models at one crossing), the locked limits and the pending list |
 | tests/ | the project's own tests, their cases and planted faults |
 | doc/ | datasheet, design review, design notes, crossing runs, the model's long sweeps, plots and their generators |
 
@@ -132,7 +145,7 @@ nominal edge, the flow's report reader and the controller's testbench):
     make test
 
 `make layout` draws the core into build/gds, `make signoff` runs the whole sign-off of midlad, and `.ci/run` does
-everything that CI does, both configurations included. `make crossings` runs the filter and the block benches at
+everything that CI does, every configuration included. `make crossings` runs the filter and the block benches at
 the four crossings of doc/crossings.rst, and `make model-sweeps` the model's long sweeps of doc/model_sweeps.rst,
 both outside CI. The model bench and the sweeps compile the model with Verilator, and the controller's testbench
 runs it in Icarus. The datasheet is doc/datasheet.rst. The Python packages that the benches import are listed in
