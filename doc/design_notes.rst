@@ -1680,7 +1680,10 @@ the bench follows the chip at ss_cold only. Of the 0.194 degree between ss_cold 
   less than 0.04 degree.
 - The cdta bench with each output into a series gate like the ladder's, instead of its 300 Ohm resistor, gives
   loop phases of +0.166, +0.209, +0.119 and +0.264 degree at tt, ss_cold, ff_hot and ss_cold_high_vdd, near the
-  chip's at three corners and 0.21 degree above it at ss_cold.
+  chip's at three corners and 0.21 degree above it at ss_cold. With 1 pF on its p input as well, it gives +0.124,
+  +0.159 and +0.229 degree at tt, ss_cold and ss_cold_high_vdd. With ideal ig and ii currents into every unit of
+  the chip, the chip gives +0.042 degree at ss_cold. So the chip has about 0.12 degree of lag at ss_cold that no
+  bench copy shows, and the passband at ss_cold relies on it.
 
 The passband is open at ss_cold_high_vdd. The attempts, each at the kept codes of the four corners:
 
