@@ -15,7 +15,7 @@ xinput_p_diode sense_p sense_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.2
 xinput_p_gain drive_p sense_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 20 uA, long l for loop gain
 xinput_p_load drive_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-* 128 fF and 5 kOhm in series, the lead zero near 250 MHz
+* 128 fF and 5 kOhm in series, a zero near 250 MHz
 xinput_p_compensation drive_p lead_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xinput_p_lead lead_p vss vss sky130_fd_pr__res_high_po w=0.35 l=5.4
 

@@ -1659,11 +1659,12 @@ Passband at slow devices and the top of the supply
 
 The passband to 5.0 MHz is 0.320 dB at slow devices, 1.98 V and 0 C with resistors and MIM high (corner
 ss_cold_high_vdd of signoff/midlad_ss_high_vdd.toml, code 9 kept from the read at 27 C), against 0.156 dB at
-ss_cold, with the edge at 5.50 against 5.43 MHz (CI run of commit 6c9e4af). The response droops over the top of the band: z7 lies 0.196 dB
-under its 100 kHz level at 5.0 MHz, against 0.015 dB above it at ss_cold, and iv_out takes off a further 0.12 dB
-at 5.0 MHz (0.16 dB at ss_cold), nearly in proportion to frequency. The other figures in this section come from
-copies of the filter bench's and the cdta bench's decks at the kept codes, outside CI, on the circuit of commit
-55b1d72. The lead zero of the input loops moved the passbands and the cdta bench's phases by 0.001 dB or degree at most.
+ss_cold, with the edge at 5.50 against 5.43 MHz (CI run of commit 6c9e4af). The response droops over the top of the
+band: z7 lies 0.196 dB under its 100 kHz level at 5.0 MHz, against 0.015 dB above it at ss_cold, and iv_out takes
+off a further 0.12 dB at 5.0 MHz (0.16 dB at ss_cold), nearly in proportion to frequency. The other figures in this
+section come from copies of the filter bench's and the cdta bench's decks at the kept codes, outside CI, on the
+circuit of commit 55b1d72. The compensation zero of the input loops moved the passbands and the cdta bench's phases
+by 0.001 dB or degree at most.
 
 Each unit's phase at 5 MHz was read inside the chip: the current through each series gate against its unit's z
 voltage, and the current of the p input's common-gate device against the currents into p. The sum of the x+ and
@@ -1675,7 +1676,7 @@ the bench follows the chip at ss_cold only. Of the 0.194 degree between ss_cold 
   stages draw 190 against 166 uA. With an ideal 25 uA into each unit's ii diode the step is 0.143 degree.
 - The x+ output gains 0.18 degree of lead and x- loses 0.05 degree. With ideal tails as well, the x+ output still
   gains 0.083 degree and x- 0.011 degree, and without the z to x+ capacitor as well the x+ output still gains
-  0.071 degree, so the lead comes from the x+ node's own load and not from that capacitor.
+  0.071 degree, so the phase advance comes from the x+ node's own load and not from that capacitor.
 - The series gates' resistance falls with the supply. Series gates of half and twice the width move the step by
   less than 0.04 degree.
 - The cdta bench with each output into a series gate like the ladder's, instead of its 300 Ohm resistor, gives
@@ -1687,8 +1688,8 @@ the bench follows the chip at ss_cold only. Of the 0.194 degree between ss_cold 
 
 The passband is open at ss_cold_high_vdd. The attempts, each at the kept codes of the four corners:
 
-Attempt 1, a lead zero in the input loops
-   The input loops' 5 kOhm lead zero, which stays, leaves the passband at 0.320 dB.
+Attempt 1, a zero in the input loops' compensation
+   The input loops' 5 kOhm compensation zero, which stays, leaves the passband at 0.320 dB.
 
 Attempt 2, the input loops' bandwidth cut
    A sense current of 40 % (xload and xsense at 40 % of their width) gives the p loops 56 to 57 degrees at tt without a
@@ -1699,7 +1700,7 @@ Attempt 2, the input loops' bandwidth cut
    the loop phase -0.069 degree at ff_hot.
 
 Attempt 3, narrower series gates
-   Series gates of four fingers (test_mux), with the lead zero, give 0.293 dB at ss_cold_high_vdd and 0.120,
+   Series gates of four fingers (test_mux), with the compensation zero, give 0.293 dB at ss_cold_high_vdd and 0.120,
    0.135 and 0.101 dB at tt, ss_cold and ff_hot. The resistance at ss_cold rises from about 150 to 225 Ohm, and
    0.007 dB under the limit is no repair, so the gates keep six fingers.
 

@@ -102,7 +102,7 @@ from one unit's schematic at ig = 50 uA, except cdta_loop_margin, which is the l
 This CI run took 1231 s on an 8-core AMD EPYC (family 25). The spec check of midlad took 717 s, and its runs'
 times add up to about 81 min, led by the thd bench at tt (371 s) and the filter run of mismatch sample 10 (351 s).
 The spec check of midlad_ss_high_vdd took 147 s. The CI run of 0a05f9d took 2708 s on an AMD EPYC of family 23,
-so the two times are not compared. Every figure of the locked corners that the lead zero cannot move (vout_mid, THD,
+so the two times are not compared. Every figure of the locked corners that the compensation zero cannot move (vout_mid, THD,
 power, the read) is that run's to the printed digits. The mismatch samples differ from that run's, since the
 netlist that draws them has changed. The crossings are recorded in doc/crossings.rst.
 
