@@ -14,12 +14,14 @@ xpdn pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xpdp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * references
-* 20 parallel units share the divider so that its ratio is exact
-xzt vdd level vss sky130_fd_pr__res_high_po w=0.35 l=267.5 m={20*iv_out_z_level} mult={20*iv_out_z_level}
-xzb level zbot vss sky130_fd_pr__res_high_po w=0.35 l=267.5 m={20*(1-iv_out_z_level)} mult={20*(1-iv_out_z_level)}
-* switched at the foot only, and wide, so that the level moves by under 0.3 mv
-xzn zbot pd_b vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 50 ns with the 12.5 kohm divider
+* 20 parallel units share the divider so that its ratio is exact. 3.1 kohm seen from level, since xgb's gate
+* carries its source's signal onto level: against 12.5 kohm and xzc that pickup was in phase with z7 above 3 mhz
+* and took 0.1 db off vout at 5 mhz, and at 3.1 kohm it is mostly in quadrature over the band (design notes)
+xzt vdd level vss sky130_fd_pr__res_high_po w=0.35 l=66.875 m={20*iv_out_z_level} mult={20*iv_out_z_level}
+xzb level zbot vss sky130_fd_pr__res_high_po w=0.35 l=66.875 m={20*(1-iv_out_z_level)} mult={20*(1-iv_out_z_level)}
+* switched at the foot only, and wide for the divider's 124 ua, so that the level moves by under 0.3 mv
+xzn zbot pd_b vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 m=4 mult=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 12.5 ns with the divider
 xzc level vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * 100 kohm halves, 50 ns with xmc
 xmt vdd mid vss sky130_fd_pr__res_high_po w=0.35 l=106.4

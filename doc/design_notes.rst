@@ -1655,58 +1655,59 @@ of sample 2 (551 s). Every figure of values.csv is within the solver's tolerance
 of the README's table only vout_mid at ss_cold moved, from 18.7 to 18.8 mV.
 
 Passband at slow devices and the top of the supply
---------------------------------------------------
+---------------------------------------------------
 
-The passband to 5.0 MHz is 0.320 dB at slow devices, 1.98 V and 0 C with resistors and MIM high (corner
-ss_cold_high_vdd of signoff/midlad_ss_high_vdd.toml, code 9 kept from the read at 27 C), against 0.156 dB at
-ss_cold, with the edge at 5.50 against 5.43 MHz (CI run of commit 6c9e4af). The response droops over the top of the
-band: z7 lies 0.196 dB under its 100 kHz level at 5.0 MHz, against 0.015 dB above it at ss_cold, and iv_out takes
-off a further 0.12 dB at 5.0 MHz (0.16 dB at ss_cold), nearly in proportion to frequency. The other figures in this
-section come from copies of the filter bench's and the cdta bench's decks at the kept codes, outside CI, on the
-circuit of commit 55b1d72. The compensation zero of the input loops moved the passbands and the cdta bench's phases
-by 0.001 dB or degree at most.
+At slow devices, 1.98 V and 0 C with resistors and MIM high (corner ss_cold_high_vdd of
+signoff/midlad_ss_high_vdd.toml, code 9 kept from the read at 27 C) the passband to 5.0 MHz was 0.320 dB against
+0.3 dB, with the edge at 5.50 MHz (CI run of commit 6c9e4af). The response drooped over the top of the band, and
+two parts added at 5.0 MHz: z7 lay 0.196 dB under its 100 kHz level, and the output stage took 0.124 dB more.
 
-Each unit's phase at 5 MHz was read inside the chip: the current through each series gate against its unit's z
-voltage, and the current of the p input's common-gate device against the currents into p. The sum of the x+ and
-x- integrator phases that a ladder loop sees is -0.001 degree at ss_cold, +0.123 degree at tt, +0.158 degree at
-ff_hot and +0.193 degree at ss_cold_high_vdd. The cdta bench gives +0.012, -0.015, -0.030 and +0.045 degree, so
-the bench follows the chip at ss_cold only. Of the 0.194 degree between ss_cold and ss_cold_high_vdd:
+Cause in the output stage
+   xgb's gate carries its source's signal onto level, iv_out's reference, and src_b moves by 0.14 of z7. Against
+   the 12.5 kOhm divider and xzc, level moved by 1.5 to 1.6 % of z7 at 5 MHz, nearly in phase with it above 3 MHz, which
+   takes that share off the pair's input. vout against z7 lost 0.100, 0.163, 0.083 and 0.124 dB at 5 MHz at tt,
+   ss_cold, ff_hot and ss_cold_high_vdd, a loss that no block's budget held.
 
-- 0.05 degree comes from the bias block's ii lines, whose current rises 14 % from 1.62 to 1.98 V, so the input
-  stages draw 190 against 166 uA. With an ideal 25 uA into each unit's ii diode the step is 0.143 degree.
-- The x+ output gains 0.18 degree of lead and x- loses 0.05 degree. With ideal tails as well, the x+ output still
-  gains 0.083 degree and x- 0.011 degree, and without the z to x+ capacitor as well the x+ output still gains
-  0.071 degree, so the phase advance comes from the x+ node's own load and not from that capacitor.
-- The series gates' resistance falls with the supply. Series gates of half and twice the width move the step by
-  less than 0.04 degree.
-- The cdta bench with each output into a series gate like the ladder's, instead of its 300 Ohm resistor, gives
-  loop phases of +0.166, +0.209, +0.119 and +0.264 degree at tt, ss_cold, ff_hot and ss_cold_high_vdd, near the
-  chip's at three corners and 0.21 degree above it at ss_cold. With 1 pF on its p input as well, it gives +0.124,
-  +0.159 and +0.229 degree at tt, ss_cold and ss_cold_high_vdd. With ideal ig and ii currents into every unit of
-  the chip, the chip gives +0.042 degree at ss_cold. So the chip has about 0.12 degree of lag at ss_cold that no
-  bench copy shows, and the passband at ss_cold relies on it.
+Fix
+   The divider is 3.1 kOhm seen from level (20 units of 66.9 um, 124 uA at tt) with its foot switch four times as
+   wide, so level moves by 0.7 to 0.8 % of z7 at 5 MHz, 60 to 65 degrees from it, and vout against z7 changes by
+   -0.006, -0.079, +0.016 and -0.037 dB at 5 MHz at the four corners. What is left at ss_cold is the loop's own pole.
+   With the divider at 12.5 kOhm, an ideal 10 nF capacitor on level gave 0.199 dB at ss_cold_high_vdd, and 3.1 kOhm gives
+   0.233 dB. The figures above come from copies of the filter bench's deck at the kept codes, outside CI, on the
+   circuit of commit 6c9e4af with the divider changed; the rows' figures are in the README.
 
-The passband is open at ss_cold_high_vdd. The attempts, each at the kept codes of the four corners:
+Cause in the ladder
+   Read inside the chip, the sum of the x+ and x- integrator phases that a ladder loop sees at 5 MHz (the current
+   through each series gate against its unit's z voltage, and the current of the p input's common-gate device
+   against the currents into p) is -0.001 degree at ss_cold, +0.123 degree at tt, +0.158 degree at ff_hot and
+   +0.193 degree at ss_cold_high_vdd, and a lead is a loss that droops the top of the band. The cdta bench gives
+   +0.012, -0.015, -0.030 and +0.045 degree, so it follows the chip at ss_cold only. Of the 0.194 degree between
+   ss_cold and ss_cold_high_vdd:
 
-Attempt 1, a zero in the input loops' compensation
-   The input loops' 5 kOhm compensation zero, which stays, leaves the passband at 0.320 dB.
+   - 0.05 degree comes from the bias block's ii lines, whose current rises 14 % from 1.62 to 1.98 V, so the input
+     stages draw 190 against 166 uA. Of the 14 %, 4.8 % is the reference current: at ss_cold xiref, the
+     power-down switch in the reference's path, runs just under its threshold (V_GS 0.89 V against V_T 0.90 V
+     with its source at 0.73 V) and sets 9.52 uA, and the bench's reference mirror is left 0.33 V, its v_dsat. The
+     rest is the channel-length modulation of xr2, xi, xii_copy and xsource.
+   - The x+ output gains 0.18 degree of lead and x- loses 0.05 degree. With ideal tails as well, the x+ output still
+     gains 0.083 degree and x- 0.011 degree, and without the z to x+ capacitor as well the x+ output still gains
+     0.071 degree, so the phase advance comes from the x+ node's own load and not from that capacitor.
+   - The cdta bench with each output into a series gate like the ladder's, instead of its 300 Ohm resistor, gives
+     loop phases of +0.166, +0.209, +0.119 and +0.264 degree at tt, ss_cold, ff_hot and ss_cold_high_vdd, and with
+     1 pF on its p input as well +0.124, +0.159 and +0.229 degree at tt, ss_cold and ss_cold_high_vdd. With ideal
+     ig and ii currents into every unit of the chip, the chip gives +0.042 degree at ss_cold. So the chip has about
+     0.12 degree of lag at ss_cold that no bench copy shows, and the passband at ss_cold relies on it.
 
-Attempt 2, the input loops' bandwidth cut
-   A sense current of 40 % (xload and xsense at 40 % of their width) gives the p loops 56 to 57 degrees at tt without a
-   zero, but adds 0.08 degree of lag at 5 MHz on each output. Left so, the passband is 0.167 dB at
-   ss_cold_high_vdd and 0.113, 0.143 and 0.096 dB at tt, ss_cold and ff_hot, but the cdta loop phase is -0.180
-   degree at tt against the row's 0.05 degree. With the z to x+ capacitor at 11.65 um and the tail's capacitor at
-   15.6 um, which bring the loop phase to -0.026 degree at tt, the passband is 0.341 dB at ss_cold_high_vdd and
-   the loop phase -0.069 degree at ff_hot.
+   Three changes to the unit were measured at the kept codes of the four corners with the divider at 12.5 kOhm,
+   and none is in circuit/cdta.spice. The input loops' compensation zero, which stays for the loops' margin, moved
+   the passband by under 0.001 dB. A sense current of 40 % (xload and xsense at 40 % of their width) gave 0.167
+   dB at ss_cold_high_vdd but a cdta loop phase of -0.180 degree at tt against the row's 0.05 degree, and with
+   xfeed and xtail_cap re-centred for the loop phase it gave 0.341 dB. Series gates of four fingers gave 0.293 dB.
 
-Attempt 3, narrower series gates
-   Series gates of four fingers (test_mux), with the compensation zero, give 0.293 dB at ss_cold_high_vdd and 0.120,
-   0.135 and 0.101 dB at tt, ss_cold and ff_hot. The resistance at ss_cold rises from about 150 to 225 Ohm, and
-   0.007 dB under the limit is no repair, so the gates keep six fingers.
-
-The x+ phase of the cdta bench at 5 MHz is +0.114 degree at ss_cold_high_vdd against +0.005 degree at ss_cold (CI
-run of commit 6c9e4af).
-Most of the step is the tail's output conductance, which halves from 1.62 to 1.98 V (118 against 57 uS), so the
-common-mode current that the replica-biased loads follow late moves x+ one way and x- the other. It cancels in the
-loop sum, which the passband follows. With the sense current at 40 %, a replica of twice the size cut the step of
-x+ from 0.135 to 0.096 degree.
+The x+ phase of the cdta bench at 5 MHz
+   It is +0.114 degree at ss_cold_high_vdd against +0.005 degree at ss_cold (CI run of commit 6c9e4af), and the
+   row holds it within 0.03 degree. Most of the step is the tail's output conductance, which halves from 1.62 to
+   1.98 V (118 against 57 uS), so the common-mode current that the replica-biased loads follow late moves x+ one
+   way and x- the other; xtail_cap sets x+ and x- within 0.01 degree at ss_cold only. The step cancels in
+   the loop sum, which the passband follows. A replica of twice the size cut the step of x+ from 0.135 to 0.096
+   degree on a development unit with the sense current at 40 %. The row is open.

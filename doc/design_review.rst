@@ -400,7 +400,8 @@ transconductor section of the plan was then rewritten, and reviewed again (E4).
    * - R11
      - Passband 0.320 dB at ss, 1.98 V, 0 C.
      - medium
-     - Open. The chip's loop phase rises 0.19 deg from 1.62 V, unlike the cdta bench.
+     - iv_out's reference divider is 3.1 kOhm, so its pair's source no longer takes 0.1 dB off at 5 MHz. The
+       unit's x+ step with supply stays open.
      - signoff/midlad_ss_high_vdd.toml.
    * - E4
      - An NMOS pair on z whose drains feed PMOS diode mirrors does not fit 1.62 V at 0 C.
