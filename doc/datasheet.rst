@@ -62,7 +62,7 @@ ff_hot    ff       1.98 V  85 C      low
 Figures
 -------
 
-Every figure below comes from the CI run of commit 6c9e4af (.ci/run on a clean clone, 1231 s on 8 cores). Source
+Every figure below comes from the CI run of commit 36af046 (.ci/run on a clean clone, 1160 s on 8 cores). Source
 says what was simulated. Schematic means transistor-level schematics of every block with S2 simulated from the
 extraction of its drawn core (capacitance only) and the other units with estimated wire loads, which is how every
 filter bench runs. Extraction means the drawn core alone, and model means the real-number model with parameters
@@ -71,17 +71,17 @@ taken from block runs at the same corner.
 ================================  ==================  ==========  =========  ==========  ==================
 figure                            limit               tt          ss_cold    ff_hot      source, bench
 ================================  ==================  ==========  =========  ==========  ==================
-band edge after trim              5.82 to 6.18 MHz    6.046       5.435      6.546       schematic, filter
+band edge after trim              5.82 to 6.18 MHz    6.049       5.437      6.550       schematic, filter
                                   (tt)
 transresistance at 100 kHz        3.6 to 4.4 kOhm     4.009       3.818      4.387       schematic, filter
-passband deviation to 5.0 MHz     at most 0.3 dB      0.129       0.156      0.102       schematic, filter
-passband, 10 mismatch samples     at most 0.3 dB      0.114 to                           schematic, filter
-                                                      0.144
-edge, 10 mismatch samples         5.82 to 6.18 MHz    5.933 to                           schematic, filter
-                                                      6.159
-attenuation at 8 MHz              at least 38 dB      69.7        51.1       50.0        schematic, filter
-stopband minimum, 8 to 100 MHz                        49.9        50.0       50.0        schematic, filter
-edge predicted from the DC read   within 3 %          0.83        0.53       2.49        schematic, filter
+passband deviation to 5.0 MHz     at most 0.3 dB      0.079       0.085      0.078       schematic, filter
+passband, 10 mismatch samples     at most 0.3 dB      0.074 to                           schematic, filter
+                                                      0.125
+edge, 10 mismatch samples         5.82 to 6.18 MHz    5.936 to                           schematic, filter
+                                                      6.162
+attenuation at 8 MHz              at least 38 dB      69.6        51.1       49.9        schematic, filter
+stopband minimum, 8 to 100 MHz                        49.9        49.9       49.9        schematic, filter
+edge predicted from the DC read   within 3 %          0.77        0.57       2.43        schematic, filter
 trim code kept                                        6           11         1           schematic, filter
 g read at 27 C                                        661.3 uS    655.2 uS   646.6 uS    schematic, filter
 read against an isolated unit     within 0.5 %        -0.09       -0.25      -0.06       schematic, filter
@@ -91,10 +91,10 @@ H2 of that case                                       0.22        1.29          
 H3 of that case                                       0.85        0.16                   schematic, thd
 THD, 2 MHz, kept code plus one    at most 1 %         0.95                               schematic, thd_code
 THD, 5.75 MHz, 100 uA peak                            1.82        0.83                   schematic, thd
-wake-up to 1 %                    at most 2 us        0.85        0.75       0.97        schematic, wakeup
-power                             at most 16 mW       14.50                  17.36       schematic, power
+wake-up to 1 %                    at most 2 us        0.85        0.75       1.11        schematic, wakeup
+power                             at most 16 mW       14.65                  17.56       schematic, power
 power-down current                at most 10 uA       5.72                   7.41        schematic, power
-output noise to 5.75 MHz          estimate            2.42 mV     2.24 mV    2.80 mV     schematic, noise
+output noise to 5.75 MHz          estimate            2.43 mV     2.25 mV    2.81 mV     schematic, noise
                                                                                          (.noise)
 SNR to 0.28 V rms (stretch)       at least 60 dB      41.3        41.9       40.0        schematic, noise
                                                                                          (.noise)
@@ -113,9 +113,9 @@ cdta current                                          1021 uA     991 uA     105
 cdta THD of x+, 2 MHz                                 0.23        0.26       0.20        schematic, cdta
 cdta THD of x-, 2 MHz                                 0.30        0.49       0.23        schematic, cdta
 drawn core loop phase at 5 MHz    within 0.05 deg     -0.014      +0.020     -0.036      extraction, core
-model band edge against the       within 2 %          0.15        0.18       0.34        model and schematic,
+model band edge against the       within 2 %          0.10        0.13       0.28        model and schematic,
 transistors                                                                              model
-model band edge                                       6.055       5.445      6.568       model, model
+model band edge                                       6.055       5.444      6.569       model, model
 controller testbench failures     0                   0                                  RTL and model, logic
 unknown outputs after reset       0                   0                                  RTL, logic
 controller setup slack, slow and  at least 0 ns       77.811                             routed layout, flow
@@ -130,8 +130,8 @@ fast Liberty corners. Where a figure misses its limit, it is listed as open in t
 reason: THD at 2 MHz misses at ss_cold, vout at rest misses at tt and ff_hot, and the noise is a stretch figure
 that is printed only. The band edge predicted from the 27 C read misses its 3 % at 85 C with typical devices and
 with slow devices, as the pending list gives. At slow devices, 1.98 V and 0 C (resistors and MIM high, code 9) the
-passband to 5.0 MHz is 0.320 dB against 0.3 dB, and the cdta's x+ phase error at 5 MHz is +0.114 deg
-(signoff/midlad_ss_high_vdd.toml, same CI run). The test level's pad loop has 67.7, 76.7 and 66.1 deg of phase
+passband to 5.0 MHz is 0.233 dB, within its 0.3 dB, and the cdta's x+ phase error at 5 MHz is +0.114 deg
+against its 0.03 deg, which is open (signoff/midlad_ss_high_vdd.toml, same CI run). The test level's pad loop has 67.7, 76.7 and 66.1 deg of phase
 margin and its dump loop 66.3, 76.0 and 64.7 deg at tt, ss_cold and ff_hot, and iv_out's loop 68.0, 73.6 and
 58.4 deg. Each unit's p and n inputs are regulated loops, broken at the common-gate device's gate inside the
 trimmed chip for the six schematic units. Their compensation is 128 fF with 5 kOhm in series. The p inputs, which
@@ -143,7 +143,7 @@ Trim
 
 The trim mirror's binary-weighted fingers scale the ig current of every unit, and g follows ig less than linearly.
 The tester's reads at 27 C in the CI run
-of 6c9e4af (filter bench, g in uS, g0 = 650 uS):
+of 36af046 (filter bench, g in uS, g0 = 650 uS):
 
 ========  ==========  ==========  ==========  ==========  ==========  ==========  ====
 corner    code        g           code        g           code        g           kept
@@ -206,7 +206,7 @@ ss_cold   6.060 MHz   5.366 MHz   4.815 MHz
 ff_hot    7.592 MHz   6.722 MHz   6.031 MHz
 ========  ==========  ==========  ==========
 
-On the transistors (CI run of 6c9e4af), the edge is 5.435 MHz at ss_cold with the MIM high and 6.546 MHz at ff_hot
+On the transistors (CI run of 36af046), the edge is 5.437 MHz at ss_cold with the MIM high and 6.550 MHz at ff_hot
 with the MIM low, within the 5.13 to 7.09 MHz in which the passband and 8 MHz limits still hold on a lossless
 ladder. At tt the MIM's spread alone moved the edge from 5.303 to 6.675 MHz in the model of commit 1968695.
 
@@ -216,10 +216,10 @@ Power-down and wake-up
 pd high turns every current off and disconnects iref, and the z nodes are held near their level from a precharge
 divider. At ff_hot the power-down current is 7.41 uA (5.72 uA at tt). The precharge string takes 1.89 uA, each
 unit's z-reference divider 0.54 uA, the rest of each unit about 0.17 uA, the bias block 0.22 uA and the test
-level's dump source 0.12 uA (power bench, CI run of 6c9e4af). Clamps in the bias block hold the ig and ii lines at
+level's dump source 0.12 uA (power bench, CI run of 36af046). Clamps in the bias block hold the ig and ii lines at
 vss in power-down, so that the units' low-threshold tails and loads draw no current there. On pd falling, the bias
 restarts, hold keeps each state on its own loop for 0.2 us more, and the ladder then closes near equilibrium. vout
-is back within 1 % of its value before power-down in 0.75 to 0.97 us.
+is back within 1 % of its value before power-down in 0.75 to 1.11 us.
 
 .. image:: plots/wakeup.png
 

@@ -1663,18 +1663,19 @@ signoff/midlad_ss_high_vdd.toml, code 9 kept from the read at 27 C) the passband
 two parts added at 5.0 MHz: z7 lay 0.196 dB under its 100 kHz level, and the output stage took 0.124 dB more.
 
 Cause in the output stage
-   xgb's gate carries its source's signal onto level, iv_out's reference, and src_b moves by 0.14 of z7. Against
-   the 12.5 kOhm divider and xzc, level moved by 1.5 to 1.6 % of z7 at 5 MHz, nearly in phase with it above 3 MHz, which
+   xgb's gate carries its source's signal onto level, iv_out's reference, and src_b moves by 0.14 of z7. Against the
+   12.5 kOhm divider and xzc, level moved by 1.5 to 1.6 % of z7 at 5 MHz, nearly in phase with it above 3 MHz, which
    takes that share off the pair's input. vout against z7 lost 0.100, 0.163, 0.083 and 0.124 dB at 5 MHz at tt,
    ss_cold, ff_hot and ss_cold_high_vdd, a loss that no block's budget held.
 
 Fix
    The divider is 3.1 kOhm seen from level (20 units of 66.9 um, 124 uA at tt) with its foot switch four times as
    wide, so level moves by 0.7 to 0.8 % of z7 at 5 MHz, 60 to 65 degrees from it, and vout against z7 changes by
-   -0.006, -0.079, +0.016 and -0.037 dB at 5 MHz at the four corners. What is left at ss_cold is the loop's own pole.
-   With the divider at 12.5 kOhm, an ideal 10 nF capacitor on level gave 0.199 dB at ss_cold_high_vdd, and 3.1 kOhm gives
-   0.233 dB. The figures above come from copies of the filter bench's deck at the kept codes, outside CI, on the
-   circuit of commit 6c9e4af with the divider changed; the rows' figures are in the README.
+   -0.006, -0.079, +0.016 and -0.037 dB at 5 MHz at the four corners. What is left at ss_cold is iv_out's own loop.
+   With the divider at 12.5 kOhm, an ideal 10 nF capacitor on level gave 0.199 dB at ss_cold_high_vdd, and 3.1 kOhm
+   gives 0.233 dB. The figures above come from copies of the filter bench's deck at the kept codes, outside CI, on
+   the circuit of commit 6c9e4af with the divider changed. In the CI run of commit 36af046 the passband is 0.233 dB
+   at ss_cold_high_vdd and 0.079, 0.085 and 0.078 dB at tt, ss_cold and ff_hot, and power at tt is 14.65 mW.
 
 Cause in the ladder
    Read inside the chip, the sum of the x+ and x- integrator phases that a ladder loop sees at 5 MHz (the current
@@ -1698,14 +1699,15 @@ Cause in the ladder
      ig and ii currents into every unit of the chip, the chip gives +0.042 degree at ss_cold. So the chip has about
      0.12 degree of lag at ss_cold that no bench copy shows, and the passband at ss_cold relies on it.
 
-   Three changes to the unit were measured at the kept codes of the four corners with the divider at 12.5 kOhm,
-   and none is in circuit/cdta.spice. The input loops' compensation zero, which stays for the loops' margin, moved
-   the passband by under 0.001 dB. A sense current of 40 % (xload and xsense at 40 % of their width) gave 0.167
-   dB at ss_cold_high_vdd but a cdta loop phase of -0.180 degree at tt against the row's 0.05 degree, and with
-   xfeed and xtail_cap re-centred for the loop phase it gave 0.341 dB. Series gates of four fingers gave 0.293 dB.
+   Three changes to the unit were measured at the kept codes of the four corners with the divider at 12.5 kOhm. The
+   input loops' compensation zero, which is in circuit/cdta.spice for the loops' margin, moved the passband by under
+   0.001 dB. A sense current of 40 % (xload and xsense at 40 % of their width) gave 0.167 dB at ss_cold_high_vdd but
+   a cdta loop phase of -0.180 degree at tt against the row's 0.05 degree, and with xfeed and xtail_cap re-centred
+   for the loop phase it gave 0.341 dB. Series gates of four fingers gave 0.293 dB. Neither of the last two is in the
+   circuit.
 
 The x+ phase of the cdta bench at 5 MHz
-   It is +0.114 degree at ss_cold_high_vdd against +0.005 degree at ss_cold (CI run of commit 6c9e4af), and the
+   It is +0.114 degree at ss_cold_high_vdd against +0.005 degree at ss_cold (CI run of commit 36af046), and the
    row holds it within 0.03 degree. Most of the step is the tail's output conductance, which halves from 1.62 to
    1.98 V (118 against 57 uS), so the common-mode current that the replica-biased loads follow late moves x+ one
    way and x- the other; xtail_cap sets x+ and x- within 0.01 degree at ss_cold only. The step cancels in

@@ -20,7 +20,7 @@ test_en, sclk, sdata --> test_ctrl --> sel[7:1], level, active --> test_mux (one
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone of commit 6c9e4af (2026-12-25, 1231 s on 8 cores), whose
+Figures from the CI run of `.ci/run` on a clean clone of commit 36af046 (2026-12-25, 1160 s on 8 cores), whose
 verdict was SIGNOFF PASS for cdta_l1 and SIGNOFF OPEN for midlad and midlad_ss_high_vdd: every row that fails is in
 signoff/pending.
 The analog figures come from transistor-level schematics of the blocks, with S2 simulated from the extraction of
@@ -32,22 +32,22 @@ fault was caught (three in midlad, one in cdta_l1).
 
 | row | limit | tt | ss_cold | ff_hot | source, bench | status |
 |---|---|---|---|---|---|---|
-| edge_typical | 5.82 to 6.18 MHz | 6.046 | | | schematic, filter | met |
+| edge_typical | 5.82 to 6.18 MHz | 6.049 | | | schematic, filter | met |
 | transresistance | 3.6 to 4.4 kOhm | 4.009 | 3.818 | 4.387 | schematic, filter | met |
-| passband | at most 0.3 dB | 0.129 | 0.156 | 0.102 | schematic, filter | met |
-| passband_mismatch | at most 0.3 dB, 10 samples | 0.114 to 0.144 | | | schematic, filter | met |
-| atten_8m | at least 38 dB | 69.7 | 51.1 | 50.0 | schematic, filter | met |
-| atten_8m_stretch | at least 45 dB | 69.7 | 51.1 | 50.0 | schematic, filter | met (stretch) |
-| edge_prediction | at most 3 % | 0.83 | 0.53 | 2.49 | schematic, filter | met |
-| edge_mismatch | 5.82 to 6.18 MHz, 10 samples | 5.933 to 6.159 | | | schematic, filter | met |
+| passband | at most 0.3 dB | 0.079 | 0.085 | 0.078 | schematic, filter | met |
+| passband_mismatch | at most 0.3 dB, 10 samples | 0.074 to 0.125 | | | schematic, filter | met |
+| atten_8m | at least 38 dB | 69.6 | 51.1 | 49.9 | schematic, filter | met |
+| atten_8m_stretch | at least 45 dB | 69.6 | 51.1 | 49.9 | schematic, filter | met (stretch) |
+| edge_prediction | at most 3 % | 0.77 | 0.57 | 2.43 | schematic, filter | met |
+| edge_mismatch | 5.82 to 6.18 MHz, 10 samples | 5.936 to 6.162 | | | schematic, filter | met |
 | vout_mid | -50 to +50 mV | +86.2 | +18.8 | +230.1 | schematic, filter | pending (tt, ff_hot) |
 | read_error | -0.5 to +0.5 % | -0.09 | -0.25 | -0.06 | schematic, filter | met |
 | thd | at most 1 % | 0.93 | 1.35 | | schematic, thd | pending (ss_cold) |
 | thd_code_up | at most 1 %, kept code plus one | 0.95 | | | schematic, thd_code | met |
-| wakeup | at most 2 us | 0.85 | 0.75 | 0.97 | schematic, wakeup | met |
-| power | at most 16 mW | 14.50 | | | schematic, power | met |
+| wakeup | at most 2 us | 0.85 | 0.75 | 1.11 | schematic, wakeup | met |
+| power | at most 16 mW | 14.65 | | | schematic, power | met |
 | pd_current | at most 10 uA | | | 7.41 | schematic, power | met |
-| noise (stretch) | SNR at least 60 dB | 41.3 | 41.9 | 40.0 | schematic, noise (estimate from .noise) | missed (stretch) |
+| noise (stretch) | SNR at least 60 dB | 41.2 | 41.9 | 40.0 | schematic, noise (estimate from .noise) | missed (stretch) |
 | stability | at least 50 deg | 63.2 | 66.8 | 58.4 | schematic, stability | met |
 | startup | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | schematic, startup | met |
 | g_matching | sigma(g)/g at most 0.7 %, mean of 10 samples | 0.354 | | | schematic, matching | met |
@@ -56,7 +56,7 @@ fault was caught (three in midlad, one in cdta_l1).
 | cdta_ratio | 0.998 to 1.002 | 1.0008 | 1.0010 | 0.9992 | schematic, cdta | met |
 | cdta_loop_margin | at least 50 deg | 63.2 | 66.8 | 59.8 | schematic, stability (input loops in the chip) | met |
 | core_loop_phase (cdta_l1) | -0.05 to +0.05 deg | -0.014 | +0.020 | -0.036 | extraction, core | met |
-| model_agreement | at most 2 % | 0.15 | 0.18 | 0.34 | model and schematic, model | met |
+| model_agreement | at most 2 % | 0.10 | 0.13 | 0.28 | model and schematic, model | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL, logic | met |
 | logic_bench | 0 failures | 0 | | | RTL and model, logic (Icarus) | met |
 | flow_setup | at least 0 ns | 77.811 | | | routed layout, flow (slow and fast Liberty, 5 % derate) | met |
@@ -68,13 +68,16 @@ signoff/midlad_ss_high_vdd.toml holds the crossing of slow devices with the top 
 
 | row | limit | ss_cold_high_vdd | source, bench | status |
 |---|---|---|---|---|
-| passband | at most 0.3 dB | 0.320 | schematic, filter | pending |
+| passband | at most 0.3 dB | 0.233 | schematic, filter | met |
 | cdta_phase_5m | within 0.03 deg | +0.114 | schematic, cdta | pending |
 
-Two rows of the specification are missed. The passband to 5.0 MHz is 0.320 dB at ss_cold_high_vdd (code 9,
-edge 5.50 MHz), where the response droops over the top of the band. Read inside the chip, the sum of the x+ and x-
-phases at 5 MHz that each ladder loop sees rises by 0.19 degree from 1.62 to 1.98 V at ss and 0 C, which the cdta
-bench does not show (design notes, Passband at slow devices and the top of the supply). THD at 2 MHz is 1.35 % at
+Two rows of the specification are missed at the locked corners, THD at ss_cold and vout at rest. At
+ss_cold_high_vdd the passband to 5.0 MHz is 0.233 dB (code 9, edge 5.50 MHz). Most of it is a droop of z7 over
+the top of the band, since the sum of the x+ and x- phases that each ladder loop sees rises by 0.19 degree from
+1.62 to 1.98 V at ss and 0 C; iv_out's reference divider is 3.1 kOhm, so that its pair's source, which reaches the
+reference through the gate, no longer adds a loss of about 0.1 dB at 5 MHz at every corner (design notes, Passband
+at slow devices and the top of the supply). The cdta bench's x+ phase error at 5 MHz is +0.114 degree there, a step
+with supply that cancels in the loop sum, and that row is open. THD at 2 MHz is 1.35 % at
 ss_cold (H2 1.29 %, H3 0.16 %, code 11) and 0.93 % at tt (H3 0.85 %, code 6), and 0.95 % at tt with the code one
 above the kept one. A trace of the transients
 (doc/design_notes.rst, Low-threshold pair) puts H2 at ss_cold in the units' outputs, from the tail's conductance,
@@ -93,18 +96,20 @@ broken at its gate inside the trimmed chip. Each input's compensation capacitor 
 loop has 63.2, 66.8 and 59.8 deg (S3's or S1's p input), and S7's two loops, whose n input carries its own x+, at
 least 77.5, 81.8 and 72.7 deg. pd_current at ff_hot is 7.41 uA, since clamps hold the ig and ii lines at vss in power-down;
 the power bench lists its paths, led by the test level's precharge string (1.89 uA) and the seven z-reference
-dividers (0.54 uA each). The noise is 2.42 mV rms at tt, led by the replica tails (1.65 mV) and loads (0.73 mV),
+dividers (0.54 uA each). The noise is 2.43 mV rms at tt, led by the replica tails (1.66 mV) and loads (0.73 mV),
 against a thermal floor of the ladder of 147 uV (65.6 dB, bench/noise_floor.py). The drawn core cdta_l1 measures
 232.9 by 198.9 um (46325 um2) and is clean in KLayout's and Magic's DRC and in netgen's LVS. Its row
 core_loop_phase comes from the run of signoff/cdta_l1.toml in the same CI, on the extraction. The cdta rows come
 from one unit's schematic at ig = 50 uA, except cdta_loop_margin, which is the least input loop of the chip.
 
-This CI run took 1231 s on an 8-core AMD EPYC (family 25). The spec check of midlad took 717 s, and its runs'
-times add up to about 81 min, led by the thd bench at tt (371 s) and the filter run of mismatch sample 10 (351 s).
-The spec check of midlad_ss_high_vdd took 147 s. The CI run of 0a05f9d took 2708 s on an AMD EPYC of family 23,
-so the two times are not compared. Every figure of the locked corners that the compensation zero cannot move (vout_mid, THD,
-power, the read) is that run's to the printed digits. The mismatch samples differ from that run's, since the
-netlist that draws them has changed. The crossings are recorded in doc/crossings.rst.
+This CI run took 1160 s on an 8-core AMD EPYC (family 25). The spec check of midlad took 677 s, and its runs'
+times, read from their folders' file times, add up to about 73 min, led by the thd bench at tt (322 s) and the
+filter run of mismatch sample 10 (290 s). The spec check of midlad_ss_high_vdd took 144 s. Against the CI run of
+6c9e4af, before the divider changed, the passband is 0.05, 0.07 and 0.02 dB lower at tt, ss_cold and ff_hot,
+power is 0.15 mW higher, THD, vout at rest, the read and the stability margins are the same to the printed digits,
+and wake-up at ff_hot is 1.11 against 0.97 us. Copies of the wakeup bench's deck at ff_hot on both circuits give
+the same vout from 0.3 us after wake to within 0.1 mV, and a wobble of vout that reaches the 1 % band (12.2 mV)
+1.11 us after wake crosses it by 0.07 mV on the new circuit and stays 0.01 mV inside it on the old. The crossings are recorded in doc/crossings.rst.
 
 ![Transresistance after trim at the three corners](doc/plots/response.png)
 
