@@ -1707,9 +1707,29 @@ Cause in the ladder
    circuit.
 
 The x+ phase of the cdta bench at 5 MHz
-   It is +0.114 degree at ss_cold_high_vdd against +0.005 degree at ss_cold (CI run of commit 36af046), and the
-   row holds it within 0.03 degree. Most of the step is the tail's output conductance, which halves from 1.62 to
-   1.98 V (118 against 57 uS), so the common-mode current that the replica-biased loads follow late moves x+ one
-   way and x- the other; xtail_cap sets x+ and x- within 0.01 degree at ss_cold only. The step cancels in
-   the loop sum, which the passband follows. A replica of twice the size cut the step of x+ from 0.135 to 0.096
-   degree on a development unit with the sense current at 40 %. The row is open.
+   It is +0.114 degree at ss_cold_high_vdd against +0.005 degree at ss_cold (CI run of commit 36af046), and the row
+   holds it within 0.03 degree. The step comes from the tail's output conductance, which halves from 1.62 to 1.98 V
+   (118 against 57 uS): the common-mode current that it passes is followed late by the replica-biased loads, whose
+   gates the replica drives through its own 1/g_m, and the late part moves x+ one way and x- the other. xtail_cap
+   sets x+ and x- within 0.01 degree at ss_cold only. The step cancels in the loop sum, which the passband follows.
+   With ideal tails in the unit and its replica the step is 0.022 degree, and without the tail's drain junction it is
+   0.105 degree, so the junction's capacitance is not its cause.
+
+   Attempts, on copies of the cdta bench's deck at the four corners with the unit of commit 36af046, none of them in
+   the circuit:
+
+   - A replica of twice the size (100 uA) cuts the step from 0.110 to 0.071 degree (+0.080 at ss_cold, +0.151 at
+     ss_cold_high_vdd), more than the 0.06 degree that both ends of the row allow; with xtail_cap at 10.5 um it gives
+     -0.000 and +0.065 degree.
+   - A replica of three times the size with xtail_cap at 13.6 um gives -0.021 and +0.027 degree, and x+ within 0.03
+     degree at tt and ff_hot as well, with the loop sums within 0.004 degree of the unit's. It draws 7 x 100 uA more,
+     1.26 mW at 1.8 V, which would leave the power row at 15.91 mW against its 16 mW. Four times the size cuts
+     the step to 0.050 degree for 1.89 mW.
+   - A tail of l = 2 um at the same v_dsat (w = 27.2 um, with the ig diode and the replica's tail alike) makes the
+     step larger, 0.166 degree.
+   - Loads of l = 0.35 um at the same w/l with the replica twice the size cut the step to 0.035 degree, but the loop
+     sum moves by +0.022 and +0.023 degree at ss_cold and ss_cold_high_vdd and the ratio to 0.9984 at ff_hot, so
+     xfeed and xtail_cap would have to be sized again and the loads' share of sigma(g) and noise found again. It was
+     not carried through.
+
+   The row is open, with +0.114 degree.
