@@ -4,9 +4,11 @@ Crossings
 The locked corners put slow devices with high resistors and capacitors, and fast devices with low ones. The four
 crossings below are those that were run. The specification's ranges allow others as well, among them typical
 devices at 85 C, where the band edge predicted from the 27 C read fails its 3 % at 1.62 V and at 1.98 V. The filter
-bench and the cdta bench were run once at each of the four, outside CI, by
-``make crossings CROSSING_BENCHES="filter cdta"`` on commit b646443, whose circuit is that of commit 0ed37b5, the
-unit with the low-threshold pair (bench/crossings.toml, no mismatch samples). The start-up, stability and test_mux
+bench was run once at each of the four, outside CI, by ``make crossings CROSSING_BENCHES=filter`` on commit
+8b469d0, whose circuit is that of commit 36af046, with iv_out's reference divider at 3.1 kOhm (bench/crossings.toml,
+no mismatch samples). The cdta bench was run by ``make crossings CROSSING_BENCHES="filter cdta"`` on commit
+b646443, whose circuit is that of commit 0ed37b5, the unit with the low-threshold pair, before the input loops'
+compensation zero. The start-up, stability and test_mux
 benches were last run at the crossings by ``make crossings`` on commit 1968695, and the test_mux bench again on
 commit 34957b1; they were not run again on the new unit, nor with the bias block's power-down clamps on the ig and
 ii lines, which came after b646443 and are off in operation. Every figure is from the schematic, with S2 as the
@@ -55,40 +57,40 @@ Trimmed through the test mode at 27 C, then measured at the crossing's temperatu
      - ff_hot_low_vdd
      - ff_cold_low
    * - band edge (MHz)
-     - 6.770
-     - 5.019
-     - 5.202
-     - 6.659
+     - 6.835
+     - 5.066
+     - 5.251
+     - 6.724
    * - passband deviation to 5.0 MHz (dB)
-     - 0.096
-     - 2.269
-     - 0.231
-     - 0.116
+     - 0.082
+     - 0.818
+     - 0.285
+     - 0.072
    * - attenuation at 8 MHz (dB)
-     - 55.9
+     - 64.1
      - 50.2
-     - 49.8
-     - 52.0
+     - 49.9
+     - 53.8
    * - least attenuation, 8 to 100 MHz (dB)
-     - 50.0
+     - 49.9
      - 50.2
      - 49.7
-     - 50.1
+     - 50.0
    * - transresistance (kOhm)
      - 3.93
      - 4.44
      - 4.05
      - 4.08
    * - edge prediction error (%)
-     - 0.50
-     - 6.79
-     - 4.40
-     - 0.11
+     - 0.59
+     - 6.71
+     - 4.33
+     - 0.22
    * - edge prediction error from the read at temperature (%)
-     - 0.41
-     - 1.80
-     - 1.54
-     - 0.06
+     - 0.32
+     - 1.73
+     - 1.47
+     - 0.04
    * - trim code
      - 4
      - 11
@@ -110,19 +112,21 @@ Trimmed through the test mode at 27 C, then measured at the crossing's temperatu
      - -0.21
      - -0.06
    * - vout less VDD/2 (mV)
-     - 11.9
-     - 193.0
+     - 12.0
+     - 193.1
      - 246.5
-     - 54.6
+     - 54.7
 
-At ss_hot_high the band edge is 5.019 MHz against 5.134 MHz with the former unit, so the passband to 5.0 MHz
-now ends on the skirt (2.269 dB) and the transresistance is 4.44 kOhm. g falls 4.7 % from 27 C to 85 C there
-(655.2 against 624.6 uS, 3.6 % before) as the res_high_po of the constant-gm core warms, and the high MIM corner,
-which the DC test cannot see, lowers the edge further. The edge prediction from the 27 C read misses by 6.79 %,
-1.80 % from the read at temperature. At ff_hot_low_vdd the edge prediction misses by 4.40 % (1.54 % from the
-read at temperature) with g 2.7 % lower at 85 C. The read error is met at every crossing (-0.06 to -0.37 %), and
-so is the attenuation at 8 MHz (at least 49.8 dB). vout at rest misses at three crossings, as at the locked
-corners (row vout_mid, pending). The band edge follows the MIM corner, so edge_typical, a row that the
+At ss_hot_high the band edge is 5.066 MHz, so the passband to 5.0 MHz ends on the skirt (0.818 dB), and the
+transresistance is 4.44 kOhm. g falls 4.7 % from 27 C to 85 C there (655.2 against 624.6 uS) as the res_high_po of
+the constant-gm core warms, and the high MIM corner, which the DC test cannot see, lowers the edge further. The edge
+prediction from the 27 C read misses by 6.71 %, 1.73 % from the read at temperature. At ff_hot_low_vdd the edge
+prediction misses by 4.33 % (1.47 % from the read at temperature) with g 2.7 % lower at 85 C, and the passband is met
+with 0.285 dB: z7 lies 0.341 dB over its 100 kHz level at 5.0 MHz there, where the units' loop phase lags (CDTA,
+below), and before the divider was 3.1 kOhm the output stage's loss of about 0.1 dB at 5 MHz took the passband to
+0.200 dB (copies of the filter bench's deck at the kept code, outside CI). The read error is met at every crossing
+(-0.06 to -0.37 %), and so is the attenuation at 8 MHz (at least 49.9 dB). vout at rest misses at three crossings, as
+at the locked corners (row vout_mid, pending). The band edge follows the MIM corner, so edge_typical, a row that the
 specification sets at the typical corner only, does not apply here (the crossing run prints it as missed at all
 four). signoff/pending lists these misses under the key crossings.
 

@@ -1675,7 +1675,10 @@ Fix
    With the divider at 12.5 kOhm, an ideal 10 nF capacitor on level gave 0.199 dB at ss_cold_high_vdd, and 3.1 kOhm
    gives 0.233 dB. The figures above come from copies of the filter bench's deck at the kept codes, outside CI, on
    the circuit of commit 6c9e4af with the divider changed. In the CI run of commit 36af046 the passband is 0.233 dB
-   at ss_cold_high_vdd and 0.079, 0.085 and 0.078 dB at tt, ss_cold and ff_hot, and power at tt is 14.65 mW.
+   at ss_cold_high_vdd and 0.079, 0.085 and 0.078 dB at tt, ss_cold and ff_hot, and power at tt is 14.65 mW. At the
+   crossing ff_hot_low_vdd (doc/crossings.rst) z7 rises 0.341 dB at 5.0 MHz, where the units' loop phase lags, and
+   the output stage's loss had offset part of it: the passband there is 0.285 dB against 0.200 dB with the divider at
+   12.5 kOhm (the same copies of the deck), met with 0.015 dB to spare.
 
 Cause in the ladder
    Read inside the chip, the sum of the x+ and x- integrator phases that a ladder loop sees at 5 MHz (the current

@@ -77,7 +77,8 @@ the top of the band, since the sum of the x+ and x- phases that each ladder loop
 1.62 to 1.98 V at ss and 0 C; iv_out's reference divider is 3.1 kOhm, so that its pair's source, which reaches the
 reference through the gate, no longer adds a loss of about 0.1 dB at 5 MHz at every corner (design notes, Passband
 at slow devices and the top of the supply). The cdta bench's x+ phase error at 5 MHz is +0.114 degree there, a step
-with supply that cancels in the loop sum, and that row is open. THD at 2 MHz is 1.35 % at
+with supply that cancels in the loop sum, and that row is open. At the crossing of fast devices, 1.62 V and 85 C the
+passband is 0.285 dB, where z7 rises 0.341 dB at 5.0 MHz (doc/crossings.rst, make crossings on 8b469d0). THD at 2 MHz is 1.35 % at
 ss_cold (H2 1.29 %, H3 0.16 %, code 11) and 0.93 % at tt (H3 0.85 %, code 6), and 0.95 % at tt with the code one
 above the kept one. A trace of the transients
 (doc/design_notes.rst, Low-threshold pair) puts H2 at ss_cold in the units' outputs, from the tail's conductance,
