@@ -124,19 +124,19 @@ controller hold slack             at least 0 ns       0.229                     
 detailed-route violations         0                   0                                  routed layout, flow
 ================================  ==================  ==========  =========  ==========  ==================
 
-Power at ff_hot is printed for information; its limit applies at tt. The controller's rows have no process
-corner: its testbench runs the RTL with the model at its nominal parameters, and the flow times its own slow and
-fast Liberty corners. Where a figure misses its limit, it is listed as open in the project's pending list with its
-reason: THD at 2 MHz misses at ss_cold, vout at rest misses at tt and ff_hot, and the noise is a stretch figure
-that is printed only. The band edge predicted from the 27 C read misses its 3 % at 85 C with typical devices and
-with slow devices, as the pending list gives. At slow devices, 1.98 V and 0 C (resistors and MIM high, code 9) the
-passband to 5.0 MHz is 0.233 dB, within its 0.3 dB, and the cdta's x+ phase error at 5 MHz is +0.114 deg
-against its 0.03 deg, which is open (signoff/midlad_ss_high_vdd.toml, same CI run). The test level's pad loop has 67.7, 76.7 and 66.1 deg of phase
-margin and its dump loop 66.3, 76.0 and 64.7 deg at tt, ss_cold and ff_hot, and iv_out's loop 68.0, 73.6 and
-58.4 deg. Each unit's p and n inputs are regulated loops, broken at the common-gate device's gate inside the
-trimmed chip for the six schematic units. Their compensation is 128 fF with 5 kOhm in series. The p inputs, which
-carry about 1 pF of series gates and x nodes, have 63.2 to 64.4, 66.8 to 67.9 and 59.8 to 62.1 deg, the idle n
-inputs 100.6 to 100.9, 89.8 to 90.1 and 95.3 to 95.4 deg, and S7's two loops at least 77.5, 81.8 and 72.7 deg.
+Power at ff_hot is printed for information; its limit applies at tt. The controller's rows have no process corner:
+its testbench runs the RTL with the model at its nominal parameters, and the flow times its own slow and fast Liberty
+corners. Where a figure misses its limit, it is listed as open in the project's pending list with its reason: THD at
+2 MHz misses at ss_cold, vout at rest misses at tt and ff_hot, and the noise is a stretch figure that is printed
+only. The band edge predicted from the 27 C read misses its 3 % at 85 C with typical devices and with slow devices,
+as the pending list gives. At slow devices, 1.98 V and 0 C (resistors and MIM high, code 9) the passband to 5.0 MHz
+is 0.233 dB, within its 0.3 dB, and the cdta's x+ phase error at 5 MHz is +0.114 deg against its 0.03 deg, which is
+open (signoff/midlad_ss_high_vdd.toml, same CI run). The test level's pad loop has 67.7, 76.7 and 66.1 deg of phase
+margin and its dump loop 66.3, 76.0 and 64.7 deg at tt, ss_cold and ff_hot, and iv_out's loop 68.0, 73.6 and 58.4
+deg. Each unit's p and n inputs are regulated loops, broken at the common-gate device's gate inside the trimmed chip
+for the six schematic units. Their compensation is 128 fF with 5 kOhm in series. The p inputs, which carry about 1 pF
+of series gates and x nodes, have 63.2 to 64.4, 66.8 to 67.9 and 59.8 to 62.1 deg, the idle n inputs 100.6 to 100.9,
+89.8 to 90.1 and 95.3 to 95.4 deg, and S7's two loops at least 77.5, 81.8 and 72.7 deg.
 
 Trim
 ----

@@ -71,46 +71,46 @@ signoff/midlad_ss_high_vdd.toml holds the crossing of slow devices with the top 
 | passband | at most 0.3 dB | 0.233 | schematic, filter | met |
 | cdta_phase_5m | within 0.03 deg | +0.114 | schematic, cdta | pending |
 
-Two rows of the specification are missed at the locked corners, THD at ss_cold and vout at rest. At
-ss_cold_high_vdd the passband to 5.0 MHz is 0.233 dB (code 9, edge 5.50 MHz). Most of it is a droop of z7 over
-the top of the band, since the sum of the x+ and x- phases that each ladder loop sees rises by 0.19 degree from
-1.62 to 1.98 V at ss and 0 C; iv_out's reference divider is 3.1 kOhm, so that its pair's source, which reaches the
-reference through the gate, no longer adds a loss of about 0.1 dB at 5 MHz at every corner (design notes, Passband
-at slow devices and the top of the supply). The cdta bench's x+ phase error at 5 MHz is +0.114 degree there, a step
-with supply that cancels in the loop sum, and that row is open. At the crossing of fast devices, 1.62 V and 85 C the
-passband is 0.285 dB, where z7 rises 0.341 dB at 5.0 MHz (doc/crossings.rst, make crossings on 8b469d0). THD at 2 MHz is 1.35 % at
-ss_cold (H2 1.29 %, H3 0.16 %, code 11) and 0.93 % at tt (H3 0.85 %, code 6), and 0.95 % at tt with the code one
-above the kept one. A trace of the transients
-(doc/design_notes.rst, Low-threshold pair) puts H2 at ss_cold in the units' outputs, from the tail's conductance,
-which modulates the pair's g at the 0.21 V of drain-source voltage that 1.62 V leaves the tail; the attempts behind
-the row are listed in signoff/pending. The unit's own figures (cdta bench) are THD of x+ 0.23, 0.26 and 0.20 % and
-of x- 0.30, 0.49 and 0.23 % at tt, ss_cold and ff_hot against the plan's 0.15 %, a current of 1021, 991 and
-1051 uA, and a tail margin of at least 81 mV at both ends of the swing. vout at rest misses at tt and ff_hot, from
-each unit's common-mode output current through the replica-biased loads. The band edge lies 0.86 % below the
-prototype's at a given read at tt, so every ladder capacitor is drawn 0.9914 times its synthesised value
-(design notes, Trim aim), which puts the typical edge at 6.046 MHz and the ten samples at 5.933 to 6.159 MHz.
-The read error is met at every corner. The stability row is the worst of fifteen loops: iv_out's (68.0, 73.6 and
-58.4 deg at tt, ss_cold and ff_hot), the test level's pad and dump loops (67.7 and 66.3 deg at tt, 76.7 and
-76.0 deg at ss_cold, 66.1 and 64.7 deg at ff_hot), and the p and n input loops of the six schematic units, each
-broken at its gate inside the trimmed chip. Each input's compensation capacitor has 5 kOhm in series, a zero near
-250 MHz, since the 1 pF that the ladder puts on each p input left those loops 38 deg without it. The least input
-loop has 63.2, 66.8 and 59.8 deg (S3's or S1's p input), and S7's two loops, whose n input carries its own x+, at
-least 77.5, 81.8 and 72.7 deg. pd_current at ff_hot is 7.41 uA, since clamps hold the ig and ii lines at vss in power-down;
-the power bench lists its paths, led by the test level's precharge string (1.89 uA) and the seven z-reference
-dividers (0.54 uA each). The noise is 2.43 mV rms at tt, led by the replica tails (1.66 mV) and loads (0.73 mV),
-against a thermal floor of the ladder of 147 uV (65.6 dB, bench/noise_floor.py). The drawn core cdta_l1 measures
-232.9 by 198.9 um (46325 um2) and is clean in KLayout's and Magic's DRC and in netgen's LVS. Its row
-core_loop_phase comes from the run of signoff/cdta_l1.toml in the same CI, on the extraction. The cdta rows come
-from one unit's schematic at ig = 50 uA, except cdta_loop_margin, which is the least input loop of the chip.
+Two rows of the specification are missed at the locked corners, THD at ss_cold and vout at rest. At ss_cold_high_vdd
+the passband to 5.0 MHz is 0.233 dB (code 9, edge 5.50 MHz). Most of it is a droop of z7 over the top of the band,
+since the sum of the x+ and x- phases that each ladder loop sees rises by 0.19 degree from 1.62 to 1.98 V at ss and 0
+C; iv_out's reference divider is 3.1 kOhm, so that its pair's source, which reaches the reference through the gate,
+no longer adds a loss of about 0.1 dB at 5 MHz at every corner (design notes, Passband at slow devices and the top of
+the supply). The cdta bench's x+ phase error at 5 MHz is +0.114 degree there, a step with supply that cancels in the
+loop sum, and that row is open. At the crossing of fast devices, 1.62 V and 85 C the passband is 0.285 dB, where z7
+rises 0.341 dB at 5.0 MHz (doc/crossings.rst, make crossings on 8b469d0). THD at 2 MHz is 1.35 % at ss_cold (H2 1.29
+%, H3 0.16 %, code 11) and 0.93 % at tt (H3 0.85 %, code 6), and 0.95 % at tt with the code one above the kept one. A
+trace of the transients (doc/design_notes.rst, Low-threshold pair) puts H2 at ss_cold in the units' outputs, from the
+tail's conductance, which modulates the pair's g at the 0.21 V of drain-source voltage that 1.62 V leaves the tail;
+the attempts behind the row are listed in signoff/pending. The unit's own figures (cdta bench) are THD of x+ 0.23,
+0.26 and 0.20 % and of x- 0.30, 0.49 and 0.23 % at tt, ss_cold and ff_hot against the plan's 0.15 %, a current of
+1021, 991 and 1051 uA, and a tail margin of at least 81 mV at both ends of the swing. vout at rest misses at tt and
+ff_hot, from each unit's common-mode output current through the replica-biased loads. The band edge lies 0.86 % below
+the prototype's at a given read at tt, so every ladder capacitor is drawn 0.9914 times its synthesised value (design
+notes, Trim aim), which puts the typical edge at 6.049 MHz and the ten samples at 5.936 to 6.162 MHz. The read error
+is met at every corner. The stability row is the worst of fifteen loops: iv_out's (68.0, 73.6 and 58.4 deg at tt,
+ss_cold and ff_hot), the test level's pad and dump loops (67.7 and 66.3 deg at tt, 76.7 and 76.0 deg at ss_cold, 66.1
+and 64.7 deg at ff_hot), and the p and n input loops of the six schematic units, each broken at its gate inside the
+trimmed chip. Each input's compensation capacitor has 5 kOhm in series, a zero near 250 MHz, since the 1 pF that the
+ladder puts on each p input left those loops 38 deg without it. The least input loop has 63.2, 66.8 and 59.8 deg
+(S3's or S1's p input), and S7's two loops, whose n input carries its own x+, at least 77.5, 81.8 and 72.7 deg.
+pd_current at ff_hot is 7.41 uA, since clamps hold the ig and ii lines at vss in power-down; the power bench lists
+its paths, led by the test level's precharge string (1.89 uA) and the seven z-reference dividers (0.54 uA each). The
+noise is 2.43 mV rms at tt, led by the replica tails (1.66 mV) and loads (0.73 mV), against a thermal floor of the
+ladder of 147 uV (65.6 dB, bench/noise_floor.py). The drawn core cdta_l1 measures 232.9 by 198.9 um (46325 um2) and
+is clean in KLayout's and Magic's DRC and in netgen's LVS. Its row core_loop_phase comes from the run of
+signoff/cdta_l1.toml in the same CI, on the extraction. The cdta rows come from one unit's schematic at ig = 50 uA,
+except cdta_loop_margin, which is the least input loop of the chip.
 
-This CI run took 1160 s on an 8-core AMD EPYC (family 25). The spec check of midlad took 677 s, and its runs'
-times, read from their folders' file times, add up to about 73 min, led by the thd bench at tt (322 s) and the
-filter run of mismatch sample 10 (290 s). The spec check of midlad_ss_high_vdd took 144 s. Against the CI run of
-6c9e4af, before the divider changed, the passband is 0.05, 0.07 and 0.02 dB lower at tt, ss_cold and ff_hot,
-power is 0.15 mW higher, THD, vout at rest, the read and the stability margins are the same to the printed digits,
-and wake-up at ff_hot is 1.11 against 0.97 us. Copies of the wakeup bench's deck at ff_hot on both circuits give
-the same vout from 0.3 us after wake to within 0.1 mV, and a wobble of vout that reaches the 1 % band (12.2 mV)
-1.11 us after wake crosses it by 0.07 mV on the new circuit and stays 0.01 mV inside it on the old. The crossings are recorded in doc/crossings.rst.
+This CI run took 1160 s on an 8-core AMD EPYC (family 25). The spec check of midlad took 677 s, and its runs' times,
+read from their folders' file times, add up to about 73 min, led by the thd bench at tt (322 s) and the filter run of
+mismatch sample 10 (290 s). The spec check of midlad_ss_high_vdd took 144 s. Against the CI run of 6c9e4af, before
+the divider changed, the passband is 0.05, 0.07 and 0.02 dB lower at tt, ss_cold and ff_hot, power is 0.15 mW higher,
+THD, vout at rest, the read and the stability margins are the same to the printed digits, and wake-up at ff_hot is
+1.11 against 0.97 us. Copies of the wakeup bench's deck at ff_hot on both circuits give the same vout from 0.3 us
+after wake to within 0.1 mV, and a wobble of vout that reaches the 1 % band (12.2 mV) 1.11 us after wake crosses it
+by 0.07 mV on the new circuit and stays 0.01 mV inside it on the old. The crossings are recorded in
+doc/crossings.rst.
 
 ![Transresistance after trim at the three corners](doc/plots/response.png)
 
