@@ -359,17 +359,15 @@ def supply_node(device):
     return "supply_%s" % device.lower()
 
 
-def supply_sources(texts, top, prefix, devices):
-    """(path, source) of every split device below instance prefix of subckt top, with texts the netlists that
-    define the subcircuits. path is the instance path (x3.xinput_p.xsource), source the ngspice name of its
-    0 V source (v.xdut.x3.xinput_p.vsupply_xsource)."""
+def subcircuit_children(texts):
+    """{subckt: [(instance, cell)]} of the subcircuit instances, kit devices left out, in the netlists texts."""
     children = {}
     for text in texts:
         current = None
         for line in _logical_lines(text):
             words = [word for word in line.split("$")[0].split() if "=" not in word]
             head = words[0].lower() if words else ""
-            if head == ".subckt":
+            if head == ".subckt" and len(words) > 1:
                 current = words[1].lower()
                 children.setdefault(current, [])
             elif head == ".ends":
@@ -378,6 +376,14 @@ def supply_sources(texts, top, prefix, devices):
                 model = words[-1].lower()
                 if not model.startswith(KIT_DEVICE):
                     children[current].append((head, model))
+    return children
+
+
+def supply_sources(texts, top, prefix, devices):
+    """(path, source) of every split device below instance prefix of subckt top, with texts the netlists that
+    define the subcircuits. path is the instance path (x3.xinput_p.xsource), source the ngspice name of its
+    0 V source (v.xdut.x3.xinput_p.vsupply_xsource)."""
+    children = subcircuit_children(texts)
     if top not in children:
         raise MeasureError("supply: subcircuit %s is not defined" % top)
     found = []
@@ -439,17 +445,7 @@ def largest_paths(currents, depth=None):
 
 def instances(text, parent, cell):
     """Names of the instances of subcircuit cell inside subcircuit parent, in netlist order."""
-    names = []
-    current = None
-    for line in _logical_lines(text):
-        words = [word for word in line.split("$")[0].split() if "=" not in word]
-        head = words[0].lower() if words else ""
-        if head == ".subckt" and len(words) > 1:
-            current = words[1].lower()
-        elif head == ".ends":
-            current = None
-        elif current == parent and head.startswith("x") and words[-1].lower() == cell:
-            names.append(head)
+    names = [name for name, child in subcircuit_children([text]).get(parent, []) if child == cell]
     if not names:
         raise MeasureError("instances: no %s in %s" % (cell, parent))
     return names
